@@ -1,0 +1,118 @@
+# ==============================================================================
+# test_measure.py  tests of settling, readers and the bias guard
+# ==============================================================================
+
+import math
+
+import pytest
+
+from model.measure import printed_values, read_columns, settle_time
+from model.post import check_bias, startup_settle_ms
+
+CASES = __import__("pathlib").Path(__file__).with_name("cases")
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def exponential(tau, final, stop, steps=4000):
+    times = [stop * index / steps for index in range(steps + 1)]
+    return times, [final * (1 - math.exp(-time / tau)) for time in times]
+
+
+def test_settle_of_an_exponential():
+    # 1 % of an exponential takes ln(100) time constants
+    times, volts = exponential(2e-3, 0.15, 40e-3)
+    assert settle_time(times, volts, 0.15) == pytest.approx(math.log(100) * 2e-3, rel=2e-3)
+
+
+def test_settle_of_a_falling_edge():
+    times, volts = exponential(1e-3, 0.15, 20e-3)
+    volts = [0.3 - volt for volt in volts]
+    assert settle_time(times, volts, 0.15) == pytest.approx(math.log(100) * 1e-3, rel=2e-3)
+
+
+def test_settle_counts_from_start():
+    times, volts = exponential(1e-3, 0.15, 20e-3)
+    assert settle_time(times, volts, 0.15, start=1e-3) == pytest.approx(math.log(100) * 1e-3 - 1e-3, rel=3e-3)
+
+
+def test_settle_waits_for_last_excursion():
+    times = [0, 1, 2, 3, 4, 5]
+    volts = [0, 1.0, 1.0, 1.5, 1.0, 1.0]
+    assert settle_time(times, volts, 1.0) == pytest.approx(3.0 + 0.49 / 0.5, rel=1e-6)
+
+
+def test_stuck_output_never_settles():
+    # an output resting at a wrong level looks flat, but the settled value comes from elsewhere
+    times = [0, 1e-3, 2e-3, 3e-3]
+    volts = [0.0, 0.02, 0.02, 0.02]
+    with pytest.raises(ValueError, match="record ends"):
+        settle_time(times, volts, 0.15)
+
+
+@pytest.mark.parametrize("times, volts, final", [
+    ([0, 1], [0.1], 0.1),
+    ([0], [0.1], 0.1),
+    ([0, 2, 1], [0.1, 0.1, 0.1], 0.1),
+    ([0, 1], [0.1, float("nan")], 0.1),
+    ([0, 1], [0.1, 0.1], 0.0),
+])
+def test_settle_bad_input_fails(times, volts, final):
+    with pytest.raises(ValueError):
+        settle_time(times, volts, final)
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+
+def test_printed_values_finds_each_line():
+    text = "ib_na = 0.52\nother = 3\n  IB_NA =  4.1e-1 \nib_na_x = 9\n"
+    assert printed_values(text, "ib_na") == [0.52, 0.41]
+
+
+def test_printed_values_garbled_fails():
+    with pytest.raises(ValueError):
+        printed_values("ib_na = 0.5.2\n", "ib_na")
+
+
+def test_read_columns_garbled_fails(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text("time v(a)\n0 1\n1\n")
+    with pytest.raises(ValueError):
+        read_columns(path)
+    with pytest.raises(OSError):
+        read_columns(tmp_path / "missing.dat")
+
+
+# ------------------------------------------------------------------------------
+# Bias guard and start-up post-processing
+# ------------------------------------------------------------------------------
+
+def test_bias_guard(tmp_path):
+    table = tmp_path / "expected.toml"
+    table.write_text("[ib_na]\ntyp = 0.5\nfast_hot = 2.0\n")
+    assert check_bias([0.45, 0.6], "typ", table) == pytest.approx(0.9)
+    # the same current that passes at typ is dead at fast_hot
+    assert check_bias([0.21], "fast_hot", table) == pytest.approx(0.105)
+    with pytest.raises(ValueError, match="not started"):
+        check_bias([0.19], "fast_hot", table)
+    with pytest.raises(ValueError, match="not started"):
+        check_bias([0.5, 0.001], "typ", table)
+    with pytest.raises(ValueError, match="no ib_na"):
+        check_bias([], "typ", table)
+    with pytest.raises(ValueError, match="nokit_corner"):
+        check_bias([0.5], "nokit_corner", table)
+
+
+def test_startup_case(tmp_path):
+    # a 2 ms exponential settles in 9.21 ms; a stuck copy never does
+    for name in ("run.log", "startup_good.dat", "startup_stuck.dat"):
+        (tmp_path / name).write_text((CASES / "startup" / name).read_text())
+    assert startup_settle_ms(tmp_path, ["good"]) == pytest.approx(math.log(100) * 2, rel=5e-3)
+    with pytest.raises(ValueError):
+        startup_settle_ms(tmp_path, ["good", "stuck"])
+    with pytest.raises(ValueError, match="once"):
+        startup_settle_ms(tmp_path, ["absent"])

@@ -1,0 +1,121 @@
+# ==============================================================================
+# test_trim.py  tests of the production trim choice and box TC
+# ==============================================================================
+
+import math
+
+import pytest
+
+from model.trim import CODES, box_tc_ppm, join_code, pick_code, pin_levels, split_code
+
+
+# ------------------------------------------------------------------------------
+# Code mapping
+# ------------------------------------------------------------------------------
+
+def test_code_round_trip_and_pins():
+    assert split_code(0x5A) == (5, 10)
+    assert join_code(5, 10) == 0x5A
+    levels = pin_levels(join_code(0b1000, 0b0001))
+    assert levels["tmod3"] == 1 and levels["tmod0"] == 0
+    assert levels["bmod0"] == 1 and levels["bmod3"] == 0
+
+
+@pytest.mark.parametrize("code", [-1, 256, 3.0, True, "7"])
+def test_bad_code_fails(code):
+    with pytest.raises(ValueError):
+        split_code(code)
+
+
+# ------------------------------------------------------------------------------
+# Production choice
+# ------------------------------------------------------------------------------
+
+def linear_part(slope_per_code, zero_code):
+    """Readings whose temperature slope crosses zero at zero_code."""
+    first = {code: 0.150 for code in range(CODES)}
+    second = {code: 0.150 + slope_per_code * (code - zero_code) for code in range(CODES)}
+    return first, second
+
+
+@pytest.mark.parametrize("zero_code", [37, 200])
+def test_pick_finds_flat_code(zero_code):
+    first, second = linear_part(1e-5, zero_code)
+    assert pick_code(first, second, 5, 65) == zero_code
+
+
+def test_pick_reads_sign_not_size():
+    # code 3 rises by 1 mV and code 9 falls by 0.4 mV: the smaller move wins either way
+    first = {code: 0.2 for code in range(CODES)}
+    second = {code: 0.21 for code in range(CODES)}
+    second[3], second[9] = 0.201, 0.1996
+    assert pick_code(first, second, 5, 65) == 9
+    second[3], second[9] = 0.1996, 0.201
+    assert pick_code(first, second, 5, 65) == 3
+
+
+def test_pick_ties_go_to_lower_code():
+    first = {code: 0.1 for code in range(CODES)}
+    second = dict(first)
+    assert pick_code(first, second, 5, 65) == 0
+
+
+def test_pick_equal_temperatures_fail():
+    first, second = linear_part(1e-5, 10)
+    with pytest.raises(ValueError, match="both test temperatures"):
+        pick_code(first, second, 27, 27)
+
+
+def test_pick_missing_code_fails():
+    first, second = linear_part(1e-5, 10)
+    del second[123]
+    with pytest.raises(ValueError, match="lack"):
+        pick_code(first, second, 5, 65)
+
+
+@pytest.mark.parametrize("bad", ["0.15", float("nan"), None, float("inf")])
+def test_pick_garbled_reading_fails(bad):
+    first, second = linear_part(1e-5, 10)
+    first[77] = bad
+    with pytest.raises(ValueError):
+        pick_code(first, second, 5, 65)
+
+
+# ------------------------------------------------------------------------------
+# Box TC
+# ------------------------------------------------------------------------------
+
+def test_box_tc_of_a_line():
+    # 100 ppm/C about 0.15 V at 27 C, over 0 to 70 C
+    temps = list(range(0, 75, 5))
+    volts = [0.15 * (1 + 100e-6 * (temp - 27)) for temp in temps]
+    assert box_tc_ppm(temps, volts) == pytest.approx(100, rel=1e-9)
+
+
+def test_box_tc_of_a_bow_is_its_height():
+    temps = list(range(0, 75, 5))
+    volts = [0.15 - 2e-6 * (temp - 35) ** 2 for temp in temps]
+    height = 2e-6 * 35 ** 2
+    nominal = 0.15 - 2e-6 * (100 + 0.4 * (25 - 100))  # linear between 25 and 30 C
+    assert box_tc_ppm(temps, volts) == pytest.approx(height / nominal / 70 * 1e6, rel=1e-9)
+
+
+def test_box_tc_ignores_order_and_interpolates_nominal():
+    temps = [70, 0, 20, 30]
+    volts = [0.1007, 0.1, 0.1002, 0.1003]
+    expected = 0.0007 / (0.10027 * 70) * 1e6
+    assert box_tc_ppm(temps, volts) == pytest.approx(expected, rel=1e-9)
+    assert box_tc_ppm(temps[::-1], volts[::-1]) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("temps, volts", [
+    ([0, 70], [0.1]),
+    ([27], [0.1]),
+    ([0, 0, 70], [0.1, 0.1, 0.1]),
+    ([30, 70], [0.1, 0.1]),
+    ([0, 70], [0.1, float("nan")]),
+    ([0, 70], [0.1, "0.1"]),
+])
+def test_box_tc_bad_input_fails(temps, volts):
+    with pytest.raises(ValueError):
+        box_tc_ppm(temps, volts)

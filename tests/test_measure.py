@@ -7,7 +7,7 @@ import math
 import pytest
 
 from model.measure import printed_values, read_columns, settle_time
-from model.post import check_bias, startup_settle_ms
+from model.post import bias_start_ms, check_bias, parse_ramps, startup_settle_ms
 
 CASES = __import__("pathlib").Path(__file__).with_name("cases")
 
@@ -116,3 +116,35 @@ def test_startup_case(tmp_path):
         startup_settle_ms(tmp_path, ["good", "stuck"])
     with pytest.raises(ValueError, match="once"):
         startup_settle_ms(tmp_path, ["absent"])
+
+
+def test_bias_start_case(tmp_path):
+    # 10 % of a 0.4 ms exponential takes ln(10) time constants; the slow copy starts 3 ms late
+    (tmp_path / "run.log").write_text("ib_fast_na = 0.5\nib_slow_na = 0.5\n")
+    for name, delay in (("fast", 0.0), ("slow", 3e-3)):
+        times = [index * 1e-5 for index in range(1001)]
+        current = [0.0 if time < delay else 0.5e-9 * (1 - math.exp(-(time - delay) / 4e-4)) for time in times]
+        rows = "".join(f"{time:.6e} {value:.9e}\n" for time, value in zip(times, current))
+        (tmp_path / f"bias_{name}.dat").write_text(f"time ib_{name}\n" + rows)
+    assert bias_start_ms(tmp_path, {"fast": 0.0}) == pytest.approx(math.log(10) * 0.4, rel=2e-3)
+    assert bias_start_ms(tmp_path, {"fast": 0.0, "slow": 0.0}) == pytest.approx(3 + math.log(10) * 0.4, rel=2e-3)
+    assert bias_start_ms(tmp_path, {"slow": 0.0, "fast": 0.0}) == pytest.approx(3 + math.log(10) * 0.4, rel=2e-3)
+    # counted from the end of each ramp
+    assert bias_start_ms(tmp_path, {"fast": 0.5e-3, "slow": 1e-3}) == pytest.approx(2 + math.log(10) * 0.4, rel=3e-3)
+
+
+def test_bias_start_stuck_fails(tmp_path):
+    # a bias that rests at 1 pA while the operating point holds 0.5 nA never starts
+    (tmp_path / "run.log").write_text("ib_dead_na = 0.5\n")
+    rows = "".join(f"{index * 1e-4:.6e} 1e-12\n" for index in range(100))
+    (tmp_path / "bias_dead.dat").write_text("time ib_dead\n" + rows)
+    with pytest.raises(ValueError, match="record ends"):
+        bias_start_ms(tmp_path, {"dead": 0.0})
+    with pytest.raises(ValueError, match="once"):
+        bias_start_ms(tmp_path, {"absent": 0.0})
+
+
+@pytest.mark.parametrize("text", ["fast", "fast=x", "=1e-3", "fast=-1"])
+def test_parse_ramps_garbled_fails(text):
+    with pytest.raises(ValueError):
+        parse_ramps(text)

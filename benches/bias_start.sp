@@ -1,0 +1,58 @@
+bias_start: bias current after a fast and a slow supply ramp
+* ==============================================================================
+* bias_start.sp  start-up of the bias generator, 10 us and 10 ms ramps
+* ==============================================================================
+.include ../cells/vref_top.spice
+.include fixture.inc
+.include nominal.inc
+
+* ------------------------------------------------------------------------------
+* Supply ramps
+* ------------------------------------------------------------------------------
+* The DC values give the settled bias current for the operating point, and the
+* ramps start the transient from zero. Start-up time counts from the end of each
+* ramp, since no bias reaches its final current before its supply does.
+vfast   supply_fast  0          dc {vdd}  pwl(0 0 10u {vdd})
+rfast   supply_fast  vdd_fast   10
+vslow   supply_slow  0          dc {vdd}  pwl(0 0 10m {vdd})
+rslow   supply_slow  vdd_slow   10
+
+* ------------------------------------------------------------------------------
+* Units under test
+* ------------------------------------------------------------------------------
+xpins_fast  vdd_fast  tf3 tf2 tf1 tf0 bf3 bf2 bf1 bf0  trim_pins  code={nominal}
+xfast       vdd_fast  0  vout_fast  tf3 tf2 tf1 tf0 bf3 bf2 bf1 bf0  vref_top
+xpins_slow  vdd_slow  ts3 ts2 ts1 ts0 bs3 bs2 bs1 bs0  trim_pins  code={nominal}
+xslow       vdd_slow  0  vout_slow  ts3 ts2 ts1 ts0 bs3 bs2 bs1 bs0  vref_top
+cadc_fast   vout_fast  0  0.2p
+cadc_slow   vout_slow  0  0.2p
+
+.control
+save @n.xfast.xbias.xout.nsg13_lv_nmos[ids] @n.xslow.xbias.xout.nsg13_lv_nmos[ids]
+
+* settled bias current
+op
+let ib_fast_na = @n.xfast.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_slow_na = @n.xslow.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_fast_na ib_slow_na
+let ib_na = ib_fast_na
+print ib_na
+let ib_na = ib_slow_na
+print ib_na
+
+* ramps
+tran 10u 25m
+let ib_fast = @n.xfast.xbias.xout.nsg13_lv_nmos[ids]
+let ib_slow = @n.xslow.xbias.xout.nsg13_lv_nmos[ids]
+set wr_singlescale
+set wr_vecnames
+wrdata bias_fast.dat ib_fast
+wrdata bias_slow.dat ib_slow
+meas tran ib_end_fast find ib_fast at=25m
+meas tran ib_end_slow find ib_slow at=25m
+let ib_na = ib_end_fast * 1e9
+print ib_na
+let ib_na = ib_end_slow * 1e9
+print ib_na
+.endc
+.end

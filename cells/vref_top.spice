@@ -1,0 +1,31 @@
+* ==============================================================================
+* vref_top.spice  trimmed 2T reference with bias and output buffer
+* ==============================================================================
+.subckt vref_top vdd vss vout tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0
+
+* ------------------------------------------------------------------------------
+* Core and trim array
+* ------------------------------------------------------------------------------
+xcore  vdd  vcore  vss  vref_core
+xtrim  vdd  vcore  vss  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_trim
+
+* ------------------------------------------------------------------------------
+* Bias and buffer
+* ------------------------------------------------------------------------------
+xbias  vdd  vss  ibn  vref_bias
+xbuf   vdd  vss  vcore  vout  vout  ibn  vref_buf
+
+* ------------------------------------------------------------------------------
+* Output load
+* ------------------------------------------------------------------------------
+* 36.5 um square of MIM gives the 2 pF load at 1.5 fF/um2
+xload  vout  vss  cap_cmim  w=36.5u  l=36.5u
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+xwcore  vcore  vss  cparasitic  c=10f   $ core to trim array and buffer input
+xwibn   ibn    vss  cparasitic  c=5f    $ bias to buffer tail mirror
+xwout   vout   vss  cparasitic  c=10f   $ buffer to load and pin
+
+.ends vref_top

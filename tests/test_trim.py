@@ -6,6 +6,7 @@ import math
 
 import pytest
 
+from model.nominal import nominal_include
 from model.trim import CODES, box_tc_ppm, join_code, pick_code, pin_levels, split_code
 
 
@@ -119,3 +120,18 @@ def test_box_tc_ignores_order_and_interpolates_nominal():
 def test_box_tc_bad_input_fails(temps, volts):
     with pytest.raises(ValueError):
         box_tc_ppm(temps, volts)
+
+
+# ------------------------------------------------------------------------------
+# Nominal code include
+# ------------------------------------------------------------------------------
+
+def test_nominal_include_from_trim_run():
+    text = "trim typ vdd=1.2: code=137, tcode=8, bcode=9, tc_ppm_per_c=20.1\nrow tc_trimmed, met\n"
+    assert ".param nominal=137  $ tcode 8, bcode 9\n" in nominal_include(text)
+
+
+@pytest.mark.parametrize("text", ["no figures here", "code=12, code=13", "code = 300\n", "code = x\n"])
+def test_nominal_include_garbled_fails(text):
+    with pytest.raises(ValueError):
+        nominal_include(text)

@@ -1,0 +1,164 @@
+* ==============================================================================
+* vref_trim.spice  switched top and bottom 2T units, weights 8 4 2 1
+* ==============================================================================
+.subckt vref_trim vdd vcore vss tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0
+
+* ------------------------------------------------------------------------------
+* Top bit drivers
+* ------------------------------------------------------------------------------
+* Thick-oxide inverters: an lv NMOS at V_GS = 0 leaks 80 pA at typ and 3 nA
+* at fast_hot even when long, and an lv gate at vdd tunnels about 0.5 nA/um2.
+xit3n  toff3  tmod3  vss  vss  sg13_hv_nmos  w=0.3u  l=1u    $ static pin, leakage only
+xit3p  toff3  tmod3  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u    $ toff low turns the unit on
+xit2n  toff2  tmod2  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
+xit2p  toff2  tmod2  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
+xit1n  toff1  tmod1  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
+xit1p  toff1  tmod1  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
+xit0n  toff0  tmod0  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
+xit0p  toff0  tmod0  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
+
+* ------------------------------------------------------------------------------
+* Top switches at vdd
+* ------------------------------------------------------------------------------
+* Two stacked lv PMOS per bit. When off, the lower source floats below vdd,
+* so its V_GS is positive and the stack leaks far less than one device.
+xst3a  tmid3  toff3  vdd     vdd  sg13_lv_pmos  w=0.15u  l=1u  $ minimum area for gate current
+xst3b  tdrn3  toff3  tmid3  vdd  sg13_lv_pmos  w=0.15u  l=1u  $ L=1u leaks 20x less than 0.13u
+xst2a  tmid2  toff2  vdd     vdd  sg13_lv_pmos  w=0.15u  l=1u
+xst2b  tdrn2  toff2  tmid2  vdd  sg13_lv_pmos  w=0.15u  l=1u
+xst1a  tmid1  toff1  vdd     vdd  sg13_lv_pmos  w=0.15u  l=1u
+xst1b  tdrn1  toff1  tmid1  vdd  sg13_lv_pmos  w=0.15u  l=1u
+xst0a  tmid0  toff0  vdd     vdd  sg13_lv_pmos  w=0.15u  l=1u
+xst0b  tdrn0  toff0  tmid0  vdd  sg13_lv_pmos  w=0.15u  l=1u
+
+* ------------------------------------------------------------------------------
+* Top cascodes, one unit per top unit
+* ------------------------------------------------------------------------------
+xc301  tdrn3  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u  $ same unit as vref_core
+xc302  tdrn3  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
+xc303  tdrn3  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
+xc304  tdrn3  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
+xc305  tdrn3  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
+xc306  tdrn3  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
+xc307  tdrn3  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
+xc308  tdrn3  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
+xc201  tdrn2  vss  tcas2  vss  sg13_lv_nmos  w=132u  l=3u
+xc202  tdrn2  vss  tcas2  vss  sg13_lv_nmos  w=132u  l=3u
+xc203  tdrn2  vss  tcas2  vss  sg13_lv_nmos  w=132u  l=3u
+xc204  tdrn2  vss  tcas2  vss  sg13_lv_nmos  w=132u  l=3u
+xc101  tdrn1  vss  tcas1  vss  sg13_lv_nmos  w=132u  l=3u
+xc102  tdrn1  vss  tcas1  vss  sg13_lv_nmos  w=132u  l=3u
+xc001  tdrn0  vss  tcas0  vss  sg13_lv_nmos  w=132u  l=3u
+
+* ------------------------------------------------------------------------------
+* Top units, gate at vss
+* ------------------------------------------------------------------------------
+xt301  tcas3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u  $ same unit as vref_core
+xt302  tcas3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt303  tcas3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt304  tcas3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt305  tcas3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt306  tcas3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt307  tcas3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt308  tcas3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt201  tcas2  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt202  tcas2  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt203  tcas2  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt204  tcas2  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt101  tcas1  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt102  tcas1  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt001  tcas0  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+
+* ------------------------------------------------------------------------------
+* Bottom bit drivers
+* ------------------------------------------------------------------------------
+xib3n  boff3  bmod3  vss  vss  sg13_hv_nmos  w=0.3u  l=1u    $ static pin, leakage only
+xib3p  boff3  bmod3  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
+xjb3n  bon3   boff3  vss  vss  sg13_hv_nmos  w=0.3u  l=1u    $ restores the level at the switches
+xjb3p  bon3   boff3  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
+xib2n  boff2  bmod2  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
+xib2p  boff2  bmod2  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
+xjb2n  bon2   boff2  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
+xjb2p  bon2   boff2  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
+xib1n  boff1  bmod1  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
+xib1p  boff1  bmod1  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
+xjb1n  bon1   boff1  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
+xjb1p  bon1   boff1  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
+xib0n  boff0  bmod0  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
+xib0p  boff0  bmod0  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
+xjb0n  bon0   boff0  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
+xjb0p  bon0   boff0  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
+
+* ------------------------------------------------------------------------------
+* Bottom switches at vss
+* ------------------------------------------------------------------------------
+* Gate current of an on switch flows out through its own channel to vss,
+* since the diode above it blocks the way back to vcore.
+xsb3a  bdrn3  bon3  bmid3  vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ short L: higher V_T, less leakage
+xsb3b  bmid3  bon3  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ minimum gate area
+xsb2a  bdrn2  bon2  bmid2  vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xsb2b  bmid2  bon2  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xsb1a  bdrn1  bon1  bmid1  vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xsb1b  bmid1  bon1  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xsb0a  bdrn0  bon0  bmid0  vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xsb0b  bmid0  bon0  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u
+
+* ------------------------------------------------------------------------------
+* Bottom units, n-well at vcore
+* ------------------------------------------------------------------------------
+xb301  bdrn3  bdrn3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u  $ same unit as vref_core
+xb302  bdrn3  bdrn3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb303  bdrn3  bdrn3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb304  bdrn3  bdrn3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb305  bdrn3  bdrn3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb306  bdrn3  bdrn3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb307  bdrn3  bdrn3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb308  bdrn3  bdrn3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb201  bdrn2  bdrn2  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb202  bdrn2  bdrn2  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb203  bdrn2  bdrn2  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb204  bdrn2  bdrn2  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb101  bdrn1  bdrn1  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb102  bdrn1  bdrn1  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb001  bdrn0  bdrn0  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+
+* ------------------------------------------------------------------------------
+* Wire and well loads
+* ------------------------------------------------------------------------------
+* The n-well of the fifteen bottom units (about 220 um2, 80 um edge) is not
+* in the MOS model and is added as a load on vcore.
+xw01  vcore  vss  cparasitic  c=53f
+xw02  toff3  vss  cparasitic  c=2f
+xw03  tmid3  vss  cparasitic  c=1f
+xw04  tdrn3  vss  cparasitic  c=2f
+xw05  tcas3  vss  cparasitic  c=3f
+xw06  boff3  vss  cparasitic  c=1f
+xw07  bon3   vss  cparasitic  c=2f
+xw08  bmid3  vss  cparasitic  c=1f
+xw09  bdrn3  vss  cparasitic  c=2f
+xw10  toff2  vss  cparasitic  c=2f
+xw11  tmid2  vss  cparasitic  c=1f
+xw12  tdrn2  vss  cparasitic  c=2f
+xw13  tcas2  vss  cparasitic  c=3f
+xw14  boff2  vss  cparasitic  c=1f
+xw15  bon2   vss  cparasitic  c=2f
+xw16  bmid2  vss  cparasitic  c=1f
+xw17  bdrn2  vss  cparasitic  c=2f
+xw18  toff1  vss  cparasitic  c=2f
+xw19  tmid1  vss  cparasitic  c=1f
+xw20  tdrn1  vss  cparasitic  c=2f
+xw21  tcas1  vss  cparasitic  c=3f
+xw22  boff1  vss  cparasitic  c=1f
+xw23  bon1   vss  cparasitic  c=2f
+xw24  bmid1  vss  cparasitic  c=1f
+xw25  bdrn1  vss  cparasitic  c=2f
+xw26  toff0  vss  cparasitic  c=2f
+xw27  tmid0  vss  cparasitic  c=1f
+xw28  tdrn0  vss  cparasitic  c=2f
+xw29  tcas0  vss  cparasitic  c=3f
+xw30  boff0  vss  cparasitic  c=1f
+xw31  bon0   vss  cparasitic  c=2f
+xw32  bmid0  vss  cparasitic  c=1f
+xw33  bdrn0  vss  cparasitic  c=2f
+
+.ends vref_trim

@@ -16,7 +16,7 @@ xpins  vdd  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  trim_pins  code={no
 * The blocks of vref_top, with the feedback opened
 * ------------------------------------------------------------------------------
 * vref_top ties inn to vout inside, so its blocks are placed here. The loop is
-* closed for DC through 1 GH and driven for AC through 1 F at inn.
+* closed for DC through 1e18 H and driven for AC through 1 F at inn.
 xcore  vdd  vcore  0  vref_core
 xtrim  vdd  vcore  0  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_trim
 xbias  vdd  0  ibn  vref_bias
@@ -27,7 +27,7 @@ xwibn  ibn   0  cparasitic  c=5f
 xwout  vout  0  cparasitic  c=10f
 cadc   vout  0  0.2p
 
-lbreak  vout   inn  1e9
+lbreak  vout   inn  1e18
 cinject inject inn  1
 vinject inject 0    dc 0 ac 1
 

@@ -18,9 +18,9 @@ xdut   vdd  0  vout  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_top
 cadc   vout  0  0.2p
 
 .control
-save v(vout) v(xdut.vcore) v(xdut.xbuf.mirror) i(vsup) @n.xdut.xbias.xout.nsg13_lv_nmos[ids]
+save v(vout) v(xdut.vcore) v(xdut.xbuf.mir) i(vsup) @n.xdut.xbias.xout.nsg13_lv_nmos[ids]
 tran 10u 20m
-let vgs3 = v(xdut.xbuf.mirror)
+let vgs3 = v(xdut.xbuf.mir)
 let ib = @n.xdut.xbias.xout.nsg13_lv_nmos[ids]
 meas tran vout_avg   avg v(vout)        from=15m to=20m
 meas tran vcore_avg  avg v(xdut.vcore)  from=15m to=20m

@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# leak_deck.py  writes the core-node leakage bench from the cells
+# ==============================================================================
+"""Writes benches/leak.sp (or the file named) from cells/vref_top.spice and
+the cells that it places. Every MOS terminal on the core node is listed, so a
+device added to a cell enters the bench when the deck is written again."""
+
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+TOP = "vref_top"
+NODE = "vcore"
+COPIES = (("low", "0"), ("nominal", "{nominal}"), ("high", "255"))
+TERMINALS = ("d", "g", "s", "b")
+MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)")
+NO_DC = {"cparasitic", "cap_cmim"}
+TRIM_UNIT = re.compile(r"x([tb])(\d)\d\d$")
+
+
+# ------------------------------------------------------------------------------
+# Netlist reading
+# ------------------------------------------------------------------------------
+
+def subcircuits(folder=CELLS):
+    """Ports and instance lines of every subcircuit in the cells, by name."""
+    found = {}
+    for path in sorted(folder.glob("*.spice")):
+        name = None
+        for raw in path.read_text().splitlines():
+            line = raw.split("$")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                ports = [word for word in words[2:] if "=" not in word]
+                found[name] = {"ports": ports, "devices": []}
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name and words[0][0].lower() == "x":
+                nodes = [word for word in words[1:] if "=" not in word]
+                found[name]["devices"].append((words[0].lower(), nodes[:-1], nodes[-1]))
+            elif name and not words[0].startswith("."):
+                raise ValueError(f"{path.name}: {words[0]} is not a subcircuit instance, so its current can't be read")
+    return found
+
+
+def core_terminals(cells):
+    """(path, model, terminals on the core node) for every device that touches it."""
+    if TOP not in cells:
+        raise ValueError(f"the cells hold no subcircuit {TOP}")
+    top = cells[TOP]
+    listed = []
+    for instance, nodes, cell in top["devices"]:
+        if NODE not in nodes or cell in NO_DC:
+            continue
+        if MOS.fullmatch(cell) or cell not in cells:
+            raise ValueError(f"{TOP}: {instance} ({cell}) on {NODE} is not one of the project's cells")
+        ports = cells[cell]["ports"]
+        if len(ports) != len(nodes):
+            raise ValueError(f"{TOP}: {instance} has {len(nodes)} nodes, {cell} has {len(ports)} ports")
+        inner = {ports[index] for index, node in enumerate(nodes) if node == NODE}
+        for device, device_nodes, model in cells[cell]["devices"]:
+            on_node = [terminal for terminal, node in zip(TERMINALS, device_nodes) if node in inner]
+            if not on_node or model in NO_DC:
+                continue
+            if not MOS.fullmatch(model) or len(device_nodes) != 4:
+                raise ValueError(f"{cell}: {device} ({model}) on {NODE} has no terminal currents in the bench")
+            listed.append((f"{instance}.{device}", cell, model, on_node))
+    if not listed:
+        raise ValueError(f"no device of {TOP} touches {NODE}")
+    return listed
+
+
+# ------------------------------------------------------------------------------
+# Deck text
+# ------------------------------------------------------------------------------
+
+def probe(copy, path, model, quantity):
+    return f"@n.x{copy}.{path}.n{model}[{quantity}]"
+
+
+def unit_state(copy, path, cell):
+    """'1' for a unit that is always on, else the test of its trim pin."""
+    if cell != "vref_trim":
+        return "1"
+    match = TRIM_UNIT.fullmatch(path.split(".")[-1])
+    if not match:
+        raise ValueError(f"{path}: a trim device on {NODE} must be named x<t|b><bit><unit>")
+    side, bit = match.groups()
+    return f"(v({copy}_{side}{bit}) gt v(vdd)/2)"
+
+
+def device_lines(copy, path, cell, model, on_node):
+    """Leakage of one device, and its intended channel current where it is a unit."""
+    name = path.replace(".", "_")
+    terminal = " + ".join(probe(copy, path, model, f"i{letter}e") for letter in on_node)
+    lines = [f"let {copy}_{name}_term = abs({terminal})"]
+    if "s" not in on_node:
+        lines.append(f"let {copy}_leak = {copy}_leak + {copy}_{name}_term")
+        return lines
+    channel = f"abs({probe(copy, path, model, 'ids')})"
+    on = unit_state(copy, path, cell)
+    if on == "1":
+        lines.append(f"let {copy}_leak = {copy}_leak + abs({copy}_{name}_term - {channel})")
+        if model.endswith("pmos"):
+            lines.append(f"let {copy}_core = {copy}_core + {channel}")
+        return lines
+    lines.append(f"let {copy}_{name}_on = {on}")
+    lines.append(f"let {copy}_leak = {copy}_leak + {copy}_{name}_on * abs({copy}_{name}_term - {channel})"
+                 f" + (1 - {copy}_{name}_on) * {copy}_{name}_term")
+    if model.endswith("pmos"):
+        lines.append(f"let {copy}_core = {copy}_core + {copy}_{name}_on * {channel}")
+    return lines
+
+
+HEAD = """leak: leakage and gate current at the core node, three trim codes
+* ==============================================================================
+* leak.sp  core-node leakage as a share of the core current
+* ==============================================================================
+* Generated by benches/leak_deck.py from the cells. Do not edit.
+.include ../cells/vref_top.spice
+.include fixture.inc
+.include nominal.inc
+
+* ------------------------------------------------------------------------------
+* Supply and units under test
+* ------------------------------------------------------------------------------
+vsup   supply  0    {vdd}
+rsup   supply  vdd  10
+"""
+
+METHOD = """
+* Every MOS terminal on vcore is read at the operating point. An on unit's
+* channel current is the core current, and what its vcore terminals carry beyond
+* it is leakage. An off unit's terminals and every gate or well on vcore count
+* whole. The core current is the channel current of the on bottom diodes.
+"""
+
+
+def deck(cells):
+    listed = core_terminals(cells)
+    text = [HEAD]
+    for copy, code in COPIES:
+        pins = " ".join(f"{copy}_{side}{bit}" for side in "tb" for bit in (3, 2, 1, 0))
+        text.append(f"xpins_{copy}  vdd  {pins}  trim_pins  code={code}\n")
+        text.append(f"x{copy}  vdd  0  vout_{copy}  {pins}  vref_top\n")
+        text.append(f"cadc_{copy}  vout_{copy}  0  0.2p\n")
+    text.append(METHOD)
+    text.append(".control\nop\n")
+    for copy, _ in COPIES:
+        text.append(f"\n* {copy} code\n")
+        text.append(f"let {copy}_leak = 0\nlet {copy}_core = 0\n")
+        for path, cell, model, on_node in listed:
+            text.extend(line + "\n" for line in device_lines(copy, path, cell, model, on_node))
+        text.append(f"let leak_{copy}_pct = 100 * {copy}_leak / {copy}_core\n")
+        text.append(f"let core_{copy}_na = {copy}_core * 1e9\n")
+        text.append(f"let ib_na = @n.x{copy}.xbias.xout.nsg13_lv_nmos[ids] * 1e9\n")
+        text.append(f"print leak_{copy}_pct core_{copy}_na ib_na\n")
+    text.append("\n* worst code\nlet leak_pct = leak_low_pct\n")
+    for copy, _ in COPIES[1:]:
+        text.append(f"let leak_pct = leak_pct + (leak_{copy}_pct gt leak_pct) * (leak_{copy}_pct - leak_pct)\n")
+    text.append("print leak_pct\n.endc\n.end\n")
+    return "".join(text)
+
+
+if __name__ == "__main__":
+    target = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "benches" / "leak.sp"
+    try:
+        target.write_text(deck(subcircuits()))
+    except (OSError, ValueError) as error:
+        sys.exit(f"leak_deck: {error}")

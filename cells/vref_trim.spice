@@ -8,66 +8,75 @@
 * ------------------------------------------------------------------------------
 * Thick-oxide inverters: an lv NMOS at V_GS = 0 leaks 80 pA at typ and 3 nA
 * at fast_hot even when long, and an lv gate at vdd tunnels about 0.5 nA/um2.
+* Two per bit, so ton follows tmod.
 xit3n  toff3  tmod3  vss  vss  sg13_hv_nmos  w=0.3u  l=1u    $ static pin, leakage only
-xit3p  toff3  tmod3  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u    $ toff low turns the unit on
+xit3p  toff3  tmod3  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u    $ second stage drives ton
+xjt3n  ton3  toff3  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
+xjt3p  ton3  toff3  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
 xit2n  toff2  tmod2  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
 xit2p  toff2  tmod2  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
+xjt2n  ton2  toff2  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
+xjt2p  ton2  toff2  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
 xit1n  toff1  tmod1  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
 xit1p  toff1  tmod1  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
+xjt1n  ton1  toff1  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
+xjt1p  ton1  toff1  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
 xit0n  toff0  tmod0  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
 xit0p  toff0  tmod0  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
-
-* ------------------------------------------------------------------------------
-* Top switches at vdd
-* ------------------------------------------------------------------------------
-* Two stacked lv PMOS per bit. When off, the lower source floats below vdd,
-* so its V_GS is positive and the stack leaks far less than one device.
-xst3a  tmid3  toff3  vdd     vdd  sg13_lv_pmos  w=0.15u  l=1u  $ minimum area for gate current
-xst3b  tdrn3  toff3  tmid3  vdd  sg13_lv_pmos  w=0.15u  l=1u  $ L=1u leaks 20x less than 0.13u
-xst2a  tmid2  toff2  vdd     vdd  sg13_lv_pmos  w=0.15u  l=1u
-xst2b  tdrn2  toff2  tmid2  vdd  sg13_lv_pmos  w=0.15u  l=1u
-xst1a  tmid1  toff1  vdd     vdd  sg13_lv_pmos  w=0.15u  l=1u
-xst1b  tdrn1  toff1  tmid1  vdd  sg13_lv_pmos  w=0.15u  l=1u
-xst0a  tmid0  toff0  vdd     vdd  sg13_lv_pmos  w=0.15u  l=1u
-xst0b  tdrn0  toff0  tmid0  vdd  sg13_lv_pmos  w=0.15u  l=1u
+xjt0n  ton0  toff0  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
+xjt0p  ton0  toff0  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
 
 * ------------------------------------------------------------------------------
 * Top cascodes, one unit per top unit
 * ------------------------------------------------------------------------------
-xc301  tdrn3  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u  $ same unit as vref_core
-xc302  tdrn3  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
-xc303  tdrn3  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
-xc304  tdrn3  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
-xc305  tdrn3  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
-xc306  tdrn3  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
-xc307  tdrn3  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
-xc308  tdrn3  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
-xc201  tdrn2  vss  tcas2  vss  sg13_lv_nmos  w=132u  l=3u
-xc202  tdrn2  vss  tcas2  vss  sg13_lv_nmos  w=132u  l=3u
-xc203  tdrn2  vss  tcas2  vss  sg13_lv_nmos  w=132u  l=3u
-xc204  tdrn2  vss  tcas2  vss  sg13_lv_nmos  w=132u  l=3u
-xc101  tdrn1  vss  tcas1  vss  sg13_lv_nmos  w=132u  l=3u
-xc102  tdrn1  vss  tcas1  vss  sg13_lv_nmos  w=132u  l=3u
-xc001  tdrn0  vss  tcas0  vss  sg13_lv_nmos  w=132u  l=3u
+* Drains stay at vdd in both states, so an off bit's cascode holds its own
+* source up and its gate current is fed from vdd, not from vcore.
+xc301  vdd  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u  $ same unit as vref_core
+xc302  vdd  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
+xc303  vdd  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
+xc304  vdd  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
+xc305  vdd  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
+xc306  vdd  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
+xc307  vdd  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
+xc308  vdd  vss  tcas3  vss  sg13_lv_nmos  w=132u  l=3u
+xc201  vdd  vss  tcas2  vss  sg13_lv_nmos  w=132u  l=3u
+xc202  vdd  vss  tcas2  vss  sg13_lv_nmos  w=132u  l=3u
+xc203  vdd  vss  tcas2  vss  sg13_lv_nmos  w=132u  l=3u
+xc204  vdd  vss  tcas2  vss  sg13_lv_nmos  w=132u  l=3u
+xc101  vdd  vss  tcas1  vss  sg13_lv_nmos  w=132u  l=3u
+xc102  vdd  vss  tcas1  vss  sg13_lv_nmos  w=132u  l=3u
+xc001  vdd  vss  tcas0  vss  sg13_lv_nmos  w=132u  l=3u
+
+* ------------------------------------------------------------------------------
+* Top switches
+* ------------------------------------------------------------------------------
+* One lv NMOS per bit between cascode and top units. Off, its gate is at vss
+* and its source near vcore, so V_GS is about -V_R and it leaks femtoamperes.
+* On, its gate current enters the top units' drains and only lowers what the
+* cascode supplies, because the top units set their own current.
+xst3  tcas3  ton3  tdrn3  vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ short L: higher V_T, less leakage
+xst2  tcas2  ton2  tdrn2  vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ minimum gate area
+xst1  tcas1  ton1  tdrn1  vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xst0  tcas0  ton0  tdrn0  vss  sg13_lv_nmos  w=0.15u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * Top units, gate at vss
 * ------------------------------------------------------------------------------
-xt301  tcas3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u  $ same unit as vref_core
-xt302  tcas3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
-xt303  tcas3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
-xt304  tcas3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
-xt305  tcas3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
-xt306  tcas3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
-xt307  tcas3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
-xt308  tcas3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
-xt201  tcas2  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
-xt202  tcas2  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
-xt203  tcas2  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
-xt204  tcas2  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
-xt101  tcas1  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
-xt102  tcas1  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
-xt001  tcas0  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt301  tdrn3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u  $ same unit as vref_core
+xt302  tdrn3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt303  tdrn3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt304  tdrn3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt305  tdrn3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt306  tdrn3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt307  tdrn3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt308  tdrn3  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt201  tdrn2  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt202  tdrn2  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt203  tdrn2  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt204  tdrn2  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt101  tdrn1  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt102  tdrn1  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
+xt001  tdrn0  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
 
 * ------------------------------------------------------------------------------
 * Bottom bit drivers
@@ -93,15 +102,21 @@ xjb0p  bon0   boff0  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
 * Bottom switches at vss
 * ------------------------------------------------------------------------------
 * Gate current of an on switch flows out through its own channel to vss,
-* since the diode above it blocks the way back to vcore.
-xsb3a  bdrn3  bon3  bmid3  vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ short L: higher V_T, less leakage
-xsb3b  bmid3  bon3  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ minimum gate area
-xsb2a  bdrn2  bon2  bmid2  vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xsb2b  bmid2  bon2  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xsb1a  bdrn1  bon1  bmid1  vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xsb1b  bmid1  bon1  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xsb0a  bdrn0  bon0  bmid0  vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xsb0b  bmid0  bon0  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u
+* since the diode above it blocks the way back to vcore. Off, three in series
+* put the upper two at negative V_GS, so a bit leaks 14 pA at fs_hot (21 pA
+* with two) and 0.5 pA at typ.
+xsb3a  bdrn3  bon3  bmid3   vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ short L: higher V_T, less leakage
+xsb3b  bmid3  bon3  blow3   vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ minimum gate area
+xsb3c  blow3  bon3  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xsb2a  bdrn2  bon2  bmid2   vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xsb2b  bmid2  bon2  blow2   vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xsb2c  blow2  bon2  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xsb1a  bdrn1  bon1  bmid1   vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xsb1b  bmid1  bon1  blow1   vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xsb1c  blow1  bon1  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xsb0a  bdrn0  bon0  bmid0   vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xsb0b  bmid0  bon0  blow0   vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xsb0c  blow0  bon0  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * Bottom units, n-well at vcore
@@ -129,36 +144,40 @@ xb001  bdrn0  bdrn0  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
 * in the MOS model and is added as a load on vcore.
 xw01  vcore  vss  cparasitic  c=53f
 xw02  toff3  vss  cparasitic  c=2f
-xw03  tmid3  vss  cparasitic  c=1f
+xw03  ton3   vss  cparasitic  c=1f
 xw04  tdrn3  vss  cparasitic  c=2f
 xw05  tcas3  vss  cparasitic  c=3f
 xw06  boff3  vss  cparasitic  c=1f
 xw07  bon3   vss  cparasitic  c=2f
 xw08  bmid3  vss  cparasitic  c=1f
-xw09  bdrn3  vss  cparasitic  c=2f
-xw10  toff2  vss  cparasitic  c=2f
-xw11  tmid2  vss  cparasitic  c=1f
-xw12  tdrn2  vss  cparasitic  c=2f
-xw13  tcas2  vss  cparasitic  c=3f
-xw14  boff2  vss  cparasitic  c=1f
-xw15  bon2   vss  cparasitic  c=2f
-xw16  bmid2  vss  cparasitic  c=1f
-xw17  bdrn2  vss  cparasitic  c=2f
-xw18  toff1  vss  cparasitic  c=2f
-xw19  tmid1  vss  cparasitic  c=1f
-xw20  tdrn1  vss  cparasitic  c=2f
-xw21  tcas1  vss  cparasitic  c=3f
-xw22  boff1  vss  cparasitic  c=1f
-xw23  bon1   vss  cparasitic  c=2f
-xw24  bmid1  vss  cparasitic  c=1f
-xw25  bdrn1  vss  cparasitic  c=2f
-xw26  toff0  vss  cparasitic  c=2f
-xw27  tmid0  vss  cparasitic  c=1f
-xw28  tdrn0  vss  cparasitic  c=2f
-xw29  tcas0  vss  cparasitic  c=3f
-xw30  boff0  vss  cparasitic  c=1f
-xw31  bon0   vss  cparasitic  c=2f
-xw32  bmid0  vss  cparasitic  c=1f
-xw33  bdrn0  vss  cparasitic  c=2f
+xw09  blow3  vss  cparasitic  c=1f
+xw10  bdrn3  vss  cparasitic  c=2f
+xw11  toff2  vss  cparasitic  c=2f
+xw12  ton2   vss  cparasitic  c=1f
+xw13  tdrn2  vss  cparasitic  c=2f
+xw14  tcas2  vss  cparasitic  c=3f
+xw15  boff2  vss  cparasitic  c=1f
+xw16  bon2   vss  cparasitic  c=2f
+xw17  bmid2  vss  cparasitic  c=1f
+xw18  blow2  vss  cparasitic  c=1f
+xw19  bdrn2  vss  cparasitic  c=2f
+xw20  toff1  vss  cparasitic  c=2f
+xw21  ton1   vss  cparasitic  c=1f
+xw22  tdrn1  vss  cparasitic  c=2f
+xw23  tcas1  vss  cparasitic  c=3f
+xw24  boff1  vss  cparasitic  c=1f
+xw25  bon1   vss  cparasitic  c=2f
+xw26  bmid1  vss  cparasitic  c=1f
+xw27  blow1  vss  cparasitic  c=1f
+xw28  bdrn1  vss  cparasitic  c=2f
+xw29  toff0  vss  cparasitic  c=2f
+xw30  ton0   vss  cparasitic  c=1f
+xw31  tdrn0  vss  cparasitic  c=2f
+xw32  tcas0  vss  cparasitic  c=3f
+xw33  boff0  vss  cparasitic  c=1f
+xw34  bon0   vss  cparasitic  c=2f
+xw35  bmid0  vss  cparasitic  c=1f
+xw36  blow0  vss  cparasitic  c=1f
+xw37  bdrn0  vss  cparasitic  c=2f
 
 .ends vref_trim

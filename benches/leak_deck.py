@@ -50,7 +50,10 @@ def subcircuits(folder=CELLS):
 
 
 def core_terminals(cells):
-    """(path, model, terminals on the core node) for every device that touches it."""
+    """(path, cell, model, terminals on the core node, drain net) for every device on it.
+
+    The drain net is ("port", name) for a port of vref_top, ("net", name) for
+    a net inside vref_top, or ("inner", instance.name) inside a cell."""
     if TOP not in cells:
         raise ValueError(f"the cells hold no subcircuit {TOP}")
     top = cells[TOP]
@@ -64,13 +67,20 @@ def core_terminals(cells):
         if len(ports) != len(nodes):
             raise ValueError(f"{TOP}: {instance} has {len(nodes)} nodes, {cell} has {len(ports)} ports")
         inner = {ports[index] for index, node in enumerate(nodes) if node == NODE}
+        outer = dict(zip(ports, nodes))
         for device, device_nodes, model in cells[cell]["devices"]:
             on_node = [terminal for terminal, node in zip(TERMINALS, device_nodes) if node in inner]
             if not on_node or model in NO_DC:
                 continue
             if not MOS.fullmatch(model) or len(device_nodes) != 4:
                 raise ValueError(f"{cell}: {device} ({model}) on {NODE} has no terminal currents in the bench")
-            listed.append((f"{instance}.{device}", cell, model, on_node))
+            drain = device_nodes[0]
+            if drain in outer:
+                net = outer[drain]
+                drain = ("port", net) if net in top["ports"] else ("net", net)
+            else:
+                drain = ("inner", f"{instance}.{drain}")
+            listed.append((f"{instance}.{device}", cell, model, on_node, drain))
     if not listed:
         raise ValueError(f"no device of {TOP} touches {NODE}")
     return listed
@@ -84,6 +94,21 @@ def probe(copy, path, model, quantity):
     return f"@n.x{copy}.{path}.n{model}[{quantity}]"
 
 
+def deck_node(copy, drain):
+    """The voltage of a drain net in one copy, as an expression of the deck."""
+    kind, name = drain
+    if kind != "port":
+        return f"v(x{copy}.{name})"
+    if name == "vss":
+        return "0"
+    if name in ("vdd", "vout"):
+        return "v(vdd)" if name == "vdd" else f"v(vout_{copy})"
+    match = re.fullmatch(r"([tb])mod(\d)", name)
+    if not match:
+        raise ValueError(f"{TOP} port {name} has no net in the bench")
+    return f"v({copy}_{match[1]}{match[2]})"
+
+
 def unit_state(copy, path, cell):
     """'1' for a unit that is always on, else the test of its trim pin."""
     if cell != "vref_trim":
@@ -95,26 +120,31 @@ def unit_state(copy, path, cell):
     return f"(v({copy}_{side}{bit}) gt v(vdd)/2)"
 
 
-def device_lines(copy, path, cell, model, on_node):
-    """Leakage of one device, and its intended channel current where it is a unit."""
-    name = path.replace(".", "_")
-    terminal = " + ".join(probe(copy, path, model, f"i{letter}e") for letter in on_node)
-    lines = [f"let {copy}_{name}_term = abs({terminal})"]
+def device_lines(copy, path, cell, model, on_node, drain):
+    """Leakage of one device, the top gate current, and the core current of a bottom unit."""
+    name = f"{copy}_{path.replace('.', '_')}"
+    if "d" in on_node:
+        raise ValueError(f"{path}: a drain on {NODE} is not a unit of the core")
+    other = " + ".join(f"abs({probe(copy, path, model, f'i{letter}e')})" for letter in on_node if letter in "gb")
     if "s" not in on_node:
-        lines.append(f"let {copy}_leak = {copy}_leak + {copy}_{name}_term")
-        return lines
-    channel = f"abs({probe(copy, path, model, 'ids')})"
+        return [f"let {copy}_leak = {copy}_leak + {other}"]
+    lines = [f"let {name}_high = v(x{copy}.{NODE}) ge {deck_node(copy, drain)}",
+             f"let {name}_term = abs({name}_high * {probe(copy, path, model, 'ide')}"
+             f" + (1 - {name}_high) * {probe(copy, path, model, 'ise')})"]
+    whole = f"{name}_term + {other}" if other else f"{name}_term"
+    excess = f"abs({name}_term - abs({probe(copy, path, model, 'ids')}))"
+    on_leak = f"{excess} + {other}" if other else f"abs({probe(copy, path, model, 'ibe')})"
     on = unit_state(copy, path, cell)
     if on == "1":
-        lines.append(f"let {copy}_leak = {copy}_leak + abs({copy}_{name}_term - {channel})")
-        if model.endswith("pmos"):
-            lines.append(f"let {copy}_core = {copy}_core + {channel}")
-        return lines
-    lines.append(f"let {copy}_{name}_on = {on}")
-    lines.append(f"let {copy}_leak = {copy}_leak + {copy}_{name}_on * abs({copy}_{name}_term - {channel})"
-                 f" + (1 - {copy}_{name}_on) * {copy}_{name}_term")
+        share, rest = "", ""
+    else:
+        lines.append(f"let {name}_on = {on}")
+        share, rest = f"{name}_on * ", f" + (1 - {name}_on) * ({whole})"
+    lines.append(f"let {copy}_leak = {copy}_leak + {share}({on_leak}){rest}")
+    if "b" not in on_node:
+        lines.append(f"let {copy}_gate = {copy}_gate + {share}{excess}")
     if model.endswith("pmos"):
-        lines.append(f"let {copy}_core = {copy}_core + {copy}_{name}_on * {channel}")
+        lines.append(f"let {copy}_core = {copy}_core + {share}abs({probe(copy, path, model, 'ids')})")
     return lines
 
 
@@ -135,10 +165,13 @@ rsup   supply  vdd  10
 """
 
 METHOD = """
-* Every MOS terminal on vcore is read at the operating point. An on unit's
-* channel current is the core current, and what its vcore terminals carry beyond
-* it is leakage. An off unit's terminals and every gate or well on vcore count
-* whole. The core current is the channel current of the on bottom diodes.
+* Every MOS terminal on vcore is read at the operating point. PSP names the
+* channel terminals by potential, so ide belongs to whichever of drain and
+* source is higher, and the deck picks by the node voltages. The core current
+* is the channel current of the on bottom diodes. Leakage is the bulk current
+* of every on unit, the whole current of every off unit, and every gate on
+* vcore. The source-side gate current of the on top units belongs to the top
+* device itself and is printed apart as gate_pct.
 """
 
 
@@ -154,17 +187,21 @@ def deck(cells):
     text.append(".control\nop\n")
     for copy, _ in COPIES:
         text.append(f"\n* {copy} code\n")
-        text.append(f"let {copy}_leak = 0\nlet {copy}_core = 0\n")
-        for path, cell, model, on_node in listed:
-            text.extend(line + "\n" for line in device_lines(copy, path, cell, model, on_node))
+        text.append(f"let {copy}_leak = 0\nlet {copy}_gate = 0\nlet {copy}_core = 0\n")
+        for path, cell, model, on_node, drain in listed:
+            text.extend(line + "\n" for line in device_lines(copy, path, cell, model, on_node, drain))
         text.append(f"let leak_{copy}_pct = 100 * {copy}_leak / {copy}_core\n")
+        text.append(f"let gate_{copy}_pct = 100 * {copy}_gate / {copy}_core\n")
         text.append(f"let core_{copy}_na = {copy}_core * 1e9\n")
         text.append(f"let ib_na = @n.x{copy}.xbias.xout.nsg13_lv_nmos[ids] * 1e9\n")
-        text.append(f"print leak_{copy}_pct core_{copy}_na ib_na\n")
-    text.append("\n* worst code\nlet leak_pct = leak_low_pct\n")
-    for copy, _ in COPIES[1:]:
-        text.append(f"let leak_pct = leak_pct + (leak_{copy}_pct gt leak_pct) * (leak_{copy}_pct - leak_pct)\n")
-    text.append("print leak_pct\n.endc\n.end\n")
+        text.append(f"print leak_{copy}_pct gate_{copy}_pct core_{copy}_na ib_na\n")
+    text.append("\n* worst code\n")
+    for figure in ("leak", "gate"):
+        text.append(f"let {figure}_pct = {figure}_low_pct\n")
+        for copy, _ in COPIES[1:]:
+            text.append(f"let {figure}_pct = {figure}_pct + ({figure}_{copy}_pct gt {figure}_pct)"
+                        f" * ({figure}_{copy}_pct - {figure}_pct)\n")
+    text.append("print leak_pct gate_pct\n.endc\n.end\n")
     return "".join(text)
 
 

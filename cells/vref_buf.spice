@@ -25,12 +25,12 @@ xm2  out   inn   tail  tail  sg13_hv_pmos  w=8u     l=12.5u  $ weak inversion at
 * ------------------------------------------------------------------------------
 * Mirror load
 * ------------------------------------------------------------------------------
-* V_GS3 is set about 14 mV under V_R at typ (162 against 175 mV) rather than
-* equal to it. The mirror gates tunnel 0.4% (typ) to 1.6% (fast_hot) of the
-* branch current out of mir, and the larger V_DS of xm4 returns that share.
-* The follower error then stays centred over the corners and over I_B.
-xm3  mir   mir   vss   vss   sg13_lv_nmos  w=0.75u  l=165u   $ W/L 0.0045, 124 um2 for offset
-xm4  out   mir   vss   vss   sg13_lv_nmos  w=0.75u  l=165u   $ long against DIBL
+* Thick-oxide mirror with V_GS3 near 0.38 V, well above V_R, so both devices
+* stay saturated at every corner and temperature while I_B moves 20x. An lv
+* mirror sized for V_GS3 = V_R fell under 4 phi_T where I_B is low and hot,
+* and its gates tunnelled up to 1.6% of the branch current out of mir.
+xm3  mir   mir   vss   vss   sg13_hv_nmos  w=20u    l=20u    $ 400 um2 for offset
+xm4  out   mir   vss   vss   sg13_hv_nmos  w=20u    l=20u    $ long, so V_DS4 = V_R costs little
 
 * ------------------------------------------------------------------------------
 * Wire load

@@ -83,7 +83,7 @@ xt001  tdrn0  vss  vcore  vss  sg13_lv_nmos  w=22u  l=0.5u
 * ------------------------------------------------------------------------------
 xib3n  boff3  bmod3  vss  vss  sg13_hv_nmos  w=0.3u  l=1u    $ static pin, leakage only
 xib3p  boff3  bmod3  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
-xjb3n  bon3   boff3  vss  vss  sg13_hv_nmos  w=0.3u  l=1u    $ restores the level at the switches
+xjb3n  bon3   boff3  vss  vss  sg13_hv_nmos  w=0.3u  l=1u    $ bon follows bmod
 xjb3p  bon3   boff3  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
 xib2n  boff2  bmod2  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
 xib2p  boff2  bmod2  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
@@ -99,43 +99,38 @@ xjb0n  bon0   boff0  vss  vss  sg13_hv_nmos  w=0.3u  l=1u
 xjb0p  bon0   boff0  vdd  vdd  sg13_hv_pmos  w=0.3u  l=1u
 
 * ------------------------------------------------------------------------------
-* Bottom switches at vss
+* Bottom switches
 * ------------------------------------------------------------------------------
-* Gate current of an on switch flows out through its own channel to vss,
-* since the diode above it blocks the way back to vcore. Off, three in series
-* put the upper two at negative V_GS, so a bit leaks 14 pA at fs_hot (21 pA
-* with two) and 0.5 pA at typ.
-xsb3a  bdrn3  bon3  bmid3   vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ short L: higher V_T, less leakage
-xsb3b  bmid3  bon3  blow3   vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ minimum gate area
-xsb3c  blow3  bon3  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xsb2a  bdrn2  bon2  bmid2   vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xsb2b  bmid2  bon2  blow2   vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xsb2c  blow2  bon2  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xsb1a  bdrn1  bon1  bmid1   vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xsb1b  bmid1  bon1  blow1   vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xsb1c  blow1  bon1  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xsb0a  bdrn0  bon0  bmid0   vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xsb0b  bmid0  bon0  blow0   vss  sg13_lv_nmos  w=0.15u  l=0.13u
-xsb0c  blow0  bon0  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u
+* A bottom unit is switched at its gate. On, bgate sits at vss and the unit is
+* a diode like those of vref_core. Off, bgate is at vdd, so the unit sits at
+* V_SG of about V_R - vdd and no series switch leaves a floating drain on it.
+xkb3n  bgate3  bon3  vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u  $ on: holds bgate at vss
+xkb3p  bgate3  bon3  vdd  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  $ off: lifts bgate to vdd
+xkb2n  bgate2  bon2  vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xkb2p  bgate2  bon2  vdd  vdd  sg13_lv_pmos  w=0.15u  l=0.13u
+xkb1n  bgate1  bon1  vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xkb1p  bgate1  bon1  vdd  vdd  sg13_lv_pmos  w=0.15u  l=0.13u
+xkb0n  bgate0  bon0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u
+xkb0p  bgate0  bon0  vdd  vdd  sg13_lv_pmos  w=0.15u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * Bottom units, n-well at vcore
 * ------------------------------------------------------------------------------
-xb301  bdrn3  bdrn3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u  $ same unit as vref_core
-xb302  bdrn3  bdrn3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
-xb303  bdrn3  bdrn3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
-xb304  bdrn3  bdrn3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
-xb305  bdrn3  bdrn3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
-xb306  bdrn3  bdrn3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
-xb307  bdrn3  bdrn3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
-xb308  bdrn3  bdrn3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
-xb201  bdrn2  bdrn2  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
-xb202  bdrn2  bdrn2  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
-xb203  bdrn2  bdrn2  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
-xb204  bdrn2  bdrn2  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
-xb101  bdrn1  bdrn1  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
-xb102  bdrn1  bdrn1  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
-xb001  bdrn0  bdrn0  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb301  vss    bgate3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u  $ same unit as vref_core
+xb302  vss    bgate3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb303  vss    bgate3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb304  vss    bgate3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb305  vss    bgate3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb306  vss    bgate3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb307  vss    bgate3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb308  vss    bgate3  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb201  vss    bgate2  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb202  vss    bgate2  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb203  vss    bgate2  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb204  vss    bgate2  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb101  vss    bgate1  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb102  vss    bgate1  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
+xb001  vss    bgate0  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u
 
 * ------------------------------------------------------------------------------
 * Wire and well loads
@@ -149,35 +144,27 @@ xw04  tdrn3  vss  cparasitic  c=2f
 xw05  tcas3  vss  cparasitic  c=3f
 xw06  boff3  vss  cparasitic  c=1f
 xw07  bon3   vss  cparasitic  c=2f
-xw08  bmid3  vss  cparasitic  c=1f
-xw09  blow3  vss  cparasitic  c=1f
-xw10  bdrn3  vss  cparasitic  c=2f
-xw11  toff2  vss  cparasitic  c=2f
-xw12  ton2   vss  cparasitic  c=1f
-xw13  tdrn2  vss  cparasitic  c=2f
-xw14  tcas2  vss  cparasitic  c=3f
-xw15  boff2  vss  cparasitic  c=1f
-xw16  bon2   vss  cparasitic  c=2f
-xw17  bmid2  vss  cparasitic  c=1f
-xw18  blow2  vss  cparasitic  c=1f
-xw19  bdrn2  vss  cparasitic  c=2f
-xw20  toff1  vss  cparasitic  c=2f
-xw21  ton1   vss  cparasitic  c=1f
-xw22  tdrn1  vss  cparasitic  c=2f
-xw23  tcas1  vss  cparasitic  c=3f
-xw24  boff1  vss  cparasitic  c=1f
-xw25  bon1   vss  cparasitic  c=2f
-xw26  bmid1  vss  cparasitic  c=1f
-xw27  blow1  vss  cparasitic  c=1f
-xw28  bdrn1  vss  cparasitic  c=2f
-xw29  toff0  vss  cparasitic  c=2f
-xw30  ton0   vss  cparasitic  c=1f
-xw31  tdrn0  vss  cparasitic  c=2f
-xw32  tcas0  vss  cparasitic  c=3f
-xw33  boff0  vss  cparasitic  c=1f
-xw34  bon0   vss  cparasitic  c=2f
-xw35  bmid0  vss  cparasitic  c=1f
-xw36  blow0  vss  cparasitic  c=1f
-xw37  bdrn0  vss  cparasitic  c=2f
+xw08  bgate3 vss  cparasitic  c=3f
+xw09  toff2  vss  cparasitic  c=2f
+xw10  ton2   vss  cparasitic  c=1f
+xw11  tdrn2  vss  cparasitic  c=2f
+xw12  tcas2  vss  cparasitic  c=3f
+xw13  boff2  vss  cparasitic  c=1f
+xw14  bon2   vss  cparasitic  c=2f
+xw15  bgate2 vss  cparasitic  c=3f
+xw16  toff1  vss  cparasitic  c=2f
+xw17  ton1   vss  cparasitic  c=1f
+xw18  tdrn1  vss  cparasitic  c=2f
+xw19  tcas1  vss  cparasitic  c=3f
+xw20  boff1  vss  cparasitic  c=1f
+xw21  bon1   vss  cparasitic  c=2f
+xw22  bgate1 vss  cparasitic  c=3f
+xw23  toff0  vss  cparasitic  c=2f
+xw24  ton0   vss  cparasitic  c=1f
+xw25  tdrn0  vss  cparasitic  c=2f
+xw26  tcas0  vss  cparasitic  c=3f
+xw27  boff0  vss  cparasitic  c=1f
+xw28  bon0   vss  cparasitic  c=2f
+xw29  bgate0 vss  cparasitic  c=3f
 
 .ends vref_trim

@@ -18,16 +18,48 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 def test_every_terminal_on_the_core_node_is_listed():
     listed = leak_deck.core_terminals(leak_deck.subcircuits(CASES / "good"))
-    terminals = {path: on_node for path, _, _, on_node in listed}
-    assert terminals == {"xcore.xt01": ["s"], "xcore.xb01": ["s", "b"],
-                         "xtrim.xt301": ["s"], "xbuf.xm1": ["g"]}
+    terminals = {path: (on_node, drain) for path, _, _, on_node, drain in listed}
+    assert terminals == {"xcore.xt01": (["s"], ("port", "vdd")), "xcore.xb01": (["s", "b"], ("port", "vss")),
+                         "xtrim.xt301": (["s"], ("inner", "xtrim.tdrn3")), "xbuf.xm1": (["g"], ("inner", "xbuf.mir"))}
+
+
+def test_the_higher_channel_terminal_is_read_as_ide():
+    # PSP reports ide at the higher of drain and source, so the deck must pick
+    # by potential: vcore above the drain reads ide, below it reads ise.
+    text = leak_deck.deck(leak_deck.subcircuits(CASES / "good"))
+    assert "let low_xtrim_xt301_high = v(xlow.vcore) ge v(xlow.xtrim.tdrn3)\n" in text
+    assert ("let low_xtrim_xt301_term = abs(low_xtrim_xt301_high * @n.xlow.xtrim.xt301.nsg13_lv_nmos[ide]"
+            " + (1 - low_xtrim_xt301_high) * @n.xlow.xtrim.xt301.nsg13_lv_nmos[ise])\n") in text
+    assert "let low_xcore_xt01_high = v(xlow.vcore) ge v(vdd)\n" in text
+    assert "let low_xcore_xb01_high = v(xlow.vcore) ge 0\n" in text
 
 
 def test_a_gate_counts_whole_and_a_unit_beyond_its_channel():
     text = leak_deck.deck(leak_deck.subcircuits(CASES / "good"))
-    assert "let low_leak = low_leak + low_xbuf_xm1_term\n" in text
-    assert "abs(low_xcore_xt01_term - abs(@n.xlow.xcore.xt01.nsg13_lv_nmos[ids]))" in text
+    assert "let low_leak = low_leak + abs(@n.xlow.xbuf.xm1.nsg13_hv_pmos[ige])\n" in text
+    assert ("let low_leak = low_leak + (abs(low_xcore_xb01_term - abs(@n.xlow.xcore.xb01.nsg13_hv_pmos[ids]))"
+            " + abs(@n.xlow.xcore.xb01.nsg13_hv_pmos[ibe]))\n") in text
     assert "let low_xtrim_xt301_on = (v(low_t3) gt v(vdd)/2)" in text
+
+
+def test_an_on_top_unit_leaks_its_bulk_and_an_off_one_all():
+    text = leak_deck.deck(leak_deck.subcircuits(CASES / "good"))
+    assert "let low_leak = low_leak + (abs(@n.xlow.xcore.xt01.nsg13_lv_nmos[ibe]))\n" in text
+    assert ("let low_leak = low_leak + low_xtrim_xt301_on * (abs(@n.xlow.xtrim.xt301.nsg13_lv_nmos[ibe]))"
+            " + (1 - low_xtrim_xt301_on) * (low_xtrim_xt301_term)\n") in text
+
+
+def test_a_drain_on_the_core_node_fails():
+    with pytest.raises(ValueError, match="not a unit of the core"):
+        leak_deck.device_lines("low", "xcore.xd01", "vref_core", "sg13_lv_nmos", ["d"], ("port", "vss"))
+
+
+def test_top_gate_current_is_kept_apart():
+    text = leak_deck.deck(leak_deck.subcircuits(CASES / "good"))
+    gate = [line for line in text.splitlines() if line.startswith("let low_gate = low_gate")]
+    assert gate == ["let low_gate = low_gate + abs(low_xcore_xt01_term - abs(@n.xlow.xcore.xt01.nsg13_lv_nmos[ids]))",
+                    "let low_gate = low_gate + low_xtrim_xt301_on * "
+                    "abs(low_xtrim_xt301_term - abs(@n.xlow.xtrim.xt301.nsg13_lv_nmos[ids]))"]
 
 
 def test_only_bottom_channels_make_the_core_current():
@@ -38,9 +70,12 @@ def test_only_bottom_channels_make_the_core_current():
 
 def test_worst_code_takes_the_larger_share():
     text = leak_deck.deck(leak_deck.subcircuits(CASES / "good"))
-    worst = [line for line in text.splitlines() if line.startswith("let leak_pct")]
-    assert worst[0] == "let leak_pct = leak_low_pct"
-    assert all("gt leak_pct" in line for line in worst[1:]) and len(worst) == 3
+    for figure in ("leak", "gate"):
+        worst = [line for line in text.splitlines() if line.startswith(f"let {figure}_pct")]
+        assert worst[0] == f"let {figure}_pct = {figure}_low_pct"
+        assert worst[1] == (f"let {figure}_pct = {figure}_pct + ({figure}_nominal_pct gt {figure}_pct)"
+                            f" * ({figure}_nominal_pct - {figure}_pct)")
+        assert len(worst) == 3 and "high" in worst[2]
 
 
 # ------------------------------------------------------------------------------

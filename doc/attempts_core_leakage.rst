@@ -1,43 +1,58 @@
-==========================================
+==============================================
 Attempts on core leakage, trimmed 2T reference
-==========================================
+==============================================
 
-The core leakage row (at most 1% of the core current at every corner) is
-missed by the first cut. Each attempt below is one change to the top units'
-cascodes, run on vref_core and vref_trim alone (operating point, copies of the
-two cells with the cascode size substituted, schematic). The attempts are not
-three attempts in the sense of an out-of-reach row: the row stays pending, and
-the next design step redesigns the top side.
+1. Row and measurement
+======================
 
-1. Attempts
+The core leakage row holds junction, trim-switch and buffer-input leakage at
+vcore to at most 1% of the core current at every corner. The leak bench reads
+every MOS terminal on vcore at the operating point for the codes 0 (lowest
+current), nominal and 255, and prints the worst. The on top units' own
+source-side gate current is printed apart as gate_pct, because it belongs to
+the top device.
+
+Every figure below was run with the leak bench as committed with the
+gate-switched bottom units (`signoff sim signoff/vref.toml leak --corner
+CORNER --samples 0`, schematic), on a copy of the project in which only
+cells/vref_trim.spice was replaced by the version named. The worst code was
+code 0 in every case.
+
+2. Attempts
 ===========
 
-The table below gives, for each cascode, the top device's drain voltage above
-vcore (cascode drop), the current that one off top unit draws from vcore at
-code 0, and the core current of one top unit.
+The attempts are listed below with the worst leakage share at three corners.
 
-=============================  =========  ===============  ===================  ================
-Cascode (per top unit)         Corner     Cascode drop     Off unit draw        Top unit current
-=============================  =========  ===============  ===================  ================
-sg13_lv_nmos 132/3 um (cut)    typ        91 mV            1.41 pA              20.8 pA
-sg13_lv_nmos 132/3 um (cut)    slow_cold  97 mV            0.16 pA              0.59 pA
-sg13_lv_nmos 132/3 um (cut)    fast_hot   88 mV            18.0 pA              1009 pA
-sg13_lv_nmos 44/1 um           typ        59 mV            0.38 pA              19.1 pA
-sg13_lv_nmos 44/1 um           slow_cold  60 mV            0.054 pA             0.48 pA
-sg13_lv_nmos 22/0.5 um         typ        33 mV            0.16 pA              17.1 pA
-sg13_lv_nmos 22/0.5 um         slow_cold  28 mV            0.025 pA             0.41 pA
-sg13_hv_nmos 22/0.5 um         typ        0.7 mV           (core collapsed)     0.15 pA
-=============================  =========  ===============  ===================  ================
+====  ==========================================================  ========  =========  ========
+No.   Trim array                                                  typ       slow_cold  fs_hot
+====  ==========================================================  ========  =========  ========
+1     top units switched by two lv PMOS at vdd, above their       12.0 %    68.4 %     10.3 %
+      cascodes; bottom units switched by two lv NMOS at vss
+2     one lv NMOS switch per top bit between cascodes and top     2.25 %    9.66 %     3.03 %
+      units; three lv NMOS in series under each bottom bit
+3     as 2, with each bottom unit switched at its gate by an lv   1.40 %    9.51 %     0.85 %
+      inverter (gate at vss on, at vdd off)
+4     as 3, with the gates of an off top bit released from vss    rejected  rejected   rejected
+====  ==========================================================  ========  =========  ========
 
-2. Findings
+3. Findings
 ===========
 
-The draw of an off unit scales with the gate area of its cascode, so a smaller
-cascode helps, but the top device then leaves saturation (4 phi_T is 103 mV at
-27 C). The hv cascode has too high a threshold to pass the top current with its
-gate at vss, so vcore falls to about 15 mV. At slow_cold, fifteen off units of
-the cut draw about 2.4 pA against a core current of about 7 pA at code 0, so
-the gate current of the top side, and not junction leakage, sets the row there.
-The remedy lies in the top side itself: fewer, shorter top units with more
-current per um2 of gate, or an off state that does not leave thin-oxide gate
-area hanging on vcore.
+In attempt 1 the cascodes of an off top bit floated with their 396 um2 gates
+at vss and their channels held near vcore by the off top units, so each off
+unit drew their gate current from vcore. In attempt 2 each off bottom stack
+leaked into its floating diode (0.5 pA at typ, 14 pA at fs_hot). Attempt 3
+removes both paths, and what remains at code 0 is the overlap tunnelling of the
+fifteen off top units themselves (gate at vss, source at vcore, about 0.15 pA a
+unit at typ and 0 C). It does not depend on channel length and moves far less
+with temperature than the subthreshold core current, which is about 5 pA at
+slow_cold, so the share is largest there. At the nominal code the same array gives 0.08% at typ.
+
+Attempt 4 left the gate node of an off bit with only femtoampere paths to either
+rail. The operating point at slow_cold then settled with vcore at 229 mV and
+the off units carrying 51 pA, so the state of the cell was set by leakage
+balances that neither the simulator nor silicon can hold. It was not kept.
+
+The row stays pending. A top unit with more channel current per um of width
+(a longer channel, whose threshold is lower in this kit, or a lower V_R) is the
+remaining lever, and it changes the core's design point.

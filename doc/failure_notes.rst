@@ -1,76 +1,104 @@
-=========================================
+==========================================
 Design failure notes, trimmed 2T reference
-=========================================
+==========================================
 
-Each note below records a failure met while the schematic was built, its
+Each note below records a failure met while the schematic was built, with its
 cause and the fix taken. A note whose fix is not in place says so, and its row
-stands in signoff/pending.
+stands in signoff/pending. Figures are schematic.
 
 1. Thin-oxide input pair loads the core node
 ============================================
 
 The first buffer cut used a narrow, long sg13_lv_pmos input pair, as planned.
-Its gate current into inp was about 0.1 pA per um2 of gate at typ and 0.7 pA
-per um2 at fast_hot, and an lv pair of the size that the offset needs draws
-0.25 pA at slow_cold and 5 pA at fast_hot from vcore. Against a core current of
-a few picoamperes at slow_cold this is several percent. The pair is now
-sg13_hv_pmos 8/12.5 um. The hv card of the kit has no gate tunnelling, so the
-figure of zero input current is a model figure. The plan's rule of W at most
-0.5 um for the pair is not followed, because offset and not tunnelling then
-sets the pair.
+An lv pair of the size that the offset needs draws 0.25 pA at slow_cold and
+5 pA at fast_hot from vcore, several percent of the core current at
+slow_cold. The pair is sg13_hv_pmos 8/12.5 um. The kit's hv card has no gate
+tunnelling, so the input current of zero is a model figure. The plan's rule of
+W at most 0.5 um for the pair is not followed, because offset and not
+tunnelling then sets the pair.
 
-2. Planned mirror ratio misses the core voltage
-===============================================
+2. Mirror sized for V_GS3 = V_R drifts with the bias current
+============================================================
 
-The plan sized the buffer mirror at W/L 0.01 to 0.02 so that V_GS3 equals V_R.
-At a 3 nA tail that W/L gives V_GS3 of about 132 mV, which matched neither the
-first V_R estimate (60 mV) nor the core as built (175 mV at typ). The mirror is
-now 0.75/165 um (W/L 0.0045). Its gate current (0.4% of the branch at typ,
-1.6% at fast_hot) raises vout, so V_GS3 is set about 14 mV under V_R, where
-the follower error stays centred over corners and over I_B within a factor
-of 2.
+The buffer mirror was first an lv NMOS sized so that V_GS3 equals V_R at the
+nominal tail (0.75/165 um). The bias current of the tunnelling generator
+falls with temperature (0.64 nA at 0 C to 0.26 nA at 70 C at typ) and is
+0.14 nA at fs_hot. V_GS3 then fell from 186 mV to 107 mV over 5 to 65 C at typ,
+and to 63 mV at fs_hot, under 4 phi_T, so the follower error reached -1.4 mV at
+65 C and 7.4 mV at fs_hot (function row, limit 5 mV). Its curvature set the
+trimmed TC (405 ppm/C at slow_cold). The mirror is now sg13_hv_nmos 20/20 um
+with V_GS3 near 0.38 V, so both devices stay saturated everywhere and only their
+output conductance sees the V_DS difference. The follower error is under
+0.2 mV at every corner and the loop gain rose from 40 to about 59 dB.
 
 3. Off top trim units draw from the core node
 =============================================
 
-With tmod at 0000, the fifteen top units and their lv cascodes float between
-vcore and their open vdd-side switches. The cascode gates (132/3 um, gate at
-vss) and the top gates tunnel from the floating channel, which is held near
-vcore, so each off unit draws 1.2 to 1.4 pA from vcore at typ and 0.16 pA at
-slow_cold. At code 0 this is about 9% of the core current at typ, against the
-1% limit of core leakage. This fault is not fixed. Smaller lv cascodes cut
-the draw 4 to 9 times but shrink the top device's drain voltage to 33 to 59 mV,
-and an hv cascode with its gate at vss can't pass the top current, so vcore
-collapses to 15 mV. The attempts are recorded in doc/attempts_core_leakage.rst.
+The first trim array switched each top bit with two lv PMOS at vdd, above its
+cascodes. An off bit left its cascodes floating, and their 396 um2 gates at vss
+tunnelled from a channel held near vcore by the off top units, so code 0 had
+12% leakage at typ, C_vcore reached 4.4 pF, and no code had a negative TC. The
+switch is now one lv NMOS between the cascodes, whose drains stay at vdd, and
+the top units. The leakage attempts are recorded in
+doc/attempts_core_leakage.rst.
 
-4. Cascode drain tunnelling sets the core's supply current
+4. Off bottom stacks leak into their diodes
+===========================================
+
+Each bottom bit was switched by stacked lv NMOS at vss. Off, the lowest device
+sits at V_GS = 0 and the stack leaked 21 pA (two high) or 14 pA (three high) a
+bit at fs_hot into the floating diode, 2.2% of the core current at code 0. Each
+bottom unit is now switched at its gate by an lv inverter. On, the gate sits at
+vss and the unit is a diode like those of vref_core. Off, the gate is at vdd and
+the hv PMOS sits at V_SG of about V_R - vdd.
+
+5. Off top units tunnel at their overlap
+========================================
+
+With 3 and 4 fixed, code 0 still has 1.40% leakage at typ and 9.5% at
+slow_cold. The fifteen off top units keep their gates at vss and their sources
+at vcore, and each tunnels about 0.15 pA at typ through its overlap, nearly
+independent of channel length, while the core current at slow_cold is about
+5 pA. This fault is not fixed. It needs more channel current per um of top
+width.
+
+6. Leakage bench read the wrong PSP terminal
+============================================
+
+PSP names the channel terminals by potential, so for a device whose netlist
+drain sits below its source, ide is the current at the netlist source. The
+first leak bench read ise for every unit and missed the current of off top
+units, whose floating drains sit just below vcore. It reported 0.07% at typ for
+code 0, a case that lowered V_R by 1 mV at 0 C. The bench now picks ide or ise by
+the node voltages, and a test checks the choice in both orders.
+
+7. Cascode drain tunnelling sets the core's supply current
 ==========================================================
 
-The core's twelve lv cascodes have their drains at vdd and their gates at vss,
-so 1.2 V lies across their drain overlap. Their tunnelling current is about
-1.8 nA at typ, against a core current of about 0.22 nA at code 0. The supply
-current row at typ keeps wide margin, so this is not fixed in the first cut.
-It is the main share of the core's supply current at typ and slow_cold.
+The 27 lv cascodes have their drains at vdd and their gates at vss, so 1.2 V
+lies across their drain overlap, and they draw about 0.15 nA each from vdd at
+typ. Core and trim take 4.2 to 4.5 nA at typ against a core current of 0.23 to
+0.52 nA. The current does not reach vcore and the typ supply-current row keeps
+its margin, so this is not fixed in the first cut.
 
-5. Bias start-up timed from the start of the ramp
+8. Bias start-up timed from the start of the ramp
 =================================================
 
 The first bias start-up measurement counted from t = 0. For the 10 ms ramp no
 bias can settle before its supply does, so the figure was the ramp time and
 said nothing about the start-up. Settling is now counted from the end of each
-ramp (model/post.py, bias_start), and the settled value comes from the
-operating point, so a record that stays at its stuck value fails.
+ramp, and the settled value comes from the operating point, so a record that
+stays at a stuck value fails.
 
-6. Seed option after the corner header is ignored
+9. Seed option after the corner header is ignored
 =================================================
 
 A mismatch run whose deck set `.option seed=N` after the corner header kept
-the header's seed, so every sample drew the same devices. A sample's seed must
-be the first one that the deck sets. The benches leave the seed to the
-sign-off header.
+the header's seed, so every sample drew the same devices. The benches leave the
+seed to the sign-off header.
 
-7. Loop break loads the buffer output
-=====================================
+10. Loop break loads the buffer output
+======================================
 
 The loop bench first closed the DC loop through 1 GH. At 1 Hz that is 6 MOhm,
 far below the output resistance of a nanoampere OTA, so gain_db read near

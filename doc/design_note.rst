@@ -1,0 +1,322 @@
+==============================================
+Design note: 2T core of the trimmed reference
+==============================================
+
+1. Core as drawn
+================
+
+The core is a two-transistor reference. A gate-grounded sg13_lv_nmos (the top device) feeds its
+subthreshold current into a diode-connected sg13_hv_pmos (the bottom device), and vcore settles
+where the two currents are equal. vref_core holds 12 top units of 22 um / 0.5 um, each under an
+sg13_lv_nmos cascode of 132 um / 3 um with its gate at vss, and 12 bottom units of 5 um / 0.4 um
+with the n-well at vcore, which is their source. vref_trim adds 8, 4, 2 and 1 top units of the same
+structure, with one lv NMOS switch per bit between the cascodes and the top units, and 8, 4, 2 and 1
+bottom units, each switched at its gate by an lv inverter (section 7).
+
+The figures of core and trim together (operating point and DC temperature sweep of the two cells
+alone, schematic, typ) are listed below. Codes are written tmod/bmod, and the TC is the end-point
+slope from 0 to 70 C. The supply current includes the drain tunnelling of the cascodes, and the
+core current is the channel current of the bottom units (leak bench, typ).
+
+==========================  ======================  ==============================
+Quantity                    Condition               Value
+==========================  ======================  ==============================
+V_R                         code 8/8                175.9 mV
+TC, 0 to 70 C               code 0/0                +75 ppm/C
+TC, 0 to 70 C               code 0/15               -243 ppm/C
+TC, 0 to 70 C               code 15/0               +263 ppm/C
+TC, 0 to 70 C               code 15/15              +0.5 ppm/C
+Supply current, core+trim   all codes               4.2 to 4.5 nA
+Core current                codes 0/0 and 15/15     0.23 and 0.52 nA
+Supply current, core+trim   slow_cold, all codes    0.51 to 0.52 nA
+Supply current, core+trim   fast_hot, all codes     45 to 60 nA
+==========================  ======================  ==============================
+
+The plan budgets 0.2 to 0.5 nA for the core at typ, which the core current meets. Section 8 states
+where the cells depart from the plan.
+
+2. Operating point and zero-TC condition
+========================================
+
+In weak inversion the top device, with gate and bulk at vss and source at vcore, and the bottom
+diode, with its well at its source, carry
+
+.. code-block:: text
+
+   I_top    = I_S,top    * exp(-V_T,top / (n_t phi_T) - V_R / phi_T)
+   I_bottom = I_S,bottom * exp((V_R - V_T,bottom) / (n_b phi_T))
+
+Setting the two equal gives
+
+.. code-block:: text
+
+   V_R = n_b/(n_b + 1) * (V_T,bottom/n_b - V_T,top/n_t + phi_T ln(I_S,top / I_S,bottom))
+
+which is the plan's equation,
+V_R = (V_T,bottom - V_T,top)/(n + 1) + n/(n + 1) phi_T ln(I_S,top/I_S,bottom),
+when n_t = n_b = n. With V_T taken at a current density I_0 per square on both devices,
+I_S = I_0 W/L, so the log term is the width ratio r = (W/L)top / (W/L)bottom.
+
+The ratio sets the temperature coefficient and the device pair sets V_R. With n constant,
+dV_R/dT = 0 gives
+
+.. code-block:: text
+
+   ln r_0 = -(q/k) * d/dT (V_T,bottom/n_b - V_T,top/n_t)
+   V_R0   = n_b/(n_b + 1) * (V_T,bottom/n_b - V_T,top/n_t) extrapolated to 0 K
+
+The kit's n changes by up to 3% over 0 to 70 C, which moves r_0 by a large factor. The ratio in
+this note is therefore found from V_R(0 C) = V_R(70 C), with V_T and n taken at both temperatures.
+For hvp 0.4 under lvn 0.5 this gives V_R = 161.7 mV + 13.98 mV ln r at 0 C and
+160.4 mV + 17.73 mV ln r at 70 C, so ln r_0 = 0.35 and r_0 = 1.4. Note that r_0 depends
+exponentially on a small slope difference. An error of 0.1 mV/K in dV_T/dT moves r_0 by a
+factor of about 2, so the ratio must come from simulation and the trim must cover the rest.
+
+3. Device thresholds
+====================
+
+V_T is the gate voltage at which the drain current is 1 nA x W/L (constant-current method, deep in
+weak inversion for every device, so the exponential law holds down to the operating point), and n is
+taken from the slope of ln I_D at that point. Every device is one unit (22 um for the top, 5 um for
+the bottom), because the kit's lv NMOS current per um depends on the finger width far beyond the
+narrow-width range. At V_GS = 0 and L = 0.5 um it is 0.25, 0.58, 2.45 and 3.47 times the 22 um
+figure (1.04 nA/um) at 2, 10, 100 and 264 um. The ratio is therefore a ratio of unit counts, and the
+sweeps build every device of whole fingers of the unit width. Tops are measured at V_DS = 1.0 V with
+source and bulk at vss, as in the bare pair. Diodes are measured at V_DS = V_GS, PMOS wells at their
+source.
+
+The extracted values at typ are listed below (V_T in mV, magnitude for PMOS).
+
+==========  =======  =====  =======  =====  =======  =====  ===========
+Device      V_T 0 C  n 0 C  V_T 27   n 27   V_T 70   n 70   dV_T/dT
+                                                            (mV/K)
+==========  =======  =====  =======  =====  =======  =====  ===========
+lvn 0.5     58.4     1.233  20.8     1.229  -41.5    1.227  -1.426
+lvn 1       31.6     1.214  -5.9     1.211  -68.2    1.212  -1.427
+lvn 2       14.4     1.205  -23.0    1.204  -85.3    1.207  -1.424
+lvn 5       -2.1     1.201  -39.4    1.201  -101.6   1.206  -1.421
+lvp 5       223.3    1.202  192.7    1.210  139.6    1.220  -1.196
+lvp 0.13    271.9    1.409  238.8    1.391  182.8    1.365  -1.273
+hvn 0.45    464.8    1.342  431.2    1.350  372.9    1.372  -1.312
+hvp 0.4     467.5    1.462  424.3    1.474  349.8    1.497  -1.681
+==========  =======  =====  =======  =====  =======  =====  ===========
+
+The name gives the device and its length in um (lvn sg13_lv_nmos, lvp sg13_lv_pmos,
+hvn sg13_hv_nmos, hvp sg13_hv_pmos). These thresholds sit far below the process specification's
+figures because they are taken at 1 nA per square rather than near strong inversion.
+
+.. figure:: pair_vt.png
+
+   V_T(T) and n of the candidate devices. Run: benches/pair_sweep.py, schematic, typ.
+
+4. Candidate pairs
+==================
+
+Each pair was swept over 25 width ratios from 0.001 to 1000 (whole units, within 1%) with the top
+drain at vdd (1.2 V), and r_0 is the ratio at which V_R(70 C) = V_R(0 C). The pair was then built at
+r_0 with 12 top units (264 um) and simulated at typ, slow_cold and fast_hot. C_vcore is taken from
+the admittance at vcore at 100 Hz (typ), with the bottom n-well added for PMOS at 0.24 fF/um2 of
+well, since the MOS model has no well junction. The floor is the slow_cold current of the lowest
+code, taken as 12/20 of the mid-code current, divided by C_vcore.
+
+The results are listed below (V_R at 27 C, box TC at r_0 over 0 to 70 C, currents in nA at typ,
+slow_cold and fast_hot).
+
+==============  ========  =====  =====  =====  =====  =====  =====  =====  ======  =====  =====
+Top             Bottom    r_0    r_0    V_R0   V_R0   Box    I typ  I sc   I fh    C_vc   Floor
+                          eq.    sim.   eq.    sim.   TC                           (pF)   (pA/
+                                        (mV)   (mV)   ppm/C                               pF)
+==============  ========  =====  =====  =====  =====  =====  =====  =====  ======  =====  =====
+lvn 0.5         lvp 5     0.175  0.111  53.3   51.7   60     47.6   1.81   1329    320    3
+lvn 0.5         lvp 0.13  0.029  0.013  37.0   32.7   147    93.8   1.93   3036    7.24   160
+lvn 0.5         hvn 0.45  0.22   0.248  151.3  158.1  26     1.32   0.058  58.2    1.03   34
+lvn 0.5         hvp 0.4   1.47   1.92   167.4  180.2  8      0.76   0.047  26.7    0.35   81
+lvn 1           lvp 5     0.141  0.100  62.1   61.3   50     37.5   1.67   951     176    6
+lvn 1           lvp 0.13  0.025  0.015  47.2   44.7   124    68.4   1.59   2090    3.39   281
+lvn 1           hvn 0.45  0.176  0.181  160.5  165.1  27     1.14   0.057  44.6    0.75   45
+lvn 1           hvp 0.4   1.17   1.41   176.9  186.9  13     0.67   0.046  20.7    0.29   95
+lvn 2           lvp 5     0.133  0.102  69.1   68.9   43     24.1   1.22   563     86.5   8
+lvn 2           lvp 0.13  0.025  0.016  55.3   53.7   107    41.9   1.08   1201    1.61   404
+lvn 2           hvn 0.45  0.164  0.161  167.7  171.1  29     0.85   0.052  28.4    0.50   62
+lvn 2           hvp 0.4   1.10   1.17   184.3  192.4  19     0.55   0.044  14.0    0.24   109
+lvn 5           lvp 5     0.133  0.110  76.6   77.2   39     12.0   0.70   252     32.0   13
+lvn 5           lvp 0.13  0.026  0.019  64.0   63.3   93     19.7   0.59   520     0.67   528
+lvn 5           hvn 0.45  0.164  0.149  175.5  177.7  33     0.58   0.046  14.7    0.31   88
+lvn 5           hvp 0.4   1.09   1.06   192.4  197.9  30     0.42   0.041  7.9     0.20   123
+lvn 0.5, casc.  hvp 0.4   1.47   3.52   167.4  176.0  23     1.97   0.229  26.0    0.32   425
+==============  ========  =====  =====  =====  =====  =====  =====  =====  ======  =====  =====
+
+The last row is the cells' own unit, with the 132 um / 3 um cascode under each top unit. The hv
+pairs meet both the V_R window (0.08 to 0.20 V) and the current floor (10 pA/pF). No lv PMOS pair
+reaches 80 mV, because its threshold exceeds the top's by only about 0.2 V at 1 nA per square. The
+long lv PMOS also needs a bottom 9 to 10 times larger in squares than the top, which puts 30 to 320
+pF on vcore.
+
+The cells themselves, with their wire and well loads, give the figures below (typ, 0 to 70 C,
+r from the unit counts, currents at typ, slow_cold and fast_hot).
+
+===============  =====  =======  ========  =====  ======  ======  =====  ========
+Circuit          r      V_R      End-pt.   Box    I typ   I sc    I fh   C_vcore
+                        (mV)     TC ppm/C  TC     (nA)    (nA)    (nA)   (pF)
+===============  =====  =======  ========  =====  ======  ======  =====  ========
+vref_core        3.52   176.0    +0.9      22     1.97    0.229   26.0   0.45
+core+trim 0/0    3.52   175.8    +75       88     4.17    0.509   45.2   1.27
+core+trim 0/15   1.56   162.7    -243      243    4.31    0.512   52.7   1.23
+core+trim 8/8    3.52   175.9    +22       40     4.32    0.512   53.1   1.13
+core+trim 15/0   7.92   189.1    +263      263    4.26    0.511   49.9   1.02
+core+trim 15/15  3.52   176.0    +0.5      22     4.45    0.515   60.2   1.01
+===============  =====  =======  ========  =====  ======  ======  =====  ========
+
+The currents in this table are supply currents. The lowest-current code of the cells (0/0) gives
+0.509 nA / 1.27 pF = 402 pA/pF at slow_cold on this measure. On the core current alone (4.9 pA at
+slow_cold, code 0/0, leak bench) it gives about 4 pA/pF, which is under the floor of 10 pA/pF. The
+startup bench measures the settling that follows (4.4 ms at slow_cold, limit 20 ms).
+
+5. Width and length sweeps
+==========================
+
+The width-ratio sweep under the lvn 0.5 top is plotted below with the V_R equation beside it. The
+equation follows the hv curves within about 100 ppm/C near r_0 and drifts away from them far from
+it. It places r_0 within a factor 1.3 of the simulated one on every bare hv pair, and within a
+factor 2.2 on the lv PMOS pairs, whose diodes run at V_R of 1.3 to 3 phi_T, where the drain term
+1 - exp(-V_DS/phi_T) is not negligible.
+Near r_0 of hvp 0.4, V_R rises by about 37 mV per decade of ratio and the TC by about 300 ppm/C
+per e-fold of ratio.
+
+.. figure:: pair_ratio.png
+
+   End-point TC over 0 to 70 C against width ratio, lvn 0.5 top. Run: benches/pair_sweep.py,
+   schematic, typ.
+
+The length sweep is plotted below. A longer top lowers r_0 slightly, raises V_R0 by 10 to 30 mV from
+0.5 um to 5 um and lowers the current at a given width (0.76 to 0.42 nA over hvp). It also raises
+the box TC left at r_0 from 8 to 30 ppm/C over hvp. The equation agrees with the length sweep within
+the same factor 1.3 for the hv bottoms.
+
+.. figure:: pair_length.png
+
+   Zero-TC ratio and V_R at zero TC against top length. Run: benches/pair_sweep.py, schematic, typ.
+
+The cascode moves r_0 of the lvn 0.5 / hvp 0.4 pair from 1.92 to 3.52 at nearly the same V_R (176
+against 180 mV). It takes the top's V_DS from about 1 V to 91 mV (vref_core, typ, 27 C), and the
+DIBL of the 0.5 um top then changes both its current and its threshold slope. The equation,
+extracted at V_DS = 1.0 V, does not see this, so the cascoded ratio is taken from the sweep.
+
+6. Choice of pair
+=================
+
+The analysis favours the hv PMOS bottom that the cells use. Of the pairs that meet the window and
+the floor, hvp 0.4 carries the least current at a given top width, puts the least capacitance on
+vcore (0.20 to 0.35 pF at 264 um of top) and leaves the smallest curvature (8 ppm/C box at the 0.5
+um top). Its V_R0 of 176 to 198 mV lies in the upper half of the window, and a 5 um top reaches 198
+mV, so the corner spread can cross 0.20 V there. The 0.5 um top, cascoded as in the cells, keeps V_R
+at 176 mV. hv NMOS is the fallback pair, with V_R0 of 158 to 178 mV near mid-window, but it carries
+1.4 to 1.7 times the current and up to three times the capacitance at the same top width. The lv
+PMOS diodes are rejected on V_R.
+
+The pair used in the cells (hvp 0.4 under a cascoded lvn 0.5 at r = 3.52) is therefore kept, and its
+ratio agrees with the simulated zero-TC ratio of that structure (TC +0.9 ppm/C for vref_core alone).
+
+7. Trim array
+=============
+
+A trim bit connects its units without placing a switch on vcore. Each top bit keeps the cascodes
+of its units with their drains at vdd, and one lv NMOS switch (0.15 um / 0.13 um) sits between the
+cascode sources and the top units' drains. Each bottom unit is switched at its gate by an lv
+inverter (0.15 um / 0.13 um). On, its gate sits at vss, so it is a diode like the units of
+vref_core. Off, its gate is at vdd and the hv PMOS sits at V_SG of about V_R - vdd. The pins reach
+the switches through thick-oxide inverters, so no thin-oxide gate sees vdd against a node near
+vcore.
+
+The first cut switched the top units with two stacked lv PMOS between vdd and the cascode drains,
+and the bottom units with stacked lv NMOS at vss. An off top bit then left its cascodes floating,
+and their gates (396 um2 each, at vss) tunnelled from a channel held near vcore by the off top
+units. Code 0/0 had 12% leakage at typ, C_vcore reached 4.4 pF, and the off units added about
++390 ppm/C, so no code had a negative TC. An off bottom stack leaked 14 to 21 pA a bit into its
+floating diode at fs_hot. With the present array the TC follows the width ratio on both sides of
+zero at every corner (core and trim alone, 0 to 70 C, code 0/15 from -88 ppm/C at fs_hot to
+-267 ppm/C at sf_hot, code 15/0 from +263 ppm/C at typ to +365 ppm/C at fs_hot).
+
+Codes 0/0 and 15/15 have the same ratio but differ by 75 ppm/C at typ, and code 0/0 sits 1 mV
+under code 15/15 at 0 C. The fifteen off top units keep their gates at vss and their sources at
+vcore, and each tunnels about 0.15 pA through its overlap. At code 0 this is 1.4% of the core
+current at typ and 9.5% at slow_cold, which misses the core leakage row (doc/attempts_core_leakage.rst).
+The production search picks codes with most top bits on (11/11 at typ), where the share is 0.25%.
+At slow_cold and sf_hot the search picks bmod = 15, so those corners sit at the edge of the bottom
+range, and mismatch can push a part past it.
+
+8. Departures from the plan
+===========================
+
+The cells depart from the plan in the places listed below, with the reason and the rows that they
+put at risk.
+
+========================  ====================  ======================  ===========================
+Item                      Plan                  Cells (schematic)       Rows at risk
+========================  ====================  ======================  ===========================
+Supply current of core    0.2 to 0.5 nA         4.2 to 4.5 nA           supply current at every
+and trim, typ                                                           corner (stretch, 100 nA),
+                                                                        typ total target 6 nA
+Supply current of core    about 18x typ         45 to 60 nA             supply current at every
+and trim, fast_hot                                                      corner (stretch, 100 nA)
+Core current, slow_cold   at least 10 pA per    4.9 pA at code 0/0,     start-up at slow_cold
+                          pF of C_vcore         C_vcore 1.27 pF         (4.4 ms against 20 ms)
+Top gate current,         part of the 0.3%      5.2% of the core        printed apart as gate_pct,
+slow_cold                 leakage budget        current (nominal code)  model agreement at 0 C
+Buffer mirror             V_GS3 = V_R,          hv NMOS 20/20 um,       none found, follower error
+                          lv NMOS               V_GS3 near 0.38 V       under 0.2 mV at every corner
+========================  ====================  ======================  ===========================
+
+The core current itself (bottom channel current, 0.23 to 0.52 nA at typ) is within the plan. The
+supply current is about ten times the plan because the 27 lv cascodes have their drains at vdd and
+their gates at vss, so 1.2 V lies across their drain overlap, and their tunnelling (about 0.15 nA
+each at typ) is drawn from vdd. It does not reach vcore. Smaller cascodes would cut it, but they
+shrink the top device's drain voltage (33 to 59 mV against 91 mV). The typ supply-current row
+(40 nA) keeps its margin.
+
+At slow_cold the top units carry 0.39 pA each, and their source-side overlap current is about 5% of
+that. The leak bench prints this share as gate_pct beside leak_pct, because it belongs to the top
+device and is present in every 2T core of this pair. It moves V_R and its curvature at the cold end,
+which the trim and the model must absorb. A top device with more current per um of width is the
+remedy, and it belongs to the corner work.
+
+The plan set the buffer mirror to V_GS3 = V_R. The tunnelling bias current falls with temperature
+(0.64 to 0.26 nA over 0 to 70 C at typ), so an lv mirror sized that way dropped under 4 phi_T at
+the hot end and at fs_hot, where the follower error reached 7.4 mV. The hv mirror keeps both
+devices saturated with V_GS3 of 0.23 to 0.44 V over the corners, and the follower error is 0.02 to
+0.15 mV.
+
+9. Simulator tolerance
+======================
+
+The sign-off runs use abstol = 1e-15 A and gmin = 1e-15 S. With both set to 1e-16 (a copy of
+signoff/vref.toml, schematic), the figures below were run again and did not move in their printed
+digits. The last column gives each figure's margin to its limit.
+
+==================  =========  ==============  ==============  ============
+Figure              Corner     1e-15           1e-16           Margin
+==================  =========  ==============  ==============  ============
+follow_mv           typ        0.0771 mV       0.0771 mV       1.92 mV
+follow_mv           slow_cold  0.0848 mV       0.0848 mV       4.92 mV
+idd_na              typ        8.3309 nA       8.3309 nA       31.7 nA
+ls_pct_per_v        typ        0.18345 %/V     0.18345 %/V     0.82 %/V
+pm_deg              typ        78.465 deg      78.465 deg      28.5 deg
+settle_ms           typ        0.70154 ms      0.70154 ms      19.3 ms
+settle_ms           slow_cold  4.43689 ms      4.43689 ms      15.6 ms
+start_ms            typ        0.83409 ms      0.83409 ms      4.17 ms
+leak_pct            typ        1.3982 %        1.3982 %        (missed)
+leak_pct            slow_cold  9.5061 %        9.5061 %        (missed)
+tc_ppm_per_c        typ        29.733 ppm/C    29.733 ppm/C    120 ppm/C
+==================  =========  ==============  ==============  ============
+
+10. Reproduction
+================
+
+The figures of sections 1 to 6 and the cells' table are printed by ``python3 benches/pair_sweep.py OUTDIR`` (``make
+note`` writes to build/note), which writes its own decks, runs ngspice once per deck on one thread
+and draws the plots. The run takes about 12 s on one core. Section 1 repeats the cells' figures of
+section 4. The corner TCs of section 7 come from a DC temperature sweep of vref_core and vref_trim
+alone at the five corners, which is not a committed bench. Core currents, leakage shares and gate
+currents come from the leak bench (``signoff sim signoff/vref.toml leak --corner CORNER``), whose
+per-device terms were summed by a scratch script for sections 7 and 8. Bench figures at the five
+corners come from the sign-off run (``make test``). Mismatch was not run for this note.

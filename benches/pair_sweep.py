@@ -18,6 +18,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.trim import box_tc_ppm
+
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
@@ -134,6 +138,19 @@ def read_table(path, columns):
     if missing or data.shape[1] != len(names) or not data.size or not np.all(np.isfinite(data)):
         raise SweepError(f"{path.name}: bad table (missing {missing[:3]}, shape {data.shape})")
     return {name: data[:, names.index(name)] for name in names}
+
+
+def temperature_sweep(folder, name, lines, nodes):
+    """Run a deck over SWEEP_TEMPS and return its table and temperatures."""
+    lines = lines + [".control", "set wr_singlescale", "set wr_vecnames",
+                     f"dc temp {SWEEP_TEMPS[0]:g} {SWEEP_TEMPS[-1]:g} {SWEEP_TEMPS[1] - SWEEP_TEMPS[0]:g}",
+                     f"wrdata {name}.dat " + " ".join(nodes), ".endc", ".end", ""]
+    run_deck(folder, name, "\n".join(lines))
+    table = read_table(folder / f"{name}.dat", nodes + ["temp-sweep"])
+    temps = table["temp-sweep"]
+    if len(temps) != len(SWEEP_TEMPS) or not np.allclose(temps, SWEEP_TEMPS):
+        raise SweepError(f"{name}.dat: temperatures {temps} are not the sweep's")
+    return table, temps
 
 
 # ------------------------------------------------------------------------------
@@ -274,14 +291,7 @@ def ratio_sweep(folder):
             lines += top_lines(top, "vdd", f"vc{index}", top_count, index)
             lines.append(bottom_line(bottom, f"vc{index}", bottom_count, f"xb{index}"))
             nodes.append(f"v(vc{index})")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"dc temp {SWEEP_TEMPS[0]:g} {SWEEP_TEMPS[-1]:g} {SWEEP_TEMPS[1] - SWEEP_TEMPS[0]:g}",
-              "wrdata ratio.dat " + " ".join(nodes), ".endc", ".end", ""]
-    run_deck(folder, "ratio", "\n".join(lines))
-    table = read_table(folder / "ratio.dat", nodes)
-    temps = table["temp-sweep"] if "temp-sweep" in table else next(iter(table.values()))
-    if len(temps) != len(SWEEP_TEMPS):
-        raise SweepError("ratio.dat: wrong number of temperature points")
+    table, temps = temperature_sweep(folder, "ratio", lines, nodes)
     curves = {}
     for index_pair, pair in enumerate(pairs):
         block = np.array([table[f"v(vc{index_pair * len(RATIOS) + k})"] for k in range(len(RATIOS))])
@@ -295,8 +305,7 @@ def tc_ppm(curve, temps):
 
 
 def box_ppm(curve, temps):
-    nominal = np.interp(27.0, temps, curve)
-    return (curve.max() - curve.min()) / (temps[-1] - temps[0]) / nominal * 1e6
+    return box_tc_ppm(list(temps), list(curve))
 
 
 def zero_tc(sweep, temps):
@@ -392,12 +401,7 @@ def cells_sweep(folder):
         lines += cell_lines(label, index, CELL_CODES[label])
     nodes = [f"v(vc{k})" for k in range(len(CELL_CODES))]
     nodes.append("v(xcore0.cas)")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"dc temp {SWEEP_TEMPS[0]:g} {SWEEP_TEMPS[-1]:g} {SWEEP_TEMPS[1] - SWEEP_TEMPS[0]:g}",
-              "wrdata cells.dat " + " ".join(nodes), ".endc", ".end", ""]
-    run_deck(folder, "cells", "\n".join(lines))
-    table = read_table(folder / "cells.dat", nodes)
-    temps = table["temp-sweep"] if "temp-sweep" in table else next(iter(table.values()))
+    table, temps = temperature_sweep(folder, "cells", lines, nodes)
     top_drain = float(np.interp(27.0, temps, table["v(xcore0.cas)"] - table["v(vc0)"]))
     return {label: (tc_ppm(table[nodes[k]], temps), box_ppm(table[nodes[k]], temps))
             for k, label in enumerate(CELL_CODES)}, top_drain

@@ -116,8 +116,10 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     deck = folder / "trim.sp"
+    if not netlist.is_file():
+        raise OSError(f"no netlist {netlist}")
     pins = "\n".join(f"v{pin}  {pin}_drive  0  dc 0\nr{pin}  {pin}_drive  {pin}  10k" for pin in PINS)
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist.read_text() and netlist,
+    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist,
                                 top=ROOT / "cells" / "vref_top.spice", pins=pins, pin_nodes=" ".join(PINS)))
 
     session = Session(deck, folder)

@@ -85,7 +85,8 @@ sweeps build every device of whole fingers of the unit width. Tops are measured 
 source and bulk at vss, as in the bare pair. Diodes are measured at V_DS = V_GS, PMOS wells at their
 source.
 
-The extracted values at typ are listed below (V_T in mV, magnitude for PMOS).
+The thresholds at typ are listed below (V_T in mV, magnitude for PMOS, benches/pair_sweep.py,
+schematic).
 
 ==========  =======  =====  =======  =====  =======  =====  ===========
 Device      V_T 0 C  n 0 C  V_T 27   n 27   V_T 70   n 70   dV_T/dT
@@ -120,7 +121,7 @@ well, since the MOS model has no well junction. The floor is the slow_cold curre
 code, taken as 12/20 of the mid-code current, divided by C_vcore.
 
 The results are listed below (V_R at 27 C, box TC at r_0 over 0 to 70 C, currents in nA at typ,
-slow_cold and fast_hot).
+slow_cold and fast_hot, benches/pair_sweep.py, schematic).
 
 ==============  ========  =====  =====  =====  =====  =====  =====  =====  ======  =====  =====
 Top             Bottom    r_0    r_0    V_R0   V_R0   Box    I typ  I sc   I fh    C_vc   Floor
@@ -153,7 +154,7 @@ long lv PMOS also needs a bottom 9 to 10 times larger in squares than the top, w
 pF on vcore.
 
 The cells themselves, with their wire and well loads, give the figures below (typ, 0 to 70 C,
-r from the unit counts, currents at typ, slow_cold and fast_hot).
+r from the unit counts, currents at typ, slow_cold and fast_hot, benches/pair_sweep.py, schematic).
 
 ===============  =====  =======  ========  =====  ======  ======  =====  ========
 Circuit          r      V_R      End-pt.   Box    I typ   I sc    I fh   C_vcore

@@ -4,7 +4,9 @@ Design failure notes, trimmed 2T reference
 
 Each note below records a failure met while the schematic was built, with its
 cause and the fix taken. A note whose fix is not in place says so, and its row
-stands in signoff/pending. Figures are schematic.
+stands in signoff/pending. Figures are schematic, and each note names the run that
+made them. Runs called scratch were block decks outside the repository and are
+not committed.
 
 1. Thin-oxide input pair loads the core node
 ============================================
@@ -16,6 +18,8 @@ slow_cold. The pair is sg13_hv_pmos 8/12.5 um. The kit's hv card has no gate
 tunnelling, so the input current of zero is a model figure. The plan's rule of
 W at most 0.5 um for the pair is not followed, because offset and not
 tunnelling then sets the pair.
+
+Run: scratch buffer bench, vref_buf alone with its inputs driven and a bench current sink on ibn, every corner.
 
 2. Mirror sized for V_GS3 = V_R drifts with the bias current
 ============================================================
@@ -31,6 +35,8 @@ with V_GS3 near 0.38 V, so both devices stay saturated everywhere and only their
 output conductance sees the V_DS difference. The follower error is under
 0.2 mV at every corner and the loop gain rose from 40 to about 59 dB.
 
+Run: sign-off run before the change (top and trim benches), and top at every corner after it (`signoff sim signoff/vref.toml top --corner CORNER`).
+
 3. Off top trim units draw from the core node
 =============================================
 
@@ -42,6 +48,8 @@ switch is now one lv NMOS between the cascodes, whose drains stay at vdd, and
 the top units. The leakage attempts are recorded in
 doc/attempts_core_leakage.rst.
 
+Run: leak bench on copies of the project with each trim array (doc/attempts_core_leakage.rst).
+
 4. Off bottom stacks leak into their diodes
 ===========================================
 
@@ -51,6 +59,8 @@ bit at fs_hot into the floating diode, 2.2% of the core current at code 0. Each
 bottom unit is now switched at its gate by an lv inverter. On, the gate sits at
 vss and the unit is a diode like those of vref_core. Off, the gate is at vdd and
 the hv PMOS sits at V_SG of about V_R - vdd.
+
+Run: leak bench at fs_hot and typ on copies of the project with each bottom switch.
 
 5. Off top units tunnel at their overlap
 ========================================
@@ -62,6 +72,8 @@ independent of channel length, while the core current at slow_cold is about
 5 pA. This fault is not fixed. It needs more channel current per um of top
 width.
 
+Run: leak bench in the sign-off run, and a scratch operating point of single top units at slow_cold and typ for the length dependence.
+
 6. Leakage bench read the wrong PSP terminal
 ============================================
 
@@ -72,6 +84,8 @@ units, whose floating drains sit just below vcore. It reported 0.07% at typ for
 code 0, a case that lowered V_R by 1 mV at 0 C. The bench now picks ide or ise by
 the node voltages, and a test checks the choice in both orders.
 
+Run: scratch operating point of vref_core and vref_trim alone at 0 C (with and without the off top units), against the leak bench at typ and 0 C (`signoff sim signoff/vref.toml leak --corner typ --at temp=0`), and a scratch deck of single devices with reversed drain and source.
+
 7. Cascode drain tunnelling sets the core's supply current
 ==========================================================
 
@@ -80,6 +94,8 @@ lies across their drain overlap, and they draw about 0.15 nA each from vdd at
 typ. Core and trim take 4.2 to 4.5 nA at typ against a core current of 0.23 to
 0.52 nA. The current does not reach vcore and the typ supply-current row keeps
 its margin, so this is not fixed in the first cut.
+
+Run: cells table of the design note (benches/pair_sweep.py) and the idd bench.
 
 8. Bias start-up timed from the start of the ramp
 =================================================
@@ -90,12 +106,16 @@ said nothing about the start-up. Settling is now counted from the end of each
 ramp, and the settled value comes from the operating point, so a record that
 stays at a stuck value fails.
 
+Run: bias_start bench.
+
 9. Seed option after the corner header is ignored
 =================================================
 
 A mismatch run whose deck set `.option seed=N` after the corner header kept
 the header's seed, so every sample drew the same devices. The benches leave the
 seed to the sign-off header.
+
+Run: scratch buffer mismatch bench, 30 seeds.
 
 10. Loop break loads the buffer output
 ======================================
@@ -104,3 +124,30 @@ The loop bench first closed the DC loop through 1 GH. At 1 Hz that is 6 MOhm,
 far below the output resistance of a nanoampere OTA, so gain_db read near
 0 dB instead of about 40 dB. Phase margin was not affected. The break is now
 1e18 H.
+
+Run: loop bench at typ, against a scratch buffer bench at 0.01 Hz.
+
+11. Thick-oxide cascode starves the top device
+==============================================
+
+An sg13_hv_nmos cascode with its gate at vss was tried to take tunnelling off
+the top side. Its threshold is so high that it can't pass the top current with
+its gate at vss and its source near vcore, so the cascode node fell onto vcore
+and vcore collapsed to about 15 mV at typ. The cascodes stay sg13_lv_nmos
+132/3 um.
+
+Run: scratch operating point of vref_core and vref_trim alone with the cascode
+substituted, typ, slow_cold and fast_hot.
+
+12. Bias loop relaxes in bursts
+===============================
+
+The first cut of the tunnelling bias had no compensation. Above the pole of the
+2.7 pF tunnel node its loop is positive with a gain near 2, and I_B relaxed in
+bursts instead of settling. A 2 pF cap_cmim on shift and 1 pF on level hold
+those nodes until the pole has passed, and I_B now settles within 2.3 ms of
+either ramp at every corner. No ac loop-margin run of the bias exists yet, so
+its stability is shown by the settling transients only.
+
+Run: scratch transient of vref_bias on the buffer load, 10 us and 10 ms ramps,
+every corner; bias_start bench after the fix.

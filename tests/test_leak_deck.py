@@ -12,6 +12,11 @@ CASES = pathlib.Path(__file__).with_name("cases") / "leak"
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
+@pytest.fixture
+def text():
+    return leak_deck.deck(leak_deck.subcircuits(CASES / "good"))
+
+
 # ------------------------------------------------------------------------------
 # Terminals on the core node
 # ------------------------------------------------------------------------------
@@ -23,10 +28,9 @@ def test_every_terminal_on_the_core_node_is_listed():
                          "xtrim.xt301": (["s"], ("inner", "xtrim.tdrn3")), "xbuf.xm1": (["g"], ("inner", "xbuf.mir"))}
 
 
-def test_the_higher_channel_terminal_is_read_as_ide():
+def test_the_higher_channel_terminal_is_read_as_ide(text):
     # PSP reports ide at the higher of drain and source, so the deck must pick
     # by potential: vcore above the drain reads ide, below it reads ise.
-    text = leak_deck.deck(leak_deck.subcircuits(CASES / "good"))
     assert "let low_xtrim_xt301_high = v(xlow.vcore) ge v(xlow.xtrim.tdrn3)\n" in text
     assert ("let low_xtrim_xt301_term = abs(low_xtrim_xt301_high * @n.xlow.xtrim.xt301.nsg13_lv_nmos[ide]"
             " + (1 - low_xtrim_xt301_high) * @n.xlow.xtrim.xt301.nsg13_lv_nmos[ise])\n") in text
@@ -34,16 +38,14 @@ def test_the_higher_channel_terminal_is_read_as_ide():
     assert "let low_xcore_xb01_high = v(xlow.vcore) ge 0\n" in text
 
 
-def test_a_gate_counts_whole_and_a_unit_beyond_its_channel():
-    text = leak_deck.deck(leak_deck.subcircuits(CASES / "good"))
+def test_a_gate_counts_whole_and_a_unit_beyond_its_channel(text):
     assert "let low_leak = low_leak + abs(@n.xlow.xbuf.xm1.nsg13_hv_pmos[ige])\n" in text
     assert ("let low_leak = low_leak + (abs(low_xcore_xb01_term - abs(@n.xlow.xcore.xb01.nsg13_hv_pmos[ids]))"
             " + abs(@n.xlow.xcore.xb01.nsg13_hv_pmos[ibe]))\n") in text
     assert "let low_xtrim_xt301_on = (v(low_t3) gt v(vdd)/2)" in text
 
 
-def test_an_on_top_unit_leaks_its_bulk_and_an_off_one_all():
-    text = leak_deck.deck(leak_deck.subcircuits(CASES / "good"))
+def test_an_on_top_unit_leaks_its_bulk_and_an_off_one_all(text):
     assert "let low_leak = low_leak + (abs(@n.xlow.xcore.xt01.nsg13_lv_nmos[ibe]))\n" in text
     assert ("let low_leak = low_leak + low_xtrim_xt301_on * (abs(@n.xlow.xtrim.xt301.nsg13_lv_nmos[ibe]))"
             " + (1 - low_xtrim_xt301_on) * (low_xtrim_xt301_term)\n") in text
@@ -54,22 +56,19 @@ def test_a_drain_on_the_core_node_fails():
         leak_deck.device_lines("low", "xcore.xd01", "vref_core", "sg13_lv_nmos", ["d"], ("port", "vss"))
 
 
-def test_top_gate_current_is_kept_apart():
-    text = leak_deck.deck(leak_deck.subcircuits(CASES / "good"))
+def test_top_gate_current_is_kept_apart(text):
     gate = [line for line in text.splitlines() if line.startswith("let low_gate = low_gate")]
     assert gate == ["let low_gate = low_gate + abs(low_xcore_xt01_term - abs(@n.xlow.xcore.xt01.nsg13_lv_nmos[ids]))",
                     "let low_gate = low_gate + low_xtrim_xt301_on * "
                     "abs(low_xtrim_xt301_term - abs(@n.xlow.xtrim.xt301.nsg13_lv_nmos[ids]))"]
 
 
-def test_only_bottom_channels_make_the_core_current():
-    text = leak_deck.deck(leak_deck.subcircuits(CASES / "good"))
+def test_only_bottom_channels_make_the_core_current(text):
     core = [line for line in text.splitlines() if line.startswith("let low_core = low_core")]
     assert core == ["let low_core = low_core + abs(@n.xlow.xcore.xb01.nsg13_hv_pmos[ids])"]
 
 
-def test_worst_code_takes_the_larger_share():
-    text = leak_deck.deck(leak_deck.subcircuits(CASES / "good"))
+def test_worst_code_takes_the_larger_share(text):
     for figure in ("leak", "gate"):
         worst = [line for line in text.splitlines() if line.startswith(f"let {figure}_pct")]
         assert worst[0] == f"let {figure}_pct = {figure}_low_pct"

@@ -1,6 +1,6 @@
 # Molar-Trim: trimmed 2T voltage reference for IHP SG13G2
 
-Molar-Trim is a hard IP voltage reference for the sensor front end and ADC of a battery-powered patch chip in IHP SG13G2. It runs from 1.08 to 1.32 V over 0 to 70 C, draws 8.3 nA at typical, and gives about 176 mV at vout after a two-temperature production trim. Its core is a two-transistor reference: a gate-grounded sg13_lv_nmos under a cascode feeds its subthreshold current into diode-connected sg13_hv_pmos units, and the width ratio, set by four top and four bottom trim bits, sets the temperature coefficient. A gate-tunnelling nanoampere bias feeds a PMOS-input five-transistor OTA, which buffers the core node onto a 2 pF cap_cmim.
+Molar-Trim is a hard IP voltage reference for the sensor front end and ADC of a battery-powered patch chip in IHP SG13G2. It runs from 1.08 to 1.32 V over 0 to 70 C, draws 8.3 nA at typical, and gives about 176 mV at vout after a two-temperature production trim (schematic, sign-off run of section 2). Its core is a two-transistor reference: a gate-grounded sg13_lv_nmos under a cascode feeds its subthreshold current into diode-connected sg13_hv_pmos units, and the width ratio, set by four top and four bottom trim bits, sets the temperature coefficient. A gate-tunnelling nanoampere bias feeds a PMOS-input five-transistor OTA, which buffers the core node onto a 2 pF cap_cmim.
 
 This is the first complete circuit: every block is transistors, judged at the five locked corners on the schematic. The layouts of vref_core and vref_trim, the Python model, the planted faults and the datasheet are not built yet, and signoff/pending lists them.
 

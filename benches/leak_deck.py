@@ -19,6 +19,7 @@ TERMINALS = ("d", "g", "s", "b")
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)")
 NO_DC = {"cparasitic", "cap_cmim"}
 TRIM_UNIT = re.compile(r"x([tb])(\d)\d\d$")
+SWITCH = re.compile(r"xs([tb])(\d)")
 
 
 # ------------------------------------------------------------------------------
@@ -49,11 +50,41 @@ def subcircuits(folder=CELLS):
     return found
 
 
-def core_terminals(cells):
-    """(path, cell, model, terminals on the core node, drain net) for every device on it.
+def _net(instance, name, outer, top):
+    """A cell's net as seen from vref_top: ("port", name), ("net", name) or ("inner", path)."""
+    if name in outer:
+        net = outer[name]
+        return ("port", net) if net in top["ports"] else ("net", net)
+    return ("inner", f"{instance}.{name}")
 
-    The drain net is ("port", name) for a port of vref_top, ("net", name) for
-    a net inside vref_top, or ("inner", instance.name) inside a cell."""
+
+def switched_nets(cell, devices, inner):
+    """{net: switch instance} for every trim switch between the core node and a bit's units.
+
+    A switch is a MOS named xs<t|b><bit> with one channel terminal on the core
+    node. The net on its other channel terminal carries that bit's units."""
+    found = {}
+    for device, device_nodes, model in devices:
+        if not SWITCH.fullmatch(device):
+            continue
+        if not MOS.fullmatch(model) or len(device_nodes) != 4:
+            raise ValueError(f"{cell}: switch {device} ({model}) is not a four-terminal MOS")
+        drain, _, source, _ = device_nodes
+        if (drain in inner) == (source in inner):
+            raise ValueError(f"{cell}: switch {device} must have exactly one channel terminal on {NODE}")
+        found[source if drain in inner else drain] = device
+    return found
+
+
+def core_terminals(cells):
+    """(path, cell, model, terminals, drain, role, net) for every device on the core node.
+
+    terminals are those on the core node, or for a unit behind a trim switch
+    those on the switched net. drain is the device's drain net as ("port",
+    name) for a port of vref_top, ("net", name) for a net inside vref_top, or
+    ("inner", instance.name) inside a cell. role is "unit" for a device on the
+    core node, "switched" for a unit behind a trim switch and "switch" for the
+    switch itself. net is the net that the terminals sit on, as drain is given."""
     if TOP not in cells:
         raise ValueError(f"the cells hold no subcircuit {TOP}")
     top = cells[TOP]
@@ -68,19 +99,30 @@ def core_terminals(cells):
             raise ValueError(f"{TOP}: {instance} has {len(nodes)} nodes, {cell} has {len(ports)} ports")
         inner = {ports[index] for index, node in enumerate(nodes) if node == NODE}
         outer = dict(zip(ports, nodes))
-        for device, device_nodes, model in cells[cell]["devices"]:
+        devices = cells[cell]["devices"]
+        switched = switched_nets(cell, devices, inner)
+        for device, device_nodes, model in devices:
             on_node = [terminal for terminal, node in zip(TERMINALS, device_nodes) if node in inner]
-            if not on_node or model in NO_DC:
+            role, net = "unit", ("port", NODE)
+            if device in switched.values():
+                role = "switch"
+                net = _net(instance, next(node for node in (device_nodes[0], device_nodes[2]) if node not in inner),
+                           outer, top)
+            elif not on_node:
+                behind = {node for node in device_nodes if node in switched}
+                if len(behind) > 1:
+                    raise ValueError(f"{cell}: {device} sits behind two trim switches")
+                if not behind:
+                    continue
+                net_name = behind.pop()
+                on_node = [terminal for terminal, node in zip(TERMINALS, device_nodes) if node == net_name]
+                role, net = "switched", _net(instance, net_name, outer, top)
+            if model in NO_DC:
                 continue
             if not MOS.fullmatch(model) or len(device_nodes) != 4:
                 raise ValueError(f"{cell}: {device} ({model}) on {NODE} has no terminal currents in the bench")
-            drain = device_nodes[0]
-            if drain in outer:
-                net = outer[drain]
-                drain = ("port", net) if net in top["ports"] else ("net", net)
-            else:
-                drain = ("inner", f"{instance}.{drain}")
-            listed.append((f"{instance}.{device}", cell, model, on_node, drain))
+            listed.append((f"{instance}.{device}", cell, model, on_node,
+                           _net(instance, device_nodes[0], outer, top), role, net))
     if not listed:
         raise ValueError(f"no device of {TOP} touches {NODE}")
     return listed
@@ -94,13 +136,15 @@ def probe(copy, path, model, quantity):
     return f"@n.x{copy}.{path}.n{model}[{quantity}]"
 
 
-def deck_node(copy, drain):
-    """The voltage of a drain net in one copy, as an expression of the deck."""
-    kind, name = drain
+def deck_node(copy, net):
+    """The voltage of a net in one copy, as an expression of the deck."""
+    kind, name = net
     if kind != "port":
         return f"v(x{copy}.{name})"
     if name == "vss":
         return "0"
+    if name == NODE:
+        return f"v(x{copy}.{NODE})"
     if name in ("vdd", "vout"):
         return "v(vdd)" if name == "vdd" else f"v(vout_{copy})"
     match = re.fullmatch(r"([tb])mod(\d)", name)
@@ -109,26 +153,42 @@ def deck_node(copy, drain):
     return f"v({copy}_{match[1]}{match[2]})"
 
 
-def unit_state(copy, path, cell):
+def unit_state(copy, path, cell, pattern=TRIM_UNIT):
     """'1' for a unit that is always on, else the test of its trim pin."""
     if cell != "vref_trim":
         return "1"
-    match = TRIM_UNIT.fullmatch(path.split(".")[-1])
+    match = pattern.fullmatch(path.split(".")[-1])
     if not match:
-        raise ValueError(f"{path}: a trim device on {NODE} must be named x<t|b><bit><unit>")
+        raise ValueError(f"{path}: a trim device on {NODE} must be named x<t|b><bit><unit> or xs<t|b><bit>")
     side, bit = match.groups()
     return f"(v({copy}_{side}{bit}) gt v(vdd)/2)"
 
 
-def device_lines(copy, path, cell, model, on_node, drain):
-    """Leakage of one device, the top gate current, and the core current of a bottom unit."""
+def switch_lines(copy, path, cell, model, net):
+    """An on switch leaks at its gate and bulk, an off one all that enters it from the core node."""
+    name = f"{copy}_{path.replace('.', '_')}"
+    rest = f"abs({probe(copy, path, model, 'ige')}) + abs({probe(copy, path, model, 'ibe')})"
+    return [f"let {name}_high = v(x{copy}.{NODE}) ge {deck_node(copy, net)}",
+            f"let {name}_term = abs({name}_high * {probe(copy, path, model, 'ide')}"
+            f" + (1 - {name}_high) * {probe(copy, path, model, 'ise')})",
+            f"let {name}_on = {unit_state(copy, path, cell, SWITCH)}",
+            f"let {copy}_leak = {copy}_leak + {name}_on * ({rest}) + (1 - {name}_on) * {name}_term"]
+
+
+def device_lines(copy, path, cell, model, on_node, drain, role="unit", net=("port", NODE)):
+    """Leakage of one device, the top gate current, and the core current of a bottom unit.
+
+    A unit behind an off trim switch adds nothing, because all that it draws
+    passes the switch, which is counted itself."""
+    if role == "switch":
+        return switch_lines(copy, path, cell, model, net)
     name = f"{copy}_{path.replace('.', '_')}"
     if "d" in on_node:
         raise ValueError(f"{path}: a drain on {NODE} is not a unit of the core")
     other = " + ".join(f"abs({probe(copy, path, model, f'i{letter}e')})" for letter in on_node if letter in "gb")
     if "s" not in on_node:
         return [f"let {copy}_leak = {copy}_leak + {other}"]
-    lines = [f"let {name}_high = v(x{copy}.{NODE}) ge {deck_node(copy, drain)}",
+    lines = [f"let {name}_high = {deck_node(copy, net)} ge {deck_node(copy, drain)}",
              f"let {name}_term = abs({name}_high * {probe(copy, path, model, 'ide')}"
              f" + (1 - {name}_high) * {probe(copy, path, model, 'ise')})"]
     whole = f"{name}_term + {other}" if other else f"{name}_term"
@@ -139,7 +199,8 @@ def device_lines(copy, path, cell, model, on_node, drain):
         share, rest = "", ""
     else:
         lines.append(f"let {name}_on = {on}")
-        share, rest = f"{name}_on * ", f" + (1 - {name}_on) * ({whole})"
+        share = f"{name}_on * "
+        rest = "" if role == "switched" else f" + (1 - {name}_on) * ({whole})"
     lines.append(f"let {copy}_leak = {copy}_leak + {share}({on_leak}){rest}")
     if "b" not in on_node:
         lines.append(f"let {copy}_gate = {copy}_gate + {share}{excess}")
@@ -169,9 +230,10 @@ METHOD = """
 * channel terminals by potential, so ide belongs to whichever of drain and
 * source is higher, and the deck picks by the node voltages. The core current
 * is the channel current of the on bottom diodes. Leakage is the bulk current
-* of every on unit, the whole current of every off unit, and every gate on
-* vcore. The source-side gate current of the on top units belongs to the top
-* device itself and is printed apart as gate_pct.
+* of every on unit, the gate and bulk current of every on trim switch, all
+* that enters an off switch from vcore, and every gate on vcore. The
+* source-side gate current of the on top units belongs to the top device
+* itself and is printed apart as gate_pct.
 """
 
 
@@ -188,8 +250,8 @@ def deck(cells):
     for copy, _ in COPIES:
         text.append(f"\n* {copy} code\n")
         text.append(f"let {copy}_leak = 0\nlet {copy}_gate = 0\nlet {copy}_core = 0\n")
-        for path, cell, model, on_node, drain in listed:
-            text.extend(line + "\n" for line in device_lines(copy, path, cell, model, on_node, drain))
+        for entry in listed:
+            text.extend(line + "\n" for line in device_lines(copy, *entry))
         text.append(f"let leak_{copy}_pct = 100 * {copy}_leak / {copy}_core\n")
         text.append(f"let gate_{copy}_pct = 100 * {copy}_gate / {copy}_core\n")
         text.append(f"let core_{copy}_na = {copy}_core * 1e9\n")

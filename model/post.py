@@ -72,11 +72,21 @@ def _settled(log, name):
     return found[0]
 
 
-def startup_settle_ms(folder, labels, tolerance=0.01):
-    """Output settling of the start-up bench: startup_LABEL.dat against vref_LABEL_mv."""
+def startup_settle_ms(folder, labels, tolerance=0.01, ramps=None):
+    """Output settling of the start-up bench: startup_LABEL.dat against vref_LABEL_mv.
+
+    With ramps ({ramp label: ramp time in s}) every code label is run behind
+    every ramp, as startup_LABEL_RAMP.dat with column v(vout_LABEL_RAMP), and
+    settling counts from the end of that ramp against the code's vref_LABEL_mv.
+    """
     log = (folder / "run.log").read_text()
-    runs = [(f"startup_{label}.dat", f"v(vout_{label})", _settled(log, f"vref_{label}_mv") / 1000, 0.0)
-            for label in labels]
+    if ramps is None:
+        runs = [(f"startup_{label}.dat", f"v(vout_{label})", _settled(log, f"vref_{label}_mv") / 1000, 0.0)
+                for label in labels]
+    else:
+        runs = [(f"startup_{label}_{ramp}.dat", f"v(vout_{label}_{ramp})",
+                 _settled(log, f"vref_{label}_mv") / 1000, time)
+                for label in labels for ramp, time in ramps.items()]
     return worst_settle_ms(folder, runs, tolerance)
 
 
@@ -92,6 +102,59 @@ def bias_start_ms(folder, ramps, tolerance=0.1):
     return worst_settle_ms(folder, runs, tolerance)
 
 
+# ------------------------------------------------------------------------------
+# Supply steps
+# ------------------------------------------------------------------------------
+
+def step_response(times, values, final, start, end, tolerance):
+    """Peak deviation from final in % of final, and recovery time in ms, over start..end.
+
+    final is the settled output at the supply after the edge, from an operating
+    point. Recovery counts from start until the output stays within
+    tolerance * |final|, and a record still outside at end fails."""
+    if not start < end:
+        raise ValueError(f"step window {start:g} to {end:g} s is empty")
+    window = [(time, value) for time, value in zip(times, values) if start <= time <= end]
+    if len(window) < 2 or window[0][0] > start + 1e-9 * max(1.0, abs(start)):
+        window.insert(0, (start, _at(times, values, start)))
+    if len(window) < 2:
+        raise ValueError(f"the record holds no samples between {start:g} and {end:g} s")
+    peak = max(abs(value - final) for _, value in window) / abs(final) * 100
+    recovery = settle_time([time for time, _ in window], [value for _, value in window], final, tolerance, start)
+    return peak, recovery * 1000
+
+
+def _at(times, values, time):
+    if not times[0] <= time <= times[-1]:
+        raise ValueError(f"{time:g} s lies outside the record")
+    for (time_a, value_a), (time_b, value_b) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if time_a <= time <= time_b:
+            return value_a if time_b == time_a else value_a + (value_b - value_a) * (time - time_a) / (time_b - time_a)
+    raise ValueError(f"times are not in order around {time:g} s")
+
+
+STEP_EDGES = (("low", 5e-3, 24.99e-3), ("high", 25e-3, 45e-3))
+
+
+def step_figures(folder, labels, tolerance=1e-3, edges=STEP_EDGES):
+    """Worst peak deviation (%) and recovery (ms) of the supply-step bench.
+
+    step_LABEL.dat holds v(vout_LABEL); after the edge at start the supply sits
+    at SUPPLY, and LABEL_at_SUPPLY_mv in run.log is the settled output there."""
+    log = (folder / "run.log").read_text()
+    worst_peak, worst_recovery = 0.0, 0.0
+    for label in labels:
+        columns = read_columns(folder / f"step_{label}.dat")
+        column = f"v(vout_{label})"
+        if "time" not in columns or column not in columns:
+            raise ValueError(f"step_{label}.dat lacks time or {column}: {sorted(columns)}")
+        for supply, start, end in edges:
+            final = _settled(log, f"{label}_at_{supply}_mv") / 1000
+            peak, recovery = step_response(columns["time"], columns[column], final, start, end, tolerance)
+            worst_peak, worst_recovery = max(worst_peak, peak), max(worst_recovery, recovery)
+    return worst_peak, worst_recovery
+
+
 def parse_ramps(text):
     """'fast=10e-6,slow=10e-3' as {label: ramp time in s}."""
     ramps = {}
@@ -105,9 +168,9 @@ def parse_ramps(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("task", choices=("guard", "startup", "bias_start"))
+    parser.add_argument("task", choices=("guard", "startup", "bias_start", "step"))
     parser.add_argument("--labels", default="low,nominal,high", help="start-up copies, comma-separated")
-    parser.add_argument("--ramps", default="fast=10e-6,slow=10e-3", help="bias start-up copies as label=ramp_s")
+    parser.add_argument("--ramps", default="fast=10e-6,slow=10e-3", help="ramp copies as label=ramp_s")
     args = parser.parse_args(argv)
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -116,11 +179,15 @@ def main(argv=None):
         ratio = check_bias(printed_values(log, "ib_na"), corner)
         print(f"ib_ratio = {ratio:.4g}")
         if args.task == "startup":
-            worst = startup_settle_ms(folder, args.labels.split(","))
+            worst = startup_settle_ms(folder, args.labels.split(","), ramps=parse_ramps(args.ramps))
             print(f"settle_ms = {worst:.6g}")
         elif args.task == "bias_start":
             worst = bias_start_ms(folder, parse_ramps(args.ramps))
             print(f"start_ms = {worst:.6g}")
+        elif args.task == "step":
+            peak, recovery = step_figures(folder, args.labels.split(","))
+            print(f"step_peak_pct = {peak:.6g}")
+            print(f"step_recovery_ms = {recovery:.6g}")
     except (KeyError, OSError, ValueError) as error:
         print(f"Error: post-processing failed: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ import math
 import pytest
 
 from model.measure import printed_values, read_columns, settle_time
-from model.post import bias_start_ms, check_bias, parse_ramps, startup_settle_ms
+from model.post import bias_start_ms, check_bias, parse_ramps, startup_settle_ms, step_figures, step_response
 
 CASES = __import__("pathlib").Path(__file__).with_name("cases")
 
@@ -148,3 +148,104 @@ def test_bias_start_stuck_fails(tmp_path):
 def test_parse_ramps_garbled_fails(text):
     with pytest.raises(ValueError):
         parse_ramps(text)
+
+
+def test_startup_ramps_count_from_each_ramp_end(tmp_path):
+    # one code behind a 1 ms and a 10 ms ramp, each a 2 ms exponential after its ramp
+    (tmp_path / "run.log").write_text("vref_good_mv = 150\n")
+    for ramp, delay in (("mid", 1e-3), ("slow", 10e-3)):
+        times = [index * 2e-5 for index in range(2001)]
+        volts = [0.0 if time < delay else 0.15 * (1 - math.exp(-(time - delay) / 2e-3)) for time in times]
+        rows = "".join(f"{time:.6e} {value:.9e}\n" for time, value in zip(times, volts))
+        (tmp_path / f"startup_good_{ramp}.dat").write_text(f"time v(vout_good_{ramp})\n" + rows)
+    settled = math.log(100) * 2
+    assert startup_settle_ms(tmp_path, ["good"], ramps={"mid": 1e-3}) == pytest.approx(settled, rel=5e-3)
+    assert startup_settle_ms(tmp_path, ["good"], ramps={"mid": 1e-3, "slow": 10e-3}) == pytest.approx(settled, rel=5e-3)
+    # counted from the start of the record, the slow copy is 10 ms late
+    assert startup_settle_ms(tmp_path, ["good"], ramps={"slow": 0.0, "mid": 0.0}) == pytest.approx(10 + settled, rel=5e-3)
+    (tmp_path / "startup_good_fast.dat").write_text("time v(other)\n0 0\n1 1\n")
+    with pytest.raises(ValueError, match="lacks"):
+        startup_settle_ms(tmp_path, ["good"], ramps={"fast": 0.0})
+
+
+# ------------------------------------------------------------------------------
+# Supply steps
+# ------------------------------------------------------------------------------
+
+def dip(depth, tau, final, start, stop, steps=8000, sign=-1):
+    """A step of depth (share of final) at start that decays with tau."""
+    times = [stop * index / steps for index in range(steps + 1)]
+    return times, [final if time < start else final * (1 + sign * depth * math.exp(-(time - start) / tau))
+                   for time in times]
+
+
+def test_step_of_a_decaying_dip():
+    # a 2 % dip that decays with 0.5 ms is back within 0.1 % after ln(20) time constants
+    times, volts = dip(0.02, 0.5e-3, 0.17, 5e-3, 25e-3)
+    peak, recovery = step_response(times, volts, 0.17, 5e-3, 25e-3, 1e-3)
+    assert peak == pytest.approx(2.0, rel=1e-3)
+    assert recovery == pytest.approx(math.log(20) * 0.5, rel=5e-3)
+
+
+def test_step_of_an_overshoot():
+    times, volts = dip(0.04, 1e-3, 0.17, 5e-3, 25e-3, sign=+1)
+    peak, recovery = step_response(times, volts, 0.17, 5e-3, 25e-3, 1e-3)
+    assert peak == pytest.approx(4.0, rel=1e-3)
+    assert recovery == pytest.approx(math.log(40) * 1.0, rel=5e-3)
+
+
+def test_step_only_reads_its_window():
+    # a large excursion after the window must not count
+    times, volts = dip(0.02, 0.5e-3, 0.17, 5e-3, 40e-3)
+    volts = [value * (1.5 if time > 30e-3 else 1) for time, value in zip(times, volts)]
+    peak, _ = step_response(times, volts, 0.17, 5e-3, 25e-3, 1e-3)
+    assert peak == pytest.approx(2.0, rel=1e-3)
+
+
+def test_step_that_never_recovers_fails():
+    times, volts = dip(0.02, 50e-3, 0.17, 5e-3, 25e-3)
+    with pytest.raises(ValueError, match="record ends"):
+        step_response(times, volts, 0.17, 5e-3, 25e-3, 1e-3)
+    with pytest.raises(ValueError, match="empty"):
+        step_response(times, volts, 0.17, 25e-3, 5e-3, 1e-3)
+
+
+def write_step(folder, label, pieces):
+    """step_LABEL.dat from (depth, tau, start, end) pieces, final 0.17 V."""
+    times = [index * 5e-6 for index in range(9001)]
+    volts = []
+    for time in times:
+        value = 0.17
+        for depth, tau, start, end in pieces:
+            if start <= time < end:
+                value = 0.17 * (1 - depth * math.exp(-(time - start) / tau))
+        volts.append(value)
+    rows = "".join(f"{time:.6e} {value:.9e}\n" for time, value in zip(times, volts))
+    (folder / f"step_{label}.dat").write_text(f"time v(vout_{label})\n" + rows)
+
+
+def test_step_figures_take_the_worst_of_codes_and_edges(tmp_path):
+    # unequal dips on either edge and either code, in both orders
+    log = "".join(f"{label}_at_{supply}_mv = 170\n" for label in ("low", "nominal") for supply in ("low", "high"))
+    (tmp_path / "run.log").write_text(log)
+    edges = (("low", 5e-3, 24.99e-3), ("high", 25e-3, 45e-3))
+    write_step(tmp_path, "low", [(0.01, 0.2e-3, 5e-3, 25e-3), (0.03, 0.4e-3, 25e-3, 46e-3)])
+    write_step(tmp_path, "nominal", [(0.02, 1.0e-3, 5e-3, 25e-3), (0.005, 0.1e-3, 25e-3, 46e-3)])
+    for labels in (["low", "nominal"], ["nominal", "low"]):
+        peak, recovery = step_figures(tmp_path, labels, edges=edges)
+        assert peak == pytest.approx(3.0, rel=2e-3)
+        assert recovery == pytest.approx(math.log(20) * 1.0, rel=5e-3)
+
+
+def test_step_figures_missing_inputs_fail(tmp_path):
+    (tmp_path / "run.log").write_text("low_at_low_mv = 170\n")
+    write_step(tmp_path, "low", [])
+    with pytest.raises(ValueError, match="once"):
+        step_figures(tmp_path, ["low"])
+    with pytest.raises(FileNotFoundError):
+        step_figures(tmp_path, ["absent"])
+
+
+def test_committed_startup_deck_matches_its_writer():
+    import benches.startup_deck as startup_deck
+    assert (startup_deck.ROOT / "benches" / "startup.sp").read_text() == startup_deck.deck()

@@ -1,0 +1,28 @@
+bias_op: bias current of vref_bias on the vref_buf load, operating point
+* ==============================================================================
+* bias_op.sp  expected bias current for the bias guard
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supply and input
+* ------------------------------------------------------------------------------
+vsup   supply  0    {vdd}
+rsup   supply  vdd  10
+vin    input   0    0.175
+rin    input   inp  10k
+
+* ------------------------------------------------------------------------------
+* Bias on its buffer, unity gain on the 2 pF load
+* ------------------------------------------------------------------------------
+xbias  vdd  0  ibn  vref_bias
+xbuf   vdd  0  inp  out  out  ibn  vref_buf
+xload  out  0  cap_cmim  w=36.5u  l=36.5u
+
+.control
+save v(out) @n.xbias.xout.nsg13_lv_nmos[ids]
+op
+let ib_na  = @n.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let out_mv = v(out) * 1000
+print ib_na out_mv
+.endc
+.end

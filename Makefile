@@ -4,16 +4,17 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/vref.toml
-BENCHES := top idd line loop offset startup bias_start leak trim
+CONFIGS := signoff/vref_core.toml signoff/vref_trim.toml signoff/vref.toml signoff/crossings.toml
+BENCHES := top idd line loop offset startup bias_start bias_loop leak step trim
 CORNER  ?= typ
 
-.PHONY: all test unit signoff nominal note clean
+.PHONY: all test unit rules signoff nominal note layout mismatch clean
 
 # ------------------------------------------------------------------------------
 # Whole reference at one corner
 # ------------------------------------------------------------------------------
 # Every bench at typ, nominal sample, figures printed as the benches give them.
-all:
+all: layout
 	@set -e; for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0; \
 	done
@@ -21,20 +22,25 @@ all:
 # ------------------------------------------------------------------------------
 # CI
 # ------------------------------------------------------------------------------
-test: unit signoff
+test: layout unit rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The verdict is the last line; FAIL and ERROR exit non-zero, OPEN lists pending rows.
-signoff:
-	signoff run $(CONFIG)
+# LU.b and the wide-metal spacing on both drawn cells, measured by the project.
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/vref_core.gds build/gds/vref_trim.gds
+
+# Every configuration runs even when one fails. Each prints its verdict last,
+# and FAIL and ERROR exit non-zero while OPEN lists pending rows.
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Generated design inputs
 # ------------------------------------------------------------------------------
 # The nominal code is the production choice at typ, written into benches/nominal.inc.
-nominal:
+nominal: layout
 	mkdir -p build
 	signoff sim $(CONFIG) trim --corner typ --samples 0 | tee build/trim_typ.txt
 	$(PYTHON) -m model.nominal build/trim_typ.txt > benches/nominal.inc
@@ -42,6 +48,20 @@ nominal:
 # Design-note sweeps of the bare 2T pair and their plots.
 note:
 	$(PYTHON) benches/pair_sweep.py build/note
+
+# GDS of vref_core and vref_trim into build/gds, their pictures into doc.
+layout:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vref_cells.py
+
+# Offline: 30 mismatch samples of the trim bench at three corners, then the
+# spread of the chosen code and the TC. The results are recorded in doc/.
+mismatch: layout
+	mkdir -p build/mismatch
+	@set -e; for corner in slow_cold sf_hot fs_hot; do \
+	  signoff sim $(CONFIG) trim --corner $$corner --samples 30 --out build/mismatch/$$corner \
+	    > build/mismatch/$$corner.log; \
+	done
+	$(PYTHON) -m model.spread build/mismatch/slow_cold build/mismatch/sf_hot build/mismatch/fs_hot
 
 clean:
 	rm -rf build

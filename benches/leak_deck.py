@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# leak_deck.py  writes the core-node leakage bench from the cells
+# leak_deck.py  core-node leakage deck written from the netlist
 # ==============================================================================
-"""Writes benches/leak.sp (or the file named) from cells/vref_top.spice and
-the cells that it places. Every MOS terminal on the core node is listed, so a
-device added to a cell enters the bench when the deck is written again."""
+"""Writes the leakage deck from the netlist that is simulated, schematic or
+extracted, so every MOS terminal on the core node is listed by its wiring and
+not by its name. Run as a sign-off command bench (benches/leak.py), or as
+`python3 benches/leak_deck.py OUT.sp` to see the deck of the schematic cells."""
 
 import pathlib
 import re
@@ -14,77 +15,73 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 TOP = "vref_top"
 NODE = "vcore"
+SUPPLIES = ("vdd", "vss")
 COPIES = (("low", "0"), ("nominal", "{nominal}"), ("high", "255"))
 TERMINALS = ("d", "g", "s", "b")
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)")
 NO_DC = {"cparasitic", "cap_cmim"}
-TRIM_UNIT = re.compile(r"x([tb])(\d)\d\d$")
-SWITCH = re.compile(r"xs([tb])(\d)")
 
 
 # ------------------------------------------------------------------------------
 # Netlist reading
 # ------------------------------------------------------------------------------
 
-def subcircuits(folder=CELLS):
-    """Ports and instance lines of every subcircuit in the cells, by name."""
+def subcircuits(*sources):
+    """Ports and MOS or subcircuit instances of every subcircuit, by name.
+
+    sources are netlist files or folders of *.spice files. Capacitors carry no
+    DC current and are skipped; any other element fails, because its current
+    at the core node can't be read."""
+    paths = []
+    for source in sources or (CELLS,):
+        source = pathlib.Path(source)
+        paths += sorted(source.glob("*.spice")) if source.is_dir() else [source]
     found = {}
-    for path in sorted(folder.glob("*.spice")):
+    for path in paths:
         name = None
         for raw in path.read_text().splitlines():
             line = raw.split("$")[0].strip()
             if not line or line.startswith("*"):
                 continue
             words = line.split()
-            if words[0].lower() == ".subckt":
+            keyword = words[0].lower()
+            if keyword == ".subckt":
                 name = words[1]
                 ports = [word for word in words[2:] if "=" not in word]
                 found[name] = {"ports": ports, "devices": []}
-            elif words[0].lower() == ".ends":
+            elif keyword == ".ends":
                 name = None
-            elif name and words[0][0].lower() == "x":
+            elif name and keyword[0] == "x":
                 nodes = [word for word in words[1:] if "=" not in word]
-                found[name]["devices"].append((words[0].lower(), nodes[:-1], nodes[-1]))
-            elif name and not words[0].startswith("."):
+                found[name]["devices"].append((keyword, nodes[:-1], nodes[-1]))
+            elif name and keyword[0] == "c" and len(words) == 4:
+                continue
+            elif name and not keyword.startswith("."):
                 raise ValueError(f"{path.name}: {words[0]} is not a subcircuit instance, so its current can't be read")
     return found
 
 
-def _net(instance, name, outer, top):
-    """A cell's net as seen from vref_top: ("port", name), ("net", name) or ("inner", path)."""
-    if name in outer:
-        net = outer[name]
-        return ("port", net) if net in top["ports"] else ("net", net)
-    return ("inner", f"{instance}.{name}")
+# ------------------------------------------------------------------------------
+# Devices on the core node
+# ------------------------------------------------------------------------------
 
-
-def switched_nets(cell, devices, inner):
-    """{net: switch instance} for every trim switch between the core node and a bit's units.
-
-    A switch is a MOS named xs<t|b><bit> with one channel terminal on the core
-    node. The net on its other channel terminal carries that bit's units."""
-    found = {}
-    for device, device_nodes, model in devices:
-        if not SWITCH.fullmatch(device):
-            continue
-        if not MOS.fullmatch(model) or len(device_nodes) != 4:
-            raise ValueError(f"{cell}: switch {device} ({model}) is not a four-terminal MOS")
-        drain, _, source, _ = device_nodes
-        if (drain in inner) == (source in inner):
-            raise ValueError(f"{cell}: switch {device} must have exactly one channel terminal on {NODE}")
-        found[source if drain in inner else drain] = device
-    return found
+def _mos(cell, device, nodes, model):
+    if not MOS.fullmatch(model) or len(nodes) != 4:
+        raise ValueError(f"{cell}: {device} ({model}) on {NODE} has no terminal currents in the bench")
 
 
 def core_terminals(cells):
-    """(path, cell, model, terminals, drain, role, net) for every device on the core node.
+    """(path, model, terminals, far, role, near, gate) for every device on the core node.
 
-    terminals are those on the core node, or for a unit behind a trim switch
-    those on the switched net. drain is the device's drain net as ("port",
-    name) for a port of vref_top, ("net", name) for a net inside vref_top, or
-    ("inner", instance.name) inside a cell. role is "unit" for a device on the
-    core node, "switched" for a unit behind a trim switch and "switch" for the
-    switch itself. net is the net that the terminals sit on, as drain is given."""
+    near is the net on which the listed terminals sit: the core node, or the
+    net behind a trim switch. far is the device's other channel net, for the
+    choice between ide and ise. role is "unit" for a device on the core node,
+    "switch" for a trim switch and "switched" for a device behind one. gate is
+    the switch's gate net, which gives the on state. Nets are given as
+    ("port", name) for a port of vref_top, else ("inner", instance.name).
+
+    A trim switch is a MOS with one channel terminal on the core node and its
+    gate on a net that is neither a supply nor the core node."""
     if TOP not in cells:
         raise ValueError(f"the cells hold no subcircuit {TOP}")
     top = cells[TOP]
@@ -97,32 +94,48 @@ def core_terminals(cells):
         ports = cells[cell]["ports"]
         if len(ports) != len(nodes):
             raise ValueError(f"{TOP}: {instance} has {len(nodes)} nodes, {cell} has {len(ports)} ports")
-        inner = {ports[index] for index, node in enumerate(nodes) if node == NODE}
         outer = dict(zip(ports, nodes))
-        devices = cells[cell]["devices"]
-        switched = switched_nets(cell, devices, inner)
+        inner = {port for port, node in outer.items() if node == NODE}
+        quiet = inner | {port for port, node in outer.items() if node in SUPPLIES}
+
+        def net(name):
+            return ("port", outer[name]) if name in outer else ("inner", f"{instance}.{name}")
+
+        switched = {}
+        devices = [entry for entry in cells[cell]["devices"] if entry[2] not in NO_DC]
         for device, device_nodes, model in devices:
-            on_node = [terminal for terminal, node in zip(TERMINALS, device_nodes) if node in inner]
-            role, net = "unit", ("port", NODE)
-            if device in switched.values():
-                role = "switch"
-                net = _net(instance, next(node for node in (device_nodes[0], device_nodes[2]) if node not in inner),
-                           outer, top)
-            elif not on_node:
+            channel = [device_nodes[0], device_nodes[2]] if len(device_nodes) == 4 else []
+            if not (set(channel) & inner) or device_nodes[1] in quiet:
+                continue
+            _mos(cell, device, device_nodes, model)
+            if not model.endswith("nmos") or all(node in inner for node in channel):
+                raise ValueError(f"{cell}: switch {device} must be an NMOS with exactly one channel terminal on {NODE}")
+            behind = next(node for node in channel if node not in inner)
+            if behind in outer:
+                raise ValueError(f"{cell}: switch {device} joins {NODE} to the port {behind}")
+            switched[behind] = (device, net(device_nodes[1]))
+            listed.append((f"{instance}.{device}", model, ["d" if device_nodes[0] in inner else "s"],
+                           net(behind), "switch", ("port", NODE), net(device_nodes[1])))
+        for device, device_nodes, model in devices:
+            if device in {entry[0] for entry in switched.values()}:
+                continue
+            on_node = [letter for letter, node in zip(TERMINALS, device_nodes) if node in inner]
+            role, near, gate = "unit", ("port", NODE), None
+            if not on_node:
                 behind = {node for node in device_nodes if node in switched}
-                if len(behind) > 1:
-                    raise ValueError(f"{cell}: {device} sits behind two trim switches")
                 if not behind:
                     continue
-                net_name = behind.pop()
-                on_node = [terminal for terminal, node in zip(TERMINALS, device_nodes) if node == net_name]
-                role, net = "switched", _net(instance, net_name, outer, top)
-            if model in NO_DC:
-                continue
-            if not MOS.fullmatch(model) or len(device_nodes) != 4:
-                raise ValueError(f"{cell}: {device} ({model}) on {NODE} has no terminal currents in the bench")
-            listed.append((f"{instance}.{device}", cell, model, on_node,
-                           _net(instance, device_nodes[0], outer, top), role, net))
+                if len(behind) > 1:
+                    raise ValueError(f"{cell}: {device} sits behind two trim switches")
+                name = behind.pop()
+                on_node = [letter for letter, node in zip(TERMINALS, device_nodes) if node == name]
+                role, near, gate = "switched", net(name), switched[name][1]
+            _mos(cell, device, device_nodes, model)
+            channel = [letter for letter in on_node if letter in "ds"]
+            if len(channel) == 2:
+                raise ValueError(f"{cell}: {device} has both channel terminals on one net")
+            far = net(device_nodes[2] if channel == ["d"] else device_nodes[0]) if channel else None
+            listed.append((f"{instance}.{device}", model, on_node, far, role, near, gate))
     if not listed:
         raise ValueError(f"no device of {TOP} touches {NODE}")
     return listed
@@ -153,55 +166,30 @@ def deck_node(copy, net):
     return f"v({copy}_{match[1]}{match[2]})"
 
 
-def unit_state(copy, path, cell, pattern=TRIM_UNIT):
-    """'1' for a unit that is always on, else the test of its trim pin."""
-    if cell != "vref_trim":
-        return "1"
-    match = pattern.fullmatch(path.split(".")[-1])
-    if not match:
-        raise ValueError(f"{path}: a trim device on {NODE} must be named x<t|b><bit><unit> or xs<t|b><bit>")
-    side, bit = match.groups()
-    return f"(v({copy}_{side}{bit}) gt v(vdd)/2)"
-
-
-def switch_lines(copy, path, cell, model, net):
-    """An on switch leaks at its gate and bulk, an off one all that enters it from the core node."""
-    name = f"{copy}_{path.replace('.', '_')}"
-    rest = f"abs({probe(copy, path, model, 'ige')}) + abs({probe(copy, path, model, 'ibe')})"
-    return [f"let {name}_high = v(x{copy}.{NODE}) ge {deck_node(copy, net)}",
-            f"let {name}_term = abs({name}_high * {probe(copy, path, model, 'ide')}"
-            f" + (1 - {name}_high) * {probe(copy, path, model, 'ise')})",
-            f"let {name}_on = {unit_state(copy, path, cell, SWITCH)}",
-            f"let {copy}_leak = {copy}_leak + {name}_on * ({rest}) + (1 - {name}_on) * {name}_term"]
-
-
-def device_lines(copy, path, cell, model, on_node, drain, role="unit", net=("port", NODE)):
+def device_lines(copy, path, model, on_node, far, role="unit", near=("port", NODE), gate=None):
     """Leakage of one device, the top gate current, and the core current of a bottom unit.
 
-    A unit behind an off trim switch adds nothing, because all that it draws
-    passes the switch, which is counted itself."""
-    if role == "switch":
-        return switch_lines(copy, path, cell, model, net)
+    An on switch leaks at its gate and bulk, an off one all that enters it from
+    the core node. A device behind an off switch adds nothing, because all that
+    it draws passes the switch, which is counted itself."""
     name = f"{copy}_{path.replace('.', '_')}"
-    if "d" in on_node:
-        raise ValueError(f"{path}: a drain on {NODE} is not a unit of the core")
     other = " + ".join(f"abs({probe(copy, path, model, f'i{letter}e')})" for letter in on_node if letter in "gb")
-    if "s" not in on_node:
-        return [f"let {copy}_leak = {copy}_leak + {other}"]
-    lines = [f"let {name}_high = {deck_node(copy, net)} ge {deck_node(copy, drain)}",
-             f"let {name}_term = abs({name}_high * {probe(copy, path, model, 'ide')}"
-             f" + (1 - {name}_high) * {probe(copy, path, model, 'ise')})"]
-    whole = f"{name}_term + {other}" if other else f"{name}_term"
+    lines = []
+    if role != "unit":
+        lines.append(f"let {name}_on = ({deck_node(copy, gate)} gt v(vdd)/2)")
+    if far is not None:
+        lines += [f"let {name}_high = {deck_node(copy, near)} ge {deck_node(copy, far)}",
+                  f"let {name}_term = abs({name}_high * {probe(copy, path, model, 'ide')}"
+                  f" + (1 - {name}_high) * {probe(copy, path, model, 'ise')})"]
+    if role == "switch":
+        rest = f"abs({probe(copy, path, model, 'ige')}) + abs({probe(copy, path, model, 'ibe')})"
+        return lines + [f"let {copy}_leak = {copy}_leak + {name}_on * ({rest}) + (1 - {name}_on) * {name}_term"]
+    share = f"{name}_on * " if role == "switched" else ""
+    if far is None:
+        return lines + [f"let {copy}_leak = {copy}_leak + {share}({other})"]
     excess = f"abs({name}_term - abs({probe(copy, path, model, 'ids')}))"
-    on_leak = f"{excess} + {other}" if other else f"abs({probe(copy, path, model, 'ibe')})"
-    on = unit_state(copy, path, cell)
-    if on == "1":
-        share, rest = "", ""
-    else:
-        lines.append(f"let {name}_on = {on}")
-        share = f"{name}_on * "
-        rest = "" if role == "switched" else f" + (1 - {name}_on) * ({whole})"
-    lines.append(f"let {copy}_leak = {copy}_leak + {share}({on_leak}){rest}")
+    own = f"{excess} + {other}" if other else f"abs({probe(copy, path, model, 'ibe')})"
+    lines.append(f"let {copy}_leak = {copy}_leak + {share}({own})")
     if "b" not in on_node:
         lines.append(f"let {copy}_gate = {copy}_gate + {share}{excess}")
     if model.endswith("pmos"):
@@ -211,35 +199,33 @@ def device_lines(copy, path, cell, model, on_node, drain, role="unit", net=("por
 
 HEAD = """leak: leakage and gate current at the core node, three trim codes
 * ==============================================================================
-* leak.sp  core-node leakage as a share of the core current
+* leak  core-node leakage as a share of the core current
 * ==============================================================================
-* Generated by benches/leak_deck.py from the cells. Do not edit.
-.include ../cells/vref_top.spice
-.include fixture.inc
-.include nominal.inc
-
+* Written by benches/leak_deck.py from the netlist that is simulated.
+{includes}
 * ------------------------------------------------------------------------------
 * Supply and units under test
 * ------------------------------------------------------------------------------
-vsup   supply  0    {vdd}
+vsup   supply  0    {{vdd}}
 rsup   supply  vdd  10
 """
 
 METHOD = """
-* Every MOS terminal on vcore is read at the operating point. PSP names the
-* channel terminals by potential, so ide belongs to whichever of drain and
-* source is higher, and the deck picks by the node voltages. The core current
-* is the channel current of the on bottom diodes. Leakage is the bulk current
-* of every on unit, the gate and bulk current of every on trim switch, all
-* that enters an off switch from vcore, and every gate on vcore. The
-* source-side gate current of the on top units belongs to the top device
-* itself and is printed apart as gate_pct.
+* Every MOS terminal on vcore, and behind each trim switch, is read at the
+* operating point. PSP names the channel terminals by potential, so ide
+* belongs to whichever of drain and source is higher, and the deck picks by
+* the node voltages. The core current is the channel current of the on bottom
+* diodes. Leakage is the bulk current of every on unit, the gate and bulk
+* current of every on trim switch, all that enters an off switch from vcore,
+* and every gate on vcore. The source-side gate current of the on top units
+* belongs to the top device itself and is printed apart as gate_pct.
 """
 
 
-def deck(cells):
+def deck(cells, includes):
+    """The deck text; includes are the files that the deck reads first."""
     listed = core_terminals(cells)
-    text = [HEAD]
+    text = [HEAD.format(includes="".join(f'.include "{path}"\n' for path in includes))]
     for copy, code in COPIES:
         pins = " ".join(f"{copy}_{side}{bit}" for side in "tb" for bit in (3, 2, 1, 0))
         text.append(f"xpins_{copy}  vdd  {pins}  trim_pins  code={code}\n")
@@ -267,9 +253,16 @@ def deck(cells):
     return "".join(text)
 
 
+def schematic_includes():
+    return [CELLS / "vref_top.spice", CELLS / "vref_core.spice", CELLS / "vref_trim.spice",
+            CELLS / "vref_bias.spice", CELLS / "vref_buf.spice",
+            ROOT / "benches" / "fixture.inc", ROOT / "benches" / "nominal.inc"]
+
+
 if __name__ == "__main__":
-    target = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "benches" / "leak.sp"
     try:
-        target.write_text(deck(subcircuits()))
+        if len(sys.argv) != 2:
+            raise ValueError("name the deck to write")
+        pathlib.Path(sys.argv[1]).write_text(deck(subcircuits(), schematic_includes()))
     except (OSError, ValueError) as error:
         sys.exit(f"leak_deck: {error}")

@@ -53,13 +53,4 @@ xb10  vss  vss  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u  ng=1
 xb11  vss  vss  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u  ng=1
 xb12  vss  vss  vcore  vcore  sg13_hv_pmos  w=5u  l=0.4u  ng=1
 
-* ------------------------------------------------------------------------------
-* Wire and well loads
-* ------------------------------------------------------------------------------
-* The MOS model has no n-well to substrate junction, so the shared well of
-* the bottom diodes (about 180 um2, 65 um edge) is added here as a load.
-xw1   vcore  vss  cparasitic  c=5f
-xw2   vcore  vss  cparasitic  c=43f
-xw3   cas    vss  cparasitic  c=5f
-
 .ends vref_core

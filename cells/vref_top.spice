@@ -22,8 +22,13 @@ xbuf   vdd  vss  vcore  vout  vout  ibn  vref_buf
 xload  vout  vss  cap_cmim  w=36.5u  l=36.5u
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads
+* Estimated wire and well loads
 * ------------------------------------------------------------------------------
+* vref_core and vref_trim are drawn, and their extraction holds their wiring
+* but no n-well to substrate capacitance. The wells of the 27 bottom units
+* (4.5 fF each as drawn) are therefore lumped on vcore. An off trim bit's well
+* floats behind its switch, so this overstates C_vcore at low codes.
+xwwell  vcore  vss  cparasitic  c=122f  $ 27 bottom-unit wells
 xwcore  vcore  vss  cparasitic  c=10f   $ core to trim array and buffer input
 xwibn   ibn    vss  cparasitic  c=5f    $ bias to buffer tail mirror
 xwout   vout   vss  cparasitic  c=10f   $ buffer to load and pin

@@ -116,39 +116,4 @@ xb101  vss  vss  bsrc1  bsrc1  sg13_hv_pmos  w=5u  l=0.4u  ng=1
 xb102  vss  vss  bsrc1  bsrc1  sg13_hv_pmos  w=5u  l=0.4u  ng=1
 xb001  vss  vss  bsrc0  bsrc0  sg13_hv_pmos  w=5u  l=0.4u  ng=1
 
-* ------------------------------------------------------------------------------
-* Wire and well loads
-* ------------------------------------------------------------------------------
-* The MOS model has no n-well junction, so each bit's well (3.5 fF a unit and
-* its edge) is added on its source net.
-xw01  toff3  vss  cparasitic  c=2f
-xw02  ton3   vss  cparasitic  c=2f
-xw03  tcas3  vss  cparasitic  c=3f
-xw04  tsrc3  vss  cparasitic  c=3f
-xw05  boff3  vss  cparasitic  c=1f
-xw06  bon3   vss  cparasitic  c=2f
-xw07  bsrc3  vss  cparasitic  c=28f
-xw08  toff2  vss  cparasitic  c=2f
-xw09  ton2   vss  cparasitic  c=2f
-xw10  tcas2  vss  cparasitic  c=3f
-xw11  tsrc2  vss  cparasitic  c=3f
-xw12  boff2  vss  cparasitic  c=1f
-xw13  bon2   vss  cparasitic  c=2f
-xw14  bsrc2  vss  cparasitic  c=15f
-xw15  toff1  vss  cparasitic  c=2f
-xw16  ton1   vss  cparasitic  c=2f
-xw17  tcas1  vss  cparasitic  c=3f
-xw18  tsrc1  vss  cparasitic  c=3f
-xw19  boff1  vss  cparasitic  c=1f
-xw20  bon1   vss  cparasitic  c=2f
-xw21  bsrc1  vss  cparasitic  c=8f
-xw22  toff0  vss  cparasitic  c=2f
-xw23  ton0   vss  cparasitic  c=2f
-xw24  tcas0  vss  cparasitic  c=3f
-xw25  tsrc0  vss  cparasitic  c=3f
-xw26  boff0  vss  cparasitic  c=1f
-xw27  bon0   vss  cparasitic  c=2f
-xw28  bsrc0  vss  cparasitic  c=5f
-xw29  vcore  vss  cparasitic  c=8f
-
 .ends vref_trim

@@ -1,0 +1,56 @@
+# ==============================================================================
+# test_spread.py  tests of the mismatch spread summary
+# ==============================================================================
+
+import pytest
+
+from model.spread import read_samples, spread
+
+
+def write_run(folder, sample, code, tc, vref, extra=""):
+    run = folder / "spec" / "trim" / f"slow_cold_vdd_1.2_sample_{sample}"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(f"code = {code}\ntc_ppm_per_c = {tc}\nvref_mv = {vref}\n{extra}")
+
+
+def test_ranges_and_edges(tmp_path):
+    # codes 2/4, 15/3 and 7/0: tcode 2 to 15, bcode 0 to 4, two at an end
+    for sample, (code, tc, vref) in enumerate(((36, 30.0, 171.0), (243, 10.0, 173.0), (112, 50.0, 172.0)), 1):
+        write_run(tmp_path, sample, code, tc, vref)
+    figures = spread(read_samples(tmp_path))
+    assert figures["tcode"] == (2, 15) and figures["bcode"] == (0, 4)
+    assert figures["tc_ppm_per_c"] == (10.0, 30.0, 50.0)
+    assert figures["vref_mv"] == pytest.approx((172.0, 1.0))
+    assert figures["at_range_end"] == [2, 3]
+
+
+def test_order_of_samples_does_not_matter(tmp_path):
+    for sample, (code, tc) in enumerate(((243, 50.0), (36, 10.0)), 1):
+        write_run(tmp_path, sample, code, tc, 170.0 + sample)
+    figures = spread(read_samples(tmp_path))
+    assert figures["tcode"] == (2, 15) and figures["tc_ppm_per_c"] == (10.0, 30.0, 50.0)
+
+
+def test_missing_and_garbled_runs_fail(tmp_path):
+    with pytest.raises(ValueError, match="no trim sample"):
+        read_samples(tmp_path)
+    write_run(tmp_path, 1, 36, 30.0, 171.0)
+    (tmp_path / "spec" / "trim" / "slow_cold_vdd_1.2_sample_2").mkdir()
+    with pytest.raises(ValueError, match="did not finish"):
+        read_samples(tmp_path)
+
+
+def test_a_code_printed_twice_or_out_of_range_fails(tmp_path):
+    write_run(tmp_path, 1, 36, 30.0, 171.0, extra="code = 37\n")
+    with pytest.raises(ValueError, match="2 times"):
+        read_samples(tmp_path)
+    other = tmp_path / "other"
+    write_run(other, 1, 300, 30.0, 171.0)
+    with pytest.raises(ValueError, match="trim code"):
+        read_samples(other)
+
+
+def test_one_sample_gives_no_spread(tmp_path):
+    write_run(tmp_path, 1, 36, 30.0, 171.0)
+    with pytest.raises(ValueError, match="no spread"):
+        spread(read_samples(tmp_path))

@@ -26,6 +26,7 @@ xtrim  vdd  vcore  0  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_trim
 xbias  vdd  0  ibn_bias  vref_bias
 xbuf   vdd  0  vcore  vout  vout  ibn_buf  vref_buf
 xload  vout  0  cap_cmim  w=36.5u  l=36.5u
+xwwell vcore    0  cparasitic  c=122f
 xwcore vcore    0  cparasitic  c=10f
 xwibn  ibn_buf  0  cparasitic  c=5f
 xwout  vout     0  cparasitic  c=10f

@@ -8,7 +8,8 @@ cvcore: capacitance at the core node at three trim codes
 * ------------------------------------------------------------------------------
 * Supply and three copies of the reference
 * ------------------------------------------------------------------------------
-* The blocks of vref_top are placed here so that vcore is a net of the deck.
+* The blocks and loads of vref_top are placed here so that vcore is a net of
+* the deck.
 * Each copy takes 1 A of AC current into vcore, so C = Im(1/v) / (2 pi f).
 vsup   supply  0    {vdd}
 rsup   supply  vdd  10
@@ -19,6 +20,7 @@ xtrim_low  vdd  vc_low  0  tl3 tl2 tl1 tl0 bl3 bl2 bl1 bl0  vref_trim
 xbias_low  vdd  0  ibn_low  vref_bias
 xbuf_low   vdd  0  vc_low  vout_low  vout_low  ibn_low  vref_buf
 xload_low  vout_low  0  cap_cmim  w=36.5u  l=36.5u
+xww_low    vc_low    0  cparasitic  c=122f
 xwc_low    vc_low    0  cparasitic  c=10f
 xwi_low    ibn_low   0  cparasitic  c=5f
 xwo_low    vout_low  0  cparasitic  c=10f
@@ -30,6 +32,7 @@ xtrim_nom  vdd  vc_nom  0  tn3 tn2 tn1 tn0 bn3 bn2 bn1 bn0  vref_trim
 xbias_nom  vdd  0  ibn_nom  vref_bias
 xbuf_nom   vdd  0  vc_nom  vout_nom  vout_nom  ibn_nom  vref_buf
 xload_nom  vout_nom  0  cap_cmim  w=36.5u  l=36.5u
+xww_nom    vc_nom    0  cparasitic  c=122f
 xwc_nom    vc_nom    0  cparasitic  c=10f
 xwi_nom    ibn_nom   0  cparasitic  c=5f
 xwo_nom    vout_nom  0  cparasitic  c=10f
@@ -41,6 +44,7 @@ xtrim_high  vdd  vc_high  0  th3 th2 th1 th0 bh3 bh2 bh1 bh0  vref_trim
 xbias_high  vdd  0  ibn_high  vref_bias
 xbuf_high   vdd  0  vc_high  vout_high  vout_high  ibn_high  vref_buf
 xload_high  vout_high  0  cap_cmim  w=36.5u  l=36.5u
+xww_high    vc_high    0  cparasitic  c=122f
 xwc_high    vc_high    0  cparasitic  c=10f
 xwi_high    ibn_high   0  cparasitic  c=5f
 xwo_high    vout_high  0  cparasitic  c=10f

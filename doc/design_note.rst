@@ -10,30 +10,33 @@ subthreshold current into a diode-connected sg13_hv_pmos (the bottom device), an
 where the two currents are equal. vref_core holds 12 top units of 22 um / 0.5 um, each under an
 sg13_lv_nmos cascode of 132 um / 3 um with its gate at vss, and 12 bottom units of 5 um / 0.4 um
 with the n-well at vcore, which is their source. vref_trim adds 8, 4, 2 and 1 top units of the same
-structure, with one lv NMOS switch per bit between the cascodes and the top units, and 8, 4, 2 and 1
-bottom units, each switched at its gate by an lv inverter (section 7).
+structure and 8, 4, 2 and 1 bottom units. Each bit joins vcore through one sg13_hv_nmos switch,
+and the units of an off bit float behind it (section 7). Every device is one finger (section 11).
 
 The figures of core and trim together (operating point and DC temperature sweep of the two cells
-alone, schematic, typ) are listed below. Codes are written tmod/bmod, and the TC is the end-point
-slope from 0 to 70 C. The supply current includes the drain tunnelling of the cascodes, and the
-core current is the channel current of the bottom units (leak bench, typ).
+alone, schematic, typ, ``make note``) are listed below. Codes are written tmod/bmod, and the TC is
+the end-point slope from 0 to 70 C. The supply current includes the drain tunnelling of the
+cascodes, and the core current is the channel current of the on bottom units (leak bench, typ,
+schematic).
 
 ==========================  ======================  ==============================
 Quantity                    Condition               Value
 ==========================  ======================  ==============================
-V_R                         code 8/8                175.9 mV
-TC, 0 to 70 C               code 0/0                +75 ppm/C
-TC, 0 to 70 C               code 0/15               -243 ppm/C
+V_R                         code 8/8                176.0 mV
+TC, 0 to 70 C               code 0/0                +0.9 ppm/C
+TC, 0 to 70 C               code 0/15               -287 ppm/C
 TC, 0 to 70 C               code 15/0               +263 ppm/C
-TC, 0 to 70 C               code 15/15              +0.5 ppm/C
-Supply current, core+trim   all codes               4.2 to 4.5 nA
-Core current                codes 0/0 and 15/15     0.23 and 0.52 nA
-Supply current, core+trim   slow_cold, all codes    0.51 to 0.52 nA
-Supply current, core+trim   fast_hot, all codes     45 to 60 nA
+TC, 0 to 70 C               code 15/15              +0.4 ppm/C
+Supply current, core+trim   all codes               4.16 to 4.44 nA
+Core current                codes 0/0 and 15/15     0.232 and 0.523 nA
+Supply current, core+trim   slow_cold, all codes    0.509 to 0.514 nA
+Supply current, core+trim   fast_hot, all codes     44 to 59 nA
 ==========================  ======================  ==============================
 
-The plan budgets 0.2 to 0.5 nA for the core at typ, which the core current meets. Section 8 states
-where the cells depart from the plan.
+Codes of equal top and bottom counts now give the same V_R and TC, because an off bit adds
+nothing to vcore. With the array of revision ed9eb2a, code 0/0 gave +75 ppm/C against +0.5 ppm/C
+for code 15/15. The plan budgets 0.2 to 0.5 nA for the core at typ, which the core current meets.
+Section 8 states where the cells depart from the plan.
 
 2. Operating point and zero-TC condition
 ========================================
@@ -153,25 +156,25 @@ reaches 80 mV, because its threshold exceeds the top's by only about 0.2 V at 1 
 long lv PMOS also needs a bottom 9 to 10 times larger in squares than the top, which puts 30 to 320
 pF on vcore.
 
-The cells themselves, with their wire and well loads, give the figures below (typ, 0 to 70 C,
-r from the unit counts, currents at typ, slow_cold and fast_hot, benches/pair_sweep.py, schematic).
+The cells themselves, with their wire loads, give the figures below (typ, 0 to 70 C, r from the
+unit counts, currents at typ, slow_cold and fast_hot, benches/pair_sweep.py, schematic). The drawn
+cells carry no estimated loads, so these rows are taken without the wells of the bottom units,
+which cells/vref_top.spice adds on vcore (section 12).
 
 ===============  =====  =======  ========  =====  ======  ======  =====  ========
 Circuit          r      V_R      End-pt.   Box    I typ   I sc    I fh   C_vcore
                         (mV)     TC ppm/C  TC     (nA)    (nA)    (nA)   (pF)
 ===============  =====  =======  ========  =====  ======  ======  =====  ========
 vref_core        3.52   176.0    +0.9      22     1.97    0.229   26.0   0.45
-core+trim 0/0    3.52   175.8    +75       88     4.17    0.509   45.2   1.27
-core+trim 0/15   1.56   162.7    -243      243    4.31    0.512   52.7   1.23
-core+trim 8/8    3.52   175.9    +22       40     4.32    0.512   53.1   1.13
-core+trim 15/0   7.92   189.1    +263      263    4.26    0.511   49.9   1.02
-core+trim 15/15  3.52   176.0    +0.5      22     4.45    0.515   60.2   1.01
+core+trim 0/0    3.52   176.0    +0.9      22     4.16    0.509   44.1   0.46
+core+trim 0/15   1.56   162.8    -287      287    4.30    0.512   51.1   0.60
+core+trim 8/8    3.52   176.0    +0.4      22     4.31    0.512   51.8   0.76
+core+trim 15/0   7.92   189.1    +263      263    4.24    0.510   48.7   0.87
+core+trim 15/15  3.52   176.0    +0.4      22     4.44    0.514   58.6   1.03
 ===============  =====  =======  ========  =====  ======  ======  =====  ========
 
-The currents in this table are supply currents. The lowest-current code of the cells (0/0) gives
-0.509 nA / 1.27 pF = 402 pA/pF at slow_cold on this measure. On the core current alone (4.9 pA at
-slow_cold, code 0/0, leak bench) it gives about 4 pA/pF, which is under the floor of 10 pA/pF. The
-startup bench measures the settling that follows (4.4 ms at slow_cold, limit 20 ms).
+The currents in this table are supply currents. The core current and C_vcore of the lowest code at
+slow_cold are the figures that start-up needs, and section 10 gives them for the whole reference.
 
 5. Width and length sweeps
 ==========================
@@ -221,30 +224,29 @@ ratio agrees with the simulated zero-TC ratio of that structure (TC +0.9 ppm/C f
 7. Trim array
 =============
 
-A trim bit connects its units without placing a switch on vcore. Each top bit keeps the cascodes
-of its units with their drains at vdd, and one lv NMOS switch (0.15 um / 0.13 um) sits between the
-cascode sources and the top units' drains. Each bottom unit is switched at its gate by an lv
-inverter (0.15 um / 0.13 um). On, its gate sits at vss, so it is a diode like the units of
-vref_core. Off, its gate is at vdd and the hv PMOS sits at V_SG of about V_R - vdd. The pins reach
-the switches through thick-oxide inverters, so no thin-oxide gate sees vdd against a node near
-vcore.
+Each trim bit joins vcore through one sg13_hv_nmos switch of 0.15 um / 0.45 um. The top bit's
+cascodes keep their drains at vdd, its top units sit between the cascodes and the switched net
+tsrc, and its bottom units share one n-well at their switched source bsrc. The pins reach the switch
+gates (ton and bon) through two thick-oxide inverters per bit. On, the switch gate is at vdd over
+thick oxide, which carries no tunnelling current, and the switch drops microvolts at the bit's
+current (code 0 and code 15/15 give the same V_R within 0.01 mV at slow_cold). Off, the gate is at
+vss and the source at vcore, so V_GS is about -V_R on a device whose threshold is near 0.7 V, and it
+passes femtoamperes. The units of an off bit float behind it. The top units' tsrc rises to about
+0.24 V at slow_cold and 0.34 V at fs_hot, where their own channels stop, and bsrc falls to within
+a millivolt of vss, so the off switch sits near V_GS = 0 with V_DS = V_R. Its leakage there is
+under 1 fA at every corner (scratch operating point, code 0).
 
-The first cut switched the top units with two stacked lv PMOS between vdd and the cascode drains,
-and the bottom units with stacked lv NMOS at vss. An off top bit then left its cascodes floating,
-and their gates (396 um2 each, at vss) tunnelled from a channel held near vcore by the off top
-units. Code 0/0 had 12% leakage at typ, C_vcore reached 4.4 pF, and the off units added about
-+390 ppm/C, so no code had a negative TC. An off bottom stack leaked 14 to 21 pA a bit into its
-floating diode at fs_hot. With the present array the TC follows the width ratio on both sides of
-zero at every corner (core and trim alone, 0 to 70 C, code 0/15 from -88 ppm/C at fs_hot to
--267 ppm/C at sf_hot, code 15/0 from +263 ppm/C at typ to +365 ppm/C at fs_hot).
+The TC follows the width ratio on both sides of zero at every corner. For core and trim alone at
+1.2 V over 0 to 70 C (scratch DC sweep, schematic), code 0/15 gives -218 ppm/C at fs to -285 ppm/C
+at tt, and code 15/0 gives +266 ppm/C at tt to +372 ppm/C at fs.
 
-Codes 0/0 and 15/15 have the same ratio but differ by 75 ppm/C at typ, and code 0/0 sits 1 mV
-under code 15/15 at 0 C. The fifteen off top units keep their gates at vss and their sources at
-vcore, and each tunnels about 0.15 pA through its overlap. At code 0 this is 1.4% of the core
-current at typ and 9.5% at slow_cold, which misses the core leakage row (doc/attempts_core_leakage.rst).
-The production search picks codes with most top bits on (11/11 at typ), where the share is 0.25%.
-At slow_cold and sf_hot the search picks bmod = 15, so those corners sit at the edge of the bottom
-range, and mismatch can push a part past it.
+Three earlier arrays switched the top units on their vdd side and the bottom units on their vss
+side or at their gates, as the plan asked, so that no switch touched vcore. Each left the off units
+on vcore, and their overlap tunnelling, junctions and wells with them. The last of them missed the
+core leakage row at code 0 (9.5% at slow_cold), put 1.07 pF on vcore at code 0, and coupled supply
+steps into vcore through the off bottom gates at vdd. The attempts are recorded in
+doc/attempts_core_leakage.rst. The production search at typ now picks code 3/2 on the extracted
+cells (benches/nominal.inc), where the core current is 0.27 nA.
 
 8. Departures from the plan
 ===========================
@@ -260,12 +262,15 @@ and trim, typ                                                           corner (
                                                                         typ total target 6 nA
 Supply current of core    about 18x typ         45 to 60 nA             supply current at every
 and trim, fast_hot                                                      corner (stretch, 100 nA)
-Core current, slow_cold   at least 10 pA per    4.9 pA at code 0/0,     start-up at slow_cold
-                          pF of C_vcore         C_vcore 1.27 pF         (4.4 ms against 20 ms)
-Top gate current,         part of the 0.3%      5.2% of the core        printed apart as gate_pct,
-slow_cold                 leakage budget        current (nominal code)  model agreement at 0 C
+Top gate current,         part of the 0.3%      3.7% of the core        printed apart as gate_pct,
+slow_cold                 leakage budget        current (schematic)     model agreement at 0 C
 Buffer mirror             V_GS3 = V_R,          hv NMOS 20/20 um,       none found, follower error
                           lv NMOS               V_GS3 near 0.38 V       under 0.2 mV at every corner
+Trim switches             top on the vdd side,  one sg13_hv_nmos per    none found in the runs of
+                          bottom on the vss     bit on vcore, thick     sections 7, 10 and 12; not
+                          side, none on vcore   oxide                   reviewed independently
+Buffer input pair         W at most 0.5 um      hv PMOS 4/12.5 um       none found, offset sigma
+                          (lv PMOS)                                     1.04 mV at typ
 ========================  ====================  ======================  ===========================
 
 The core current itself (bottom channel current, 0.23 to 0.52 nA at typ) is within the plan. The

@@ -11,7 +11,10 @@ severity, the fix taken or the reason for none, the run that covers it, and
 what that run showed. Runs are schematic, from `signoff run
 signoff/vref.toml` (make test), at the five locked corners unless stated.
 Findings R1 to R11 come from the first review of the plan. C1 and C2 come from
-a second reading of the plan and the specification.
+a second reading of the plan and the specification. R12 to R15 come from a
+review of the as-built schematic at revision ed9eb2a, whose failing cases were
+run on a copy of the project. Runs of R12 onwards are on the extracted
+vref_core and vref_trim with the schematic bias and buffer unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -130,17 +133,63 @@ a second reading of the plan and the specification.
        drawn core with more capacitance could miss start-up while the row
        stays green.
      - false pass
-     - Not built yet. Once drawn, the trim, line and startup benches take
-       both extracted netlists with the schematic bias and buffer, and fail
-       if either is missing.
-     - none yet
-     - Listed in signoff/pending (extracted_benches, layout_vref_core,
-       layout_vref_trim).
+     - Both cells are drawn. vref.toml gives them layout keys, so every
+       bench simulates their extracted netlists, and a missing GDS fails
+       the run.
+     - every bench of vref.toml
+     - Runs name the layout netlists of vref_core and vref_trim (report
+       of `signoff run signoff/vref.toml`).
    * - C3
      - Off top units tunnel from vcore through their overlap, 0.15 pA each,
        against a core current of 5 pA at slow_cold (found in simulation).
      - blocks core leakage
-     - Not fixed. It needs more channel current per um of top width.
+     - Fixed with R15 below.
      - leak at every corner
-     - 1.40% at typ and 9.5% at slow_cold at code 0; 0.25% at the nominal
-       code at typ (doc/attempts_core_leakage.rst).
+     - See R15.
+   * - R12
+     - Start-up at slow_cold was shown only after a 100 us ramp, which
+       couples vcore up. Code 0 had 3.9 pA per pF of C_vcore, and a 10 ms
+       ramp gave 11.3 ms to 1%, 1.8x from the 20 ms row before extraction.
+     - blocks start-up
+     - The startup bench runs ramps of 10 us, 1 ms and 10 ms at codes 0,
+       nominal and 255, counted from each ramp's end, and prints the
+       worst. The thick-oxide trim switches take the off units off vcore,
+       so C_vcore at code 0 fell from 1.07 to 0.40 pF (schematic).
+     - startup at every corner; cvcore at slow_cold (design note,
+       sections 10 and 12)
+     - See the design note, section 12, and the README results.
+   * - R13
+     - A 1.32 to 1.08 V supply step in 10 us moved vout by 11% at code 0
+       and slow_cold, back within 0.1% only after 16 ms, through the off
+       bottom units' gates at vdd.
+     - quality, no row before
+     - The off bottom gates at vdd are gone (R15). The remaining path was
+       the buffer's tail on the trailing ibn line: 0.6 pF from ibn to vdd
+       and a 4 um / 12.5 um pair. Two project rows hold vout within 1%
+       and back within 0.1% in 1 ms, from the 10-bit, 1 kS/s ADC.
+     - step at every corner, codes 0 and nominal (doc/failure_notes.rst,
+       notes 13 and 14)
+     - See the README results (step rows).
+   * - R14
+     - The cells gave no finger count, while the kit's lv NMOS current per
+       um grows 3.5x from 22 to 264 um of finger, so a layout with other
+       fingers would move V_R and the cascode voltage.
+     - layout carries the design wrongly
+     - Every device of the cells is written with ng=1, and the layout
+       draws each as one finger of the simulated width (132 um cascodes,
+       22 um tops, 5 um bottoms). LVS compares the sizes.
+     - `make note` rerun; LVS of vref_core and vref_trim
+     - No figure of the pair sweep moved. The cells' rows moved with the
+       new array only (design note, section 4). LVS matches 36 and 85
+       devices.
+   * - R15
+     - Core leakage at code 0, 9.51% at slow_cold and 1.40% at typ, from
+       the overlap tunnelling of the fifteen off top units.
+     - blocks core leakage
+     - Attempt 5 steered the off gates onto their floating drains (met,
+       but C_vcore stayed at 1.01 pF). Attempt 6, kept, joins each bit to
+       vcore through one sg13_hv_nmos switch, so off units float off
+       vcore.
+     - leak at every corner and crossing (doc/attempts_core_leakage.rst)
+     - Row met at every corner (README results); 0.062, 0.219 and 0.179%
+       at typ, slow_cold and fs_hot on the schematic.

@@ -246,7 +246,7 @@ on vcore, and their overlap tunnelling, junctions and wells with them. The last 
 core leakage row at code 0 (9.5% at slow_cold), put 1.07 pF on vcore at code 0, and coupled supply
 steps into vcore through the off bottom gates at vdd. The attempts are recorded in
 doc/attempts_core_leakage.rst. The production search at typ now picks code 3/2 on the extracted
-cells (benches/nominal.inc), where the core current is 0.27 nA.
+cells (benches/nominal.inc), where the core current is 0.28 nA (leak bench, typ, extracted).
 
 8. Departures from the plan
 ===========================
@@ -267,7 +267,7 @@ slow_cold                 leakage budget        current (schematic)     model ag
 Buffer mirror             V_GS3 = V_R,          hv NMOS 20/20 um,       none found, follower error
                           lv NMOS               V_GS3 near 0.38 V       under 0.2 mV at every corner
 Trim switches             top on the vdd side,  one sg13_hv_nmos per    none found in the runs of
-                          bottom on the vss     bit on vcore, thick     sections 7, 10 and 12; not
+                          bottom on the vss     bit on vcore, thick     sections 7, 9, 11, 12; not
                           side, none on vcore   oxide                   reviewed independently
 Buffer input pair         W at most 0.5 um      hv PMOS 4/12.5 um       none found, offset sigma
                           (lv PMOS)                                     1.04 mV at typ
@@ -280,11 +280,11 @@ each at typ) is drawn from vdd. It does not reach vcore. Smaller cascodes would 
 shrink the top device's drain voltage (33 to 59 mV against 91 mV). The typ supply-current row
 (40 nA) keeps its margin.
 
-At slow_cold the top units carry 0.39 pA each, and their source-side overlap current is about 5% of
-that. The leak bench prints this share as gate_pct beside leak_pct, because it belongs to the top
-device and is present in every 2T core of this pair. It moves V_R and its curvature at the cold end,
-which the trim and the model must absorb. A top device with more current per um of width is the
-remedy, and it belongs to the corner work.
+At slow_cold the top units carry about 0.43 pA each, and their source-side overlap current is 2.6
+to 2.7% of the core current on the extracted cells (3.65% on the schematic). The leak bench prints
+this share as gate_pct beside leak_pct, because it belongs to the top device and is present in
+every 2T core of this pair. It moves V_R and its curvature at the cold end, which the trim and the
+model must absorb.
 
 The plan set the buffer mirror to V_GS3 = V_R. The tunnelling bias current falls with temperature
 (0.64 to 0.26 nA over 0 to 70 C at typ), so an lv mirror sized that way dropped under 4 phi_T at
@@ -292,37 +292,125 @@ the hot end and at fs_hot, where the follower error reached 7.4 mV. The hv mirro
 devices saturated with V_GS3 of 0.23 to 0.44 V over the corners, and the follower error is 0.02 to
 0.15 mV.
 
-9. Simulator tolerance
-======================
+9. Start-up at the lowest code
+==============================
+
+Start-up is slowest at code 0 and slow_cold, where the core current is least. The startup bench
+ramps the supply in 10 us, 1 ms and 10 ms at codes 0, nominal and 255, counts the 1% settling of
+vout from the end of each ramp, and prints the worst of the nine. The figures of code 0 at
+slow_cold are listed below (cvcore and leak benches, startup bench, extracted cells with the wells
+lumped on vcore).
+
+================================  ===============  ===============
+Quantity                          ed9eb2a          This revision
+================================  ===============  ===============
+C_vcore, code 0                   1.27 pF          0.48 pF
+Core current, code 0              4.9 pA           5.1 pA
+Core current per pF               3.9 pA/pF        10.7 pA/pF
+Start-up, worst of nine           11.3 ms          4.4 ms
+================================  ===============  ===============
+
+The revision ed9eb2a column is schematic and comes from the second review. The off units of that
+array kept their junctions and floating drains on vcore, and 0.7 pF of the 1.27 pF was theirs. With
+the switches on vcore an off bit adds only its switch's junction, so code 0 meets the plan's
+floor of 10 pA/pF, and the start-up row keeps a margin of 4.5x on the extracted cells. The 122 fF of
+lumped well capacitance is a quarter of C_vcore at code 0, and it is overstated there (section 12).
+
+10. Finger geometry
+===================
+
+The kit's lv NMOS carries 0.25, 0.58, 1, 2.45 and 3.47 times the current per um of a 22 um finger
+at fingers of 2, 10, 22, 100 and 264 um (section 3), so the finger width is part of the design
+point. Every device in the cells is written with its finger count (ng=1), and the layout draws each
+as one finger of the simulated width: cascodes of 132 um / 3 um, top units of 22 um / 0.5 um,
+bottom units of 5 um / 0.4 um, switches of 0.15 um / 0.45 um and inverter devices of 0.3 um / 1 um.
+LVS compares the sizes device by device. With the finger counts written, ``make note`` gave the
+same pair figures as before in every printed digit, because the sweep already built its devices of
+whole fingers. The cells' rows of section 4 moved with the new trim array only.
+
+11. Supply steps
+================
+
+The ADC behind the reference converts biopotential and sensor signals at up to 1 kS/s with
+10 bits. A supply step, for example when the radio of the patch starts, must not corrupt more than
+the conversion in progress. vout must therefore stay inside the 1% band that the start-up row takes
+as settled, and it must be back within 1 LSB (0.1%) before the next conversion, 1 ms later. These
+are the limits of the two project rows supply_step_peak and supply_step_recovery, which the step
+bench measures on 10 us steps from 1.32 to 1.08 V and back at codes 0 and nominal.
+
+At revision ed9eb2a the off bottom units held their gates at vdd over a well and source at vcore,
+and the down step moved vout by 12.3% at slow_cold, back within 0.1% after 17.0 ms (step bench on
+a copy of that revision, schematic). The switches on vcore removed that path. The buffer's tail
+then dipped because ibn trailed the supply edge, and a 0.6 pF cap_cmim from ibn to vdd with a
+smaller input pair cut the peak to 0.81% (doc/failure_notes.rst, notes 13 and 14). On the extracted
+cells the peak is 0.56 to 0.95% over the corners. The recovery meets its 1 ms at every corner but
+slow_cold, where the nominal code takes 2.05 ms against 0.78 ms for code 0. The three on switches of
+the nominal code hold their gates at vdd, and the difference of the two codes' peaks (0.12% of
+vout on 0.57 pF) puts their coupling at about 0.17 fF each. That charge is removed only by the
+6.1 pA core current (note 18). The row stands in
+signoff/pending.
+
+12. Schematic and extracted
+===========================
+
+The drawn cells carry no estimated loads, and every bench of signoff/vref.toml simulates their
+extracted netlists (Magic, capacitance only) beside the schematic bias and buffer. Magic's
+extraction for this kit holds no n-well to substrate capacitance, and neither does the MOS model,
+so the 27 bottom-unit wells (4.5 fF each as drawn) are lumped on vcore in cells/vref_top.spice for
+both netlists. The figures are listed below (schematic and extracted runs of the same benches,
+`signoff sim signoff/vref.toml BENCH --corner CORNER` with and without ``--schematic``).
+
+==========================================  ==============  ==============
+Quantity                                    Schematic       Extracted
+==========================================  ==============  ==============
+V_R of vref_core alone, typ                 175.98 mV       176.03 mV
+V_R of vref_core alone, fs_hot              200.68 mV       200.71 mV
+Untrimmed TC of vref_core alone, typ        0.9 ppm/C       14.7 ppm/C
+Untrimmed TC of vref_core alone, slow_cold  55.8 ppm/C      36.7 ppm/C
+Production code at typ                      15/14           3/2
+Trimmed TC at that code, typ                26.7 ppm/C      18.5 ppm/C
+Trimmed vout at 27 C, typ                   176.66 mV       177.22 mV
+C_vcore, code 0, slow_cold                  0.472 pF        0.480 pF
+C_vcore, code 0, typ                        0.535 pF        0.533 pF
+C_vcore, code 255, typ                      1.039 pF        1.040 pF
+Start-up, worst of nine, slow_cold          4.46 ms         4.40 ms
+Gate current of the top units, slow_cold    3.65%           2.6 to 2.7%
+==========================================  ==============  ==============
+
+The extracted wiring adds 401 fF to vref_core and 607 fF to vref_trim, but most of it sits on the
+cascode sources (205 fF on cas, 147 fF on tcas3), which carry the top current from vdd and do not
+load vcore. vcore itself gains 47 fF in vref_core and 8 fF in vref_trim, about what the schematic
+estimates were. The extracted devices carry Magic's source and drain areas and pre_layout=0, and
+the top units then conduct slightly differently, which moves the untrimmed TC by up to 42 ppm/C and
+the production code with it. The trimmed figures of both netlists are well inside their rows.
+
+13. Simulator tolerance
+=======================
 
 The sign-off runs use abstol = 1e-15 A and gmin = 1e-15 S. With both set to 1e-16 (a copy of
-signoff/vref.toml, schematic), the figures below were run again and did not move in their printed
-digits. The last column gives each figure's margin to its limit.
+signoff/vref.toml as build/tol.toml, extracted cells), the figures below were run again. The last
+column gives each figure's margin to its limit. Each moved by far less than a tenth of its margin.
 
 ==================  =========  ==============  ==============  ============
 Figure              Corner     1e-15           1e-16           Margin
 ==================  =========  ==============  ==============  ============
-follow_mv           typ        0.0771 mV       0.0771 mV       1.92 mV
-follow_mv           slow_cold  0.0848 mV       0.0848 mV       4.92 mV
-idd_na              typ        8.3309 nA       8.3309 nA       31.7 nA
-ls_pct_per_v        typ        0.18345 %/V     0.18345 %/V     0.82 %/V
-pm_deg              typ        78.465 deg      78.465 deg      28.5 deg
-settle_ms           typ        0.70154 ms      0.70154 ms      19.3 ms
-settle_ms           slow_cold  4.43689 ms      4.43689 ms      15.6 ms
-start_ms            typ        0.83409 ms      0.83409 ms      4.17 ms
-leak_pct            typ        1.3982 %        1.3982 %        (missed)
-leak_pct            slow_cold  9.5061 %        9.5061 %        (missed)
-tc_ppm_per_c        typ        29.733 ppm/C    29.733 ppm/C    120 ppm/C
+leak_pct            slow_cold  0.228712 %      0.22871 %       0.77 %
+step_peak_pct       slow_cold  0.95115 %       0.95107 %       0.049 %
+step_recovery_ms    slow_cold  2.0492 ms       2.0475 ms       (missed)
+settle_ms           slow_cold  4.3976 ms       4.3977 ms       15.6 ms
+tc_ppm_per_c        typ        18.4804 ppm/C   18.479 ppm/C    131.5 ppm/C
 ==================  =========  ==============  ==============  ============
 
-10. Reproduction
+14. Reproduction
 ================
 
-The figures of sections 1 to 6 and the cells' table are printed by ``python3 benches/pair_sweep.py OUTDIR`` (``make
-note`` writes to build/note), which writes its own decks, runs ngspice once per deck on one thread
-and draws the plots. The run takes about 12 s on one core. Section 1 repeats the cells' figures of
-section 4. The corner TCs of section 7 come from a DC temperature sweep of vref_core and vref_trim
-alone at the five corners, which is not a committed bench. Core currents, leakage shares and gate
-currents come from the leak bench (``signoff sim signoff/vref.toml leak --corner CORNER``), whose
-per-device terms were summed by a scratch script for sections 7 and 8. Bench figures at the five
-corners come from the sign-off run (``make test``). Mismatch was not run for this note.
+The figures of sections 1 to 6 and the cells' table are printed by ``python3 benches/pair_sweep.py
+OUTDIR`` (``make note`` writes to build/note), which writes its own decks, runs ngspice once per
+deck on one thread and draws the plots. The run takes about 12 s on one core, and it simulates the
+schematic cells. Section 1 repeats the cells' figures of section 4. The corner TCs and the off-bit
+node voltages of section 7 come from scratch DC sweeps and operating points of vref_core and
+vref_trim alone, which are not committed benches. Core currents, leakage shares and gate currents
+come from the leak bench (``signoff sim signoff/vref.toml leak --corner CORNER``), C_vcore from the
+cvcore bench, and the step figures from the step bench. Bench figures at the five corners come
+from the sign-off run (``make test``), on the extracted cells. The mismatch spread of the trim
+search is recorded in doc/mismatch.rst.

@@ -253,3 +253,18 @@ its own drain), which the top bench measures at every corner (follower error
 Run: `signoff run signoff/vref.toml --only faults` on a copy with the first
 fault listed (420 s), and `signoff sim signoff/vref.toml top` at typ and sf_hot
 on a patched copy.
+
+18. The nominal code recovers slowly from a supply step
+=======================================================
+
+On the extracted cells the production code at typ became 3/2, whose core
+current at slow_cold is 6.1 pA. After a 10 us supply step that code comes back
+within 0.1% only after 2.05 ms at slow_cold (row limit 1 ms), while code 0
+takes 0.78 ms. The three on trim switches hold their thick gates at vdd, so a
+step moves their channel charge into vcore (about 0.17 fF each, from the
+difference of the two codes' peaks), and only the core current can remove it.
+The switches are of minimum size already. This fault is not fixed, and the row
+stands in signoff/pending with its figure.
+
+Run: step bench at every corner on the extracted cells
+(`signoff sim signoff/vref.toml step --corner CORNER --samples 0`).

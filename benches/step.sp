@@ -1,4 +1,4 @@
-step: output during supply steps between 1.32 and 1.08 V at two trim codes
+step: output during supply steps between 1.32 and 1.08 V at four trim codes
 * ==============================================================================
 * step.sp  vout deviation and recovery after 10 us supply steps
 * ==============================================================================
@@ -16,33 +16,51 @@ vsup   supply  0  dc 1.32  pwl(0 1.32 5m 1.32 5.01m 1.08 25m 1.08 25.01m 1.32)
 rsup   supply  vdd  10
 
 * ------------------------------------------------------------------------------
-* Units under test, lowest-current and nominal codes
+* Units under test
 * ------------------------------------------------------------------------------
+* Lowest current (0), lowest V_R (31, one top unit against every bottom bit),
+* nominal, and every switch on (255). The coupling through the buffer pair is
+* a fixed voltage, so it is largest in percent where V_R is lowest.
 xpins_low      vdd  tl3 tl2 tl1 tl0 bl3 bl2 bl1 bl0  trim_pins  code=0
 xlow           vdd  0  vout_low      tl3 tl2 tl1 tl0 bl3 bl2 bl1 bl0  vref_top
+xpins_lowvr    vdd  tv3 tv2 tv1 tv0 bv3 bv2 bv1 bv0  trim_pins  code=31
+xlowvr         vdd  0  vout_lowvr    tv3 tv2 tv1 tv0 bv3 bv2 bv1 bv0  vref_top
 xpins_nominal  vdd  tn3 tn2 tn1 tn0 bn3 bn2 bn1 bn0  trim_pins  code={nominal}
 xnominal       vdd  0  vout_nominal  tn3 tn2 tn1 tn0 bn3 bn2 bn1 bn0  vref_top
+xpins_high     vdd  th3 th2 th1 th0 bh3 bh2 bh1 bh0  trim_pins  code=255
+xhigh          vdd  0  vout_high     th3 th2 th1 th0 bh3 bh2 bh1 bh0  vref_top
 cadc_low       vout_low      0  0.2p
+cadc_lowvr     vout_lowvr    0  0.2p
 cadc_nominal   vout_nominal  0  0.2p
+cadc_high      vout_high     0  0.2p
 
 .control
-save v(vout_low) v(vout_nominal)
-+ @n.xlow.xbias.xout.nsg13_lv_nmos[ids] @n.xnominal.xbias.xout.nsg13_lv_nmos[ids]
+save v(vout_low) v(vout_lowvr) v(vout_nominal) v(vout_high)
++ @n.xlow.xbias.xout.nsg13_lv_nmos[ids] @n.xlowvr.xbias.xout.nsg13_lv_nmos[ids]
++ @n.xnominal.xbias.xout.nsg13_lv_nmos[ids] @n.xhigh.xbias.xout.nsg13_lv_nmos[ids]
 
 * settled outputs at both supplies
 alter vsup dc = 1.08
 op
 let low_at_low_mv     = v(vout_low) * 1000
+let lowvr_at_low_mv   = v(vout_lowvr) * 1000
 let nominal_at_low_mv = v(vout_nominal) * 1000
-print low_at_low_mv nominal_at_low_mv
+let high_at_low_mv    = v(vout_high) * 1000
+print low_at_low_mv lowvr_at_low_mv nominal_at_low_mv high_at_low_mv
 alter vsup dc = 1.32
 op
 let low_at_high_mv     = v(vout_low) * 1000
+let lowvr_at_high_mv   = v(vout_lowvr) * 1000
 let nominal_at_high_mv = v(vout_nominal) * 1000
-print low_at_high_mv nominal_at_high_mv
+let high_at_high_mv    = v(vout_high) * 1000
+print low_at_high_mv lowvr_at_high_mv nominal_at_high_mv high_at_high_mv
 let ib_na = @n.xlow.xbias.xout.nsg13_lv_nmos[ids] * 1e9
 print ib_na
+let ib_na = @n.xlowvr.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
 let ib_na = @n.xnominal.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+let ib_na = @n.xhigh.xbias.xout.nsg13_lv_nmos[ids] * 1e9
 print ib_na
 
 * steps
@@ -50,12 +68,20 @@ tran 10u 45m
 set wr_singlescale
 set wr_vecnames
 wrdata step_low.dat     v(vout_low)
+wrdata step_lowvr.dat   v(vout_lowvr)
 wrdata step_nominal.dat v(vout_nominal)
+wrdata step_high.dat    v(vout_high)
 meas tran ib_end_low     find @n.xlow.xbias.xout.nsg13_lv_nmos[ids]     at=24m
+meas tran ib_end_lowvr   find @n.xlowvr.xbias.xout.nsg13_lv_nmos[ids]   at=24m
 meas tran ib_end_nominal find @n.xnominal.xbias.xout.nsg13_lv_nmos[ids] at=24m
+meas tran ib_end_high    find @n.xhigh.xbias.xout.nsg13_lv_nmos[ids]    at=24m
 let ib_na = ib_end_low * 1e9
 print ib_na
+let ib_na = ib_end_lowvr * 1e9
+print ib_na
 let ib_na = ib_end_nominal * 1e9
+print ib_na
+let ib_na = ib_end_high * 1e9
 print ib_na
 .endc
 .end

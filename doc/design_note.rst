@@ -267,8 +267,8 @@ slow_cold                 leakage budget        current (schematic)     model ag
 Buffer mirror             V_GS3 = V_R,          hv NMOS 20/20 um,       none found, follower error
                           lv NMOS               V_GS3 near 0.38 V       under 0.2 mV at every corner
 Trim switches             top on the vdd side,  one sg13_hv_nmos per    none found in the runs of
-                          bottom on the vss     bit on vcore, thick     sections 7, 9, 11, 12; not
-                          side, none on vcore   oxide                   reviewed independently
+                          bottom on the vss     bit on vcore, thick     sections 7, 9, 11, 12, and
+                          side, none on vcore   oxide                   the third review (R16 to R18)
 Buffer input pair         W at most 0.5 um      hv PMOS 4/12.5 um       none found, offset sigma
                           (lv PMOS)                                     1.04 mV at typ
 ========================  ====================  ======================  ===========================
@@ -307,13 +307,18 @@ Quantity                          ed9eb2a          This revision
 C_vcore, code 0                   1.27 pF          0.48 pF
 Core current, code 0              4.9 pA           5.1 pA
 Core current per pF               3.9 pA/pF        10.7 pA/pF
-Start-up, worst of nine           11.3 ms          4.4 ms
+Start-up of code 0, worst ramp    11.3 ms          4.4 ms
+Start-up, worst code and ramp     11.3 ms          5.6 ms (240)
 ================================  ===============  ===============
 
 The revision ed9eb2a column is schematic and comes from the second review. The off units of that
 array kept their junctions and floating drains on vcore, and 0.7 pF of the 1.27 pF was theirs. With
 the switches on vcore an off bit adds only its switch's junction, so code 0 meets the plan's
-floor of 10 pA/pF, and the start-up row keeps a margin of 4.5x on the extracted cells. The 122 fF of
+floor of 10 pA/pF. Code 0 is no longer the slowest code, because an on top bit brings the 22 fF of
+each unit's junctions and wiring but little current. Code 240 (every top bit, no bottom bit) has
+9.5 pA/pF on the schematic (third review, R18), and the startup bench therefore runs codes 0, 240,
+nominal and 255 behind its three ramps. Its worst is 5.6 ms at code 240 after the 10 us ramp, so
+the start-up row keeps a margin of 3.6x on the extracted cells. The 122 fF of
 lumped well capacitance is a quarter of C_vcore at code 0, and it is overstated there (section 12).
 
 10. Finger geometry
@@ -336,19 +341,20 @@ The ADC behind the reference converts biopotential and sensor signals at up to 1
 the conversion in progress. vout must therefore stay inside the 1% band that the start-up row takes
 as settled, and it must be back within 1 LSB (0.1%) before the next conversion, 1 ms later. These
 are the limits of the two project rows supply_step_peak and supply_step_recovery, which the step
-bench measures on 10 us steps from 1.32 to 1.08 V and back at codes 0 and nominal.
+bench measures on 10 us steps from 1.32 to 1.08 V and back at codes 0, 31 (the lowest V_R),
+nominal and 255.
 
 At revision ed9eb2a the off bottom units held their gates at vdd over a well and source at vcore,
 and the down step moved vout by 12.3% at slow_cold, back within 0.1% after 17.0 ms (step bench on
 a copy of that revision, schematic). The switches on vcore removed that path. The buffer's tail
 then dipped because ibn trailed the supply edge, and a 0.6 pF cap_cmim from ibn to vdd with a
-smaller input pair cut the peak to 0.81% (doc/failure_notes.rst, notes 13 and 14). On the extracted
-cells the peak is 0.56 to 0.95% over the corners. The recovery meets its 1 ms at every corner but
-slow_cold, where the nominal code takes 2.05 ms against 0.78 ms for code 0. The three on switches of
-the nominal code hold their gates at vdd, and the difference of the two codes' peaks (0.12% of
-vout on 0.57 pF) puts their coupling at about 0.17 fF each. That charge is removed only by the
-6.1 pA core current (note 18). The row stands in
-signoff/pending.
+smaller input pair cut the peak to 0.81% at codes 0 and 254 on the schematic (doc/failure_notes.rst,
+notes 13 and 14). On the extracted cells at four codes the peak is 0.60 to 0.92% at four corners
+and 1.14% at slow_cold, at code 31. The recovery meets its 1 ms at every corner but slow_cold,
+where code 0 takes 0.78 ms and the codes with bits on take 1.95 to 2.31 ms. The on switches hold
+their gates at vdd, and the difference of the peaks of code 0 and the nominal code (0.12% of vout
+on 0.57 pF) puts their coupling at about 0.17 fF each. That charge is removed only by the 5 to
+12 pA core current (note 18). Both rows stand in signoff/pending.
 
 12. Schematic and extracted
 ===========================

@@ -13,7 +13,10 @@ signoff/vref.toml` (make test), at the five locked corners unless stated.
 Findings R1 to R11 come from the first review of the plan. C1 and C2 come from
 a second reading of the plan and the specification. R12 to R15 come from a
 review of the as-built schematic at revision ed9eb2a, whose failing cases were
-run on a copy of the project. Runs of R12 onwards are on the extracted
+run on a copy of the project. R16 to R18 come from a third review, of the
+switches on vcore, the per-bit wells and the buffer changes that followed R13
+and R15, by a reviewer who had no part in them, working from the
+specification, the plan and the cells, with runs on a copy of the schematic. Runs of R12 onwards are on the extracted
 vref_core and vref_trim with the schematic bias and buffer unless stated.
 
 .. list-table::
@@ -193,3 +196,53 @@ vref_core and vref_trim with the schematic bias and buffer unless stated.
      - leak at every corner and crossing (doc/attempts_core_leakage.rst)
      - Row met at every corner (README results); 0.062, 0.219 and 0.179%
        at typ, slow_cold and fs_hot on the schematic.
+   * - R16
+     - The supply-step peak is set by vdd reaching vcore through the buffer
+       pair, a nearly fixed voltage that is largest in percent at the
+       lowest V_R. At sf and 0 C every code missed 1% (1.19% at code 31),
+       and the bench ran only codes 0 and nominal.
+     - false pass of a project row
+     - The step bench runs codes 0, 31, nominal and 255. The row is now
+       missed at slow_cold on the extracted cells (1.14% at code 31) and
+       stands in signoff/pending. The crossings were not given the step
+       bench while the row is open at a locked corner.
+     - step at every corner, four codes
+     - 0.60 to 0.92% at four corners, 1.14% at slow_cold (pending).
+   * - R17
+     - A code change while powered shares a floating bit net's charge with
+       vcore: 0 to 15 moves vout by 21.7 mV at slow_cold, and 7 to 8 by
+       16 mV for a final change of 0.7 mV, settling to 0.1 mV in up to
+       9 ms. The trim bench reads each code from an operating point.
+     - minor, costs test time
+     - Not fixed. The wait before each reading belongs to the production
+       procedure, which comes with the model.
+     - none yet (scratch transients of the review)
+     - Listed in signoff/pending (trim_settling).
+   * - R18
+     - Code 240 (every top bit, no bottom bit), not code 0, has the least
+       current per pF, 9.5 pA/pF at slow_cold, and took 5.34 ms after a
+       10 us ramp, while the startup bench ran codes 0, nominal and 255.
+     - costs margin
+     - The startup bench runs code 240 too.
+     - startup at every corner, four codes and three ramps
+     - 5.6 ms at code 240 after the 10 us ramp, slow_cold, extracted
+       (limit 20 ms).
+
+2. Found sound
+==============
+
+The third review found the following sound on the changed design (schematic).
+The on switch keeps 49 mV of overdrive at slow_cold and drops 0.72 uV on bit
+3, 14 uV with its threshold 5 sigma high, and at most 204 uV at fast_hot,
+which moves V_R by about 1 ppm/C. An off switch leaks 0.14 to 0.40 fA at its
+junctions at the hot fast corners. The floating nets of an off bit sit 63 to
+190 mV above vcore (tsrc) and within 1 mV of vss (bsrc), and no junction is
+forward biased, also after a bit turns off and over a 10 us power-down. C_vcore
+is at most 0.88 pF, at code 255. Bias start-up over six ramps from 10 us to
+10 ms took at most 2.10 ms, power cycling left vout within 1% 4.1 ms after the
+ramp, the buffer pair stays in weak inversion with 116 mV of headroom on its
+mirror at sf_hot, the offset sigma over 30 seeds is 0.98 to 1.00 mV at the
+five corners, and the 0.1 to 10 Hz output noise from .noise is 10.8 uVrms at
+typ with the 4 um pair against 8.8 uVrms with 8 um. The review did not rerun
+the trim bench, the crossings or the extracted netlists, and it ran code
+changes cold only.

@@ -254,17 +254,19 @@ Run: `signoff run signoff/vref.toml --only faults` on a copy with the first
 fault listed (420 s), and `signoff sim signoff/vref.toml top` at typ and sf_hot
 on a patched copy.
 
-18. The nominal code recovers slowly from a supply step
-=======================================================
+18. Codes with switches on recover slowly from a supply step
+=============================================================
 
-On the extracted cells the production code at typ became 3/2, whose core
-current at slow_cold is 6.1 pA. After a 10 us supply step that code comes back
-within 0.1% only after 2.05 ms at slow_cold (row limit 1 ms), while code 0
-takes 0.78 ms. The three on trim switches hold their thick gates at vdd, so a
-step moves their channel charge into vcore (about 0.17 fF each, from the
-difference of the two codes' peaks), and only the core current can remove it.
-The switches are of minimum size already. This fault is not fixed, and the row
-stands in signoff/pending with its figure.
+On the extracted cells the step bench runs codes 0, 31 (the lowest V_R), the
+nominal code 3/2 and 255. At slow_cold code 0 comes back within 0.1% in
+0.78 ms, but the codes with bits on take 1.95 to 2.31 ms (row limit 1 ms), and
+code 31 peaks at 1.14% (row limit 1%). The on trim switches hold their thick
+gates at vdd, so a step moves their channel charge into vcore (about 0.17 fF a
+switch, from the difference of the peaks of code 0 and the nominal code), and
+only the core current of 5 to 12 pA can remove it. The rest of the peak is vdd
+reaching vcore through the buffer pair, a nearly fixed voltage that is largest
+in percent where V_R is lowest. The switches are of minimum size already. This
+fault is not fixed, and both rows stand in signoff/pending with their figures.
 
 Run: step bench at every corner on the extracted cells
-(`signoff sim signoff/vref.toml step --corner CORNER --samples 0`).
+(`signoff sim signoff/vref.toml step --samples 0`).

@@ -266,9 +266,9 @@ Top gate current,         part of the 0.3%      3.7% of the core        printed 
 slow_cold                 leakage budget        current (schematic)     model agreement at 0 C
 Buffer mirror             V_GS3 = V_R,          hv NMOS 20/20 um,       none found, follower error
                           lv NMOS               V_GS3 near 0.38 V       under 0.2 mV at every corner
-Trim switches             top on the vdd side,  one sg13_hv_nmos per    none found in the runs of
-                          bottom on the vss     bit on vcore, thick     sections 7, 9, 11, 12, and
-                          side, none on vcore   oxide                   the third review (R16 to R18)
+Trim switches             top on the vdd side,  one sg13_hv_nmos per    supply-step rows (section
+                          bottom on the vss     bit on vcore, thick     11), wait before a trim
+                          side, none on vcore   oxide                   reading (review R17)
 Buffer input pair         W at most 0.5 um      hv PMOS 4/12.5 um       none found, offset sigma
                           (lv PMOS)                                     1.04 mV at typ
 ========================  ====================  ======================  ===========================

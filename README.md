@@ -1,8 +1,8 @@
 # Molar-Trim: trimmed 2T voltage reference for IHP SG13G2
 
-Molar-Trim is a hard IP voltage reference for the sensor front end and ADC of a battery-powered patch chip in IHP SG13G2. It runs from 1.08 to 1.32 V over 0 to 70 C, draws 8.3 nA at typical, and gives about 176 mV at vout after a two-temperature production trim (schematic, sign-off run of section 2). Its core is a two-transistor reference: a gate-grounded sg13_lv_nmos under a cascode feeds its subthreshold current into diode-connected sg13_hv_pmos units, and the width ratio, set by four top and four bottom trim bits, sets the temperature coefficient. A gate-tunnelling nanoampere bias feeds a PMOS-input five-transistor OTA, which buffers the core node onto a 2 pF cap_cmim.
+Molar-Trim is a hard IP voltage reference for the sensor front end and ADC of a battery-powered patch chip in IHP SG13G2. It runs from 1.08 to 1.32 V over 0 to 70 C, draws 7.0 nA at typical, and gives about 177 mV at vout after a two-temperature production trim (section 2). Its core is a two-transistor reference: a gate-grounded sg13_lv_nmos under a cascode feeds its subthreshold current into diode-connected sg13_hv_pmos units, and the width ratio, set by four top and four bottom trim bits, sets the temperature coefficient. Each trim bit joins the core node through one thick-oxide switch. A gate-tunnelling nanoampere bias feeds a PMOS-input five-transistor OTA, which buffers the core node onto a 2 pF cap_cmim.
 
-This is the first complete circuit: every block is transistors, judged at the five locked corners on the schematic. The layouts of vref_core and vref_trim, the Python model, the planted faults and the datasheet are not built yet, and signoff/pending lists them.
+vref_core and vref_trim are drawn by a klayout.db script, pass DRC and LVS, and every bench simulates their extracted netlists beside the schematic bias and buffer. The Python model, its production procedure, its planted fault and the datasheet are not built yet, and signoff/pending lists them with the two supply-step rows that slow_cold misses.
 
 ## 1. Block diagram
 
@@ -14,7 +14,8 @@ The blocks are hand-written SPICE subcircuits in cells/, all on the one supply.
         │vref_core │  │ vref_trim │     │vref_bias │   │ vref_buf  │
         │ 12 + 12  │  │ 8-4-2-1   │     │ gate     │──►│ hv PMOS   │── vout
         │ units,   │  │ top and   │     │ tunnel,  │ibn│ pair, hv  │   │
-        │ cascoded │  │ bottom    │     │ start-up │   │ mirror    │ ═╧═ 2 pF
+        │ cascoded │  │ bottom,   │     │ start-up │   │ mirror    │ ═╧═ 2 pF
+        │          │  │ hv switch │     │          │   │           │
         └────┬─────┘  └─────┬─────┘     └──────────┘   └─────▲─────┘  cap_cmim
              │   vcore      │                                │
              └──────────────┴────────────────────────────────┘
@@ -29,37 +30,67 @@ The ports of vref_top are listed below.
 | tmod3..tmod0 | input | top trim bits, 1 connects a unit group of weight 8, 4, 2, 1 |
 | bmod3..bmod0 | input | bottom trim bits, 1 connects a unit group of weight 8, 4, 2, 1 |
 
-Trim pins must sit at a rail from power-up. The nominal code (benches/nominal.inc, tmod 11 and bmod 11) is the production choice at typical.
+Trim pins must sit at a rail from power-up. The nominal code (benches/nominal.inc, tmod 3 and bmod 2) is the production choice at typical on the extracted cells.
 
 ## 2. Results
 
-The figures below come from the sign-off run of this revision (`make test`, which runs `signoff run signoff/vref.toml`), schematic, with estimated wire loads and the kit's junction areas. Nothing has been extracted yet, although several rows ask for the extracted core.
+The figures below come from the sign-off run of this revision (`make test`). Every row is simulated with the extracted vref_core and vref_trim (Magic, capacitance only, with the bottom-unit wells lumped on vcore because the extraction has none) beside the schematic vref_bias and vref_buf, and the kit's junction areas. signoff labels these rows "schematic" in its own table, and CI checks each run's netlist instead (signoff/pending, netlist_label).
 
 | Row | Limit | typ | slow_cold | fast_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| Trimmed TC, 0 to 70 C at 1.2 V (ppm/C) | ≤ 150 | 29.7 | 39.1 | 26.5 | 10.3 | 95.7 |
-| Trimmed vout at 27 C, 1.2 V (mV) | reported | 176.0 | 171.5 | 170.5 | 146.7 | 195.1 |
-| Trim code, tmod/bmod | | 11/11 | 11/15 | 8/10 | 12/15 | 5/12 |
-| Trimmed vout sigma, 30 seeds (mV) | ≤ 3.5 | 1.45 | | | | |
-| Buffer offset sigma, 30 seeds (mV) | ≤ 2.0 | 1.08 | | | | |
-| Line sensitivity, 1.08 to 1.32 V (%/V) | ≤ 1.0 | 0.18 | 0.15 | 0.28 | 0.24 | 0.24 |
-| Supply current (nA) | ≤ 40 at typ, stretch ≤ 100 | 8.3 | 2.3 | 64.8 | 12.8 | 22.9 |
-| Buffer phase margin, 2 pF (deg) | ≥ 50 | 78.5 | 81.2 | 79.0 | 80.0 | 79.9 |
-| Start-up, vout within 1% (ms) | ≤ 20 | 0.70 | 4.44 | 0.25 | 0.41 | 1.75 |
-| Core leakage, worst code (%) | ≤ 1.0 | **1.40** | **9.51** | 0.22 | 0.26 | 0.85 |
-| Bias start-up, I_B within 10% (ms) | ≤ 5 | 0.83 | 2.26 | 0.44 | 0.56 | 1.92 |
-| Follower error, vout - vcore (mV) | ≤ 2 typ, ≤ 5 | 0.08 | 0.08 | 0.08 | 0.15 | 0.02 |
-| Bias current I_B (nA) | reported | 0.49 | 0.22 | 1.06 | 0.50 | 0.14 |
+| Trimmed TC, 0 to 70 C at 1.2 V (ppm/C) | ≤ 150, stretch ≤ 60 | 18.5 | 25.2 | 16.7 | 7.3 | 47.9 |
+| Trimmed vout at 27 C, 1.2 V (mV) | reported | 177.2 | 172.7 | 172.1 | 147.1 | 200.4 |
+| Trim code, tmod/bmod | | 3/2 | 10/12 | 12/12 | 8/10 | 14/15 |
+| Trimmed vout sigma, 30 seeds (mV) | ≤ 3.5 | 0.99 | | | | |
+| Buffer offset sigma, 30 seeds (mV) | ≤ 2.0 | 0.85 | | | | |
+| Line sensitivity, 1.08 to 1.32 V (%/V) | ≤ 1.0 | 0.18 | 0.12 | 0.28 | 0.24 | 0.23 |
+| Supply current (nA) | ≤ 40 at typ, stretch ≤ 100 | 7.0 | 2.1 | 45.3 | 9.5 | 15.9 |
+| Buffer phase margin, 2 pF (deg) | ≥ 50 | 78.9 | 81.5 | 79.3 | 80.2 | 79.9 |
+| Start-up, vout within 1%, worst of 4 codes and 3 ramps (ms) | ≤ 20 | 0.93 | 5.61 | 0.47 | 0.70 | 2.57 |
+| Core leakage, worst code (%) | ≤ 1.0 | 0.064 | 0.229 | 0.038 | 0.111 | 0.184 |
+| Bias start-up, I_B within 10% (ms) | ≤ 5 | 0.94 | 1.62 | 0.50 | 0.60 | 2.12 |
+| Follower error, vout - vcore (mV) | ≤ 2 typ, ≤ 5 | 0.075 | 0.082 | 0.074 | 0.139 | 0.017 |
+| Bias loop margin to +1 (dB) | ≥ 3, project | 6.56 | 7.39 | 5.75 | 5.22 | 5.38 |
+| Supply step peak, 4 codes (%) | ≤ 1.0, project | 0.92 | **1.14** | 0.75 | 0.83 | 0.60 |
+| Supply step recovery to 0.1%, 4 codes (ms) | ≤ 1.0, project | 0.34 | **2.31** | 0.08 | 0.16 | 0.56 |
 | Model agreement (mV) | ≤ 1.0 | not built | | | | |
 | Noise 0.1 to 10 Hz (uVrms) | stretch ≤ 50 | not built | | | | |
 
-Core leakage is missed at code 0 at typ and slow_cold, because the fifteen off top units tunnel through their gate overlap (doc/attempts_core_leakage.rst). The trimmed TC misses the stretch of 60 ppm/C at fs_hot. Both stand in signoff/pending.
+The two supply-step rows are the project's own, from the 10-bit, 1 kS/s ADC that the reference serves (doc/design_note.rst, section 11). Both are missed at slow_cold, where the gate charge of the on trim switches and the coupling through the buffer pair are removed only by a core current of 5 to 12 pA, and both stand in signoff/pending. The drawn cells are judged alone in their own configurations, and the crossings of the specification's ranges in a fourth (doc/crossings.rst), as listed below.
 
-## 3. Sign-off
+| Configuration | Row | Limit | Figures over the corners |
+|---|---|---|---|
+| vref_core.toml | untrimmed TC of the extracted core alone (ppm/C) | ≤ 130 | 12.7 to 36.7 |
+| vref_trim.toml | current from vcore with every bit off, extracted (fA) | ≤ 50 | 0.42 to 1.63 |
+| crossings.toml | follower error, phase margin, core leakage, bias start-up, bias loop margin at six crossings | as above | every row held |
 
-The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help`). It is not part of this repository, and the project writes no check that it makes. Only a run that ends in SIGNOFF PASS is signed off. This revision ends in SIGNOFF OPEN: every failing item stands in signoff/pending with its figure and reason, and CI prints that list.
+Offline, 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot gave trimmed TCs of 24.5 to 25.8, 6.7 to 8.1 and 46.7 to 48.8 ppm/C (`make mismatch`, doc/mismatch.rst).
 
-The configuration is signoff/vref.toml (kind models). It includes signoff/vref.limits.toml, the locked copy of the specification's limits and corners, and lists the four leaf blocks and the benches below.
+## 3. Layout
+
+vref_core and vref_trim are drawn by layout/vref_cells.py, which places the kit's PCells, one finger per device as simulated, in rows symmetric about the array's centre with dummy units at both ends, and lays its own straight wiring. The trim units follow the order D 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 D. Every NMOS column has a substrate tie beside it, every bottom unit its own n-well tied to its source, and the ports are labelled on metal in the top cell. The figures of the drawn cells are listed below (`signoff run` of each configuration, and layout/rules.py for the project's own measurement of LU.b and the wide-metal spacing).
+
+| Cell | Size (um) | Area (um²) | Devices | DRC | LVS | Extracted wiring | Own rule measurement |
+|---|---|---|---|---|---|---|---|
+| vref_core | 70.36 x 168.80 | 11,877 | 36 | 0 errors | match | 401 fF | no violation |
+| vref_trim | 85.36 x 183.36 | 15,652 | 85 | 0 errors | match | 607 fF | no violation |
+
+![vref_core](doc/layout_vref_core.png) ![vref_trim](doc/layout_vref_trim.png)
+
+## 4. Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help`). It is not part of this repository, and the project writes no check that it makes. Only a run that ends in SIGNOFF PASS is signed off. This revision ends in SIGNOFF OPEN for signoff/vref.toml and in SIGNOFF PASS for the other three configurations. Every failing item stands in signoff/pending with its figure and reason, and CI prints that list.
+
+The configurations are listed below. CI runs all four.
+
+| Configuration | Kind | Judges |
+|---|---|---|
+| signoff/vref.toml | models | every locked row and the project's rows, with both drawn cells extracted; includes signoff/vref.limits.toml, the locked copy of the specification's limits and corners |
+| signoff/vref_core.toml | analog | DRC, LVS and extraction of vref_core, and one row on the core alone |
+| signoff/vref_trim.toml | analog | DRC, LVS and extraction of vref_trim, one row on the array alone, and the planted layout fault |
+| signoff/crossings.toml | models | the shortest benches of each block at six crossings of process, supply, temperature and passives |
+
+The benches of vref.toml are listed below.
 
 | Bench | Kind | Figures |
 |---|---|---|
@@ -68,36 +99,44 @@ The configuration is signoff/vref.toml (kind models). It includes signoff/vref.l
 | line | supply swept 1.08 to 1.32 V | ls_pct_per_v, ib_na |
 | loop | ac, loop broken at inn | pm_deg, ugf_hz, gain_db |
 | offset | op, mismatch seeds | offset_mv |
-| startup | 100 us ramp, codes 0, nominal and 255 | settle_ms |
+| startup | 10 us, 1 ms and 10 ms ramps, codes 0, 240, nominal and 255, written by benches/startup_deck.py | settle_ms |
 | bias_start | 10 us and 10 ms ramps | start_ms |
-| leak | op, codes 0, nominal and 255, generated by benches/leak_deck.py | leak_pct, gate_pct |
+| bias_loop | ac, bias loop split at ibn | loop_peak, loop_dc, loop_margin_db |
+| leak | command: deck written from the simulated netlist by benches/leak_deck.py, codes 0, nominal and 255 | leak_pct, gate_pct |
+| step | 10 us supply steps between 1.32 and 1.08 V, codes 0, 31, nominal and 255 | step_peak_pct, step_recovery_ms |
 | trim | command: all 256 codes at 5 and 65 C, then 0 to 70 C at the chosen code | tc_ppm_per_c, vref_mv, code |
+| cvcore | op and ac at 100 Hz, three codes, no row | cvcore_low_pf, cvcore_nominal_pf, cvcore_high_pf |
+| bias_op | op of the bias on its buffer, no row | ib_na, which remakes model/expected_ib.toml |
 
-Every bench prints ib_na and fails when I_B is under a tenth of the value in model/expected_ib.toml, so a bias resting at zero current can't pass.
+Every bench prints ib_na and fails when I_B is under a tenth of the value in model/expected_ib.toml, so a bias resting at zero current can't pass. Two faults are planted: a buffer mirror gate on the wrong net (tests/faults/buffer_mirror_gate_on_out.patch, caught by the function row at every corner) and a trim unit wired to its neighbour bit in the layout script (tests/faults/trim_unit_on_neighbour_bit.patch, caught by LVS).
 
-## 4. Use
+## 5. Use
 
-The commands below are run from the repository root. They need ngspice 45, the IHP SG13G2 PDK under PDK_ROOT, signoff, Python 3.11 with numpy, scipy, matplotlib and pytest, and make.
+The commands below are run from the repository root. They need ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 PDK under PDK_ROOT, signoff, Python 3.11 with numpy, scipy, matplotlib, pytest and klayout, and make.
 
 | Command | Does |
 |---|---|
-| `make` | every bench at typ, figures printed |
-| `make test` | unit tests (`python3 -m pytest -q tests`) and `signoff run signoff/vref.toml`, as CI runs them |
-| `make nominal` | the production search at typ, written into benches/nominal.inc |
+| `make` | the layouts, then every bench of vref.toml at typ, figures printed |
+| `make test` | the layouts, unit tests (`python3 -m pytest -q tests`), the own rule measurement on both GDS, and `signoff run` of every configuration, as CI runs them |
+| `make layout` | build/gds/vref_core.gds and build/gds/vref_trim.gds, and their PNGs in doc/ |
+| `make rules` | layout/rules.py on both GDS (LU.b and wide-metal spacing) |
+| `make nominal` | the production search at typ on the extracted cells, written into benches/nominal.inc |
+| `make mismatch` | 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot, about 20 minutes, recorded in doc/mismatch.rst |
 | `make note` | the device-pair sweeps and plots of the design note, into build/note |
-| `bash .ci/run` | CI: installs the packages, runs `make test`, prints signoff/pending |
+| `bash .ci/run` | CI: installs the packages, runs `make -k test`, checks that every run simulated the extracted cells, prints signoff/pending and the four verdicts |
 
-A whole sign-off run takes about six minutes on eight cores. The Python packages come from PyPI under the names that the code imports, and no substitute package was needed.
+A whole `make test` takes about eleven minutes on eight cores. The Python packages come from PyPI under the names that the code imports, and no substitute package was needed.
 
-## 5. Contents
+## 6. Contents
 
 The folders are listed below.
 
 | Folder | Content |
 |---|---|
 | cells/ | vref_core, vref_trim, vref_bias, vref_buf and vref_top, one hand-written subcircuit a file |
-| benches/ | ngspice decks, the trim command bench, the leak deck and its generator, the pair sweep |
-| model/ | production trim choice, box TC, settling and bias-guard measurements |
-| signoff/ | locked limits copy, vref.toml, pending |
-| tests/ | pytest for the own measurement code, cases/ with own inputs |
-| doc/ | design note, design review, failure notes, leakage attempts, plots |
+| benches/ | ngspice decks, the trim and leak command benches, the leak and start-up deck writers, the pair sweep |
+| layout/ | the klayout.db script of vref_core and vref_trim, and the own measurement of LU.b and the wide-metal spacing |
+| model/ | production trim choice, box TC, settling, supply-step, bias-guard and mismatch-spread measurements |
+| signoff/ | locked limits copy, the four configurations, pending |
+| tests/ | pytest for the own measurement code, cases/ with own inputs, faults/ with the planted faults |
+| doc/ | design note, design review, failure notes, leakage attempts, crossings, mismatch, plots and layout pictures |

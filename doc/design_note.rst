@@ -336,9 +336,10 @@ whole fingers. The cells' rows of section 4 moved with the new trim array only.
 11. Supply steps
 ================
 
-The ADC behind the reference converts biopotential and sensor signals at up to 1 kS/s with
-10 bits. A supply step, for example when the radio of the patch starts, must not corrupt more than
-the conversion in progress. vout must therefore stay inside the 1% band that the start-up row takes
+The specification gives no figures for the ADC behind the reference. The rows below assume a
+10-bit converter sampling at up to 1 kS/s, which covers the biopotential and sensor signals of a
+patch, and they must be revisited if the ADC is finer or faster. A supply step, for example when
+the radio of the patch starts, must not corrupt more than the conversion in progress. vout must therefore stay inside the 1% band that the start-up row takes
 as settled, and it must be back within 1 LSB (0.1%) before the next conversion, 1 ms later. These
 are the limits of the two project rows supply_step_peak and supply_step_recovery, which the step
 bench measures on 10 us steps from 1.32 to 1.08 V and back at codes 0, 31 (the lowest V_R),

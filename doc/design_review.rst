@@ -104,8 +104,11 @@ vref_core and vref_trim with the schematic bias and buffer unless stated.
      - Every bench prints ib_na and fails under a tenth of the value in
        model/expected_ib.toml, taken from the bias block's own runs.
      - model/post.py guard on every bench; tests/test_measure.py
-     - ib_ratio 0.95 to 1.29 in every run. The planted fault that removes
-       the start-up is not built yet (pending, faults).
+     - ib_ratio 0.95 to 1.29 in every run. A copy without the start-up
+       kick still finds the live operating point, so the op benches pass,
+       and the ramp benches stop with the guard's error, which signoff
+       does not count as a catch (failure note 17). The planted circuit
+       fault is a buffer mirror slip instead.
    * - R10
      - Hot, low-V_R case (sf) not run.
      - costs margin
@@ -169,7 +172,7 @@ vref_core and vref_trim with the schematic bias and buffer unless stated.
      - The off bottom gates at vdd are gone (R15). The remaining path was
        the buffer's tail on the trailing ibn line: 0.6 pF from ibn to vdd
        and a 4 um / 12.5 um pair. Two project rows hold vout within 1%
-       and back within 0.1% in 1 ms, from the 10-bit, 1 kS/s ADC.
+       and back within 0.1% in 1 ms, from an assumed 10-bit, 1 kS/s ADC.
      - step at every corner, codes 0 and nominal (doc/failure_notes.rst,
        notes 13 and 14)
      - See the README results (step rows).

@@ -56,7 +56,7 @@ The figures below come from the sign-off run of this revision (`make test`). Eve
 | Model agreement (mV) | ≤ 1.0 | not built | | | | |
 | Noise 0.1 to 10 Hz (uVrms) | stretch ≤ 50 | not built | | | | |
 
-The two supply-step rows are the project's own, from the 10-bit, 1 kS/s ADC that the reference serves (doc/design_note.rst, section 11). Both are missed at slow_cold, where the gate charge of the on trim switches and the coupling through the buffer pair are removed only by a core current of 5 to 12 pA, and both stand in signoff/pending. The drawn cells are judged alone in their own configurations, and the crossings of the specification's ranges in a fourth (doc/crossings.rst), as listed below.
+The two supply-step rows are the project's own, from an assumed 10-bit, 1 kS/s ADC behind the reference (doc/design_note.rst, section 11). Both are missed at slow_cold, where the gate charge of the on trim switches and the coupling through the buffer pair are removed only by a core current of 5 to 12 pA, and both stand in signoff/pending. The drawn cells are judged alone in their own configurations, and the crossings of the specification's ranges in a fourth (doc/crossings.rst), as listed below.
 
 | Configuration | Row | Limit | Figures over the corners |
 |---|---|---|---|

@@ -234,7 +234,7 @@ vss and the source at vcore, so V_GS is about -V_R on a device whose threshold i
 passes femtoamperes. The units of an off bit float behind it. The top units' tsrc rises to about
 0.24 V at slow_cold and 0.34 V at fs_hot, where their own channels stop, and bsrc falls to within
 a millivolt of vss, so the off switch sits near V_GS = 0 with V_DS = V_R. Its leakage there is
-under 1 fA at every corner (scratch operating point, code 0).
+under 1 fA at typ, slow_cold, fast_hot and fs_hot (scratch operating point, code 0).
 
 The TC follows the width ratio on both sides of zero at every corner. For core and trim alone at
 1.2 V over 0 to 70 C (scratch DC sweep, schematic), code 0/15 gives -218 ppm/C at fs to -285 ppm/C
@@ -346,7 +346,7 @@ bench measures on 10 us steps from 1.32 to 1.08 V and back at codes 0, 31 (the l
 nominal and 255.
 
 At revision ed9eb2a the off bottom units held their gates at vdd over a well and source at vcore,
-and the down step moved vout by 12.3% at slow_cold, back within 0.1% after 17.0 ms (step bench on
+and the steps moved vout by up to 12.3% at slow_cold, back within 0.1% after 17.0 ms (step bench on
 a copy of that revision, schematic). The switches on vcore removed that path. The buffer's tail
 then dipped because ibn trailed the supply edge, and a 0.6 pF cap_cmim from ibn to vdd with a
 smaller input pair cut the peak to 0.81% at codes 0 and 254 on the schematic (doc/failure_notes.rst,

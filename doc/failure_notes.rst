@@ -157,8 +157,8 @@ every corner; bias_start bench after the fix.
 
 With each bottom unit switched at its gate, an off unit held its thick gate at
 vdd over a well and source at vcore. A supply step of 1.32 to 1.08 V in 10 us
-then moved vout by 12.3% at code 0 and slow_cold, and vout came back within
-0.1% only after 17.0 ms. Every bit now joins vcore through one sg13_hv_nmos
+then moved vout by up to 12.3% at slow_cold (worst of code 0 and the nominal
+code), and vout came back within 0.1% only after 17.0 ms. Every bit now joins vcore through one sg13_hv_nmos
 switch, and the units of an off bit float behind it, so no gate at vdd faces
 vcore (doc/attempts_core_leakage.rst, attempt 6). The same step then gave 1.93%
 and 1.68 ms, set by the buffer (note 14).

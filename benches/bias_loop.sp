@@ -2,6 +2,7 @@ bias_loop: bias loop gain with ibn split between vref_bias and vref_buf
 * ==============================================================================
 * bias_loop.sp  loop gain of the self-biased tunnelling generator
 * ==============================================================================
+.include ../cells/vref_top.spice
 .include fixture.inc
 .include nominal.inc
 
@@ -25,11 +26,7 @@ xcore  vdd  vcore  0  vref_core
 xtrim  vdd  vcore  0  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_trim
 xbias  vdd  0  ibn_bias  vref_bias
 xbuf   vdd  0  vcore  vout  vout  ibn_buf  vref_buf
-xload  vout  0  cap_cmim  w=36.5u  l=36.5u
-xwwell vcore    0  cparasitic  c=122f
-xwcore vcore    0  cparasitic  c=10f
-xwibn  ibn_buf  0  cparasitic  c=5f
-xwout  vout     0  cparasitic  c=10f
+xloads vcore  ibn_buf  vout  0  vref_loads
 cadc   vout     0  0.2p
 
 lbreak        ibn_buf      ibn_bias  1e18

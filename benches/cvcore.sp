@@ -2,6 +2,7 @@ cvcore: capacitance at the core node at three trim codes
 * ==============================================================================
 * cvcore.sp  C_vcore from the admittance at 100 Hz
 * ==============================================================================
+.include ../cells/vref_top.spice
 .include fixture.inc
 .include nominal.inc
 
@@ -19,11 +20,7 @@ xcore_low  vdd  vc_low  0  vref_core
 xtrim_low  vdd  vc_low  0  tl3 tl2 tl1 tl0 bl3 bl2 bl1 bl0  vref_trim
 xbias_low  vdd  0  ibn_low  vref_bias
 xbuf_low   vdd  0  vc_low  vout_low  vout_low  ibn_low  vref_buf
-xload_low  vout_low  0  cap_cmim  w=36.5u  l=36.5u
-xww_low    vc_low    0  cparasitic  c=122f
-xwc_low    vc_low    0  cparasitic  c=10f
-xwi_low    ibn_low   0  cparasitic  c=5f
-xwo_low    vout_low  0  cparasitic  c=10f
+xloads_low  vc_low  ibn_low  vout_low  0  vref_loads
 iac_low    0  vc_low  dc 0  ac 1
 
 xpins_nom  vdd  tn3 tn2 tn1 tn0 bn3 bn2 bn1 bn0  trim_pins  code={nominal}
@@ -31,11 +28,7 @@ xcore_nom  vdd  vc_nom  0  vref_core
 xtrim_nom  vdd  vc_nom  0  tn3 tn2 tn1 tn0 bn3 bn2 bn1 bn0  vref_trim
 xbias_nom  vdd  0  ibn_nom  vref_bias
 xbuf_nom   vdd  0  vc_nom  vout_nom  vout_nom  ibn_nom  vref_buf
-xload_nom  vout_nom  0  cap_cmim  w=36.5u  l=36.5u
-xww_nom    vc_nom    0  cparasitic  c=122f
-xwc_nom    vc_nom    0  cparasitic  c=10f
-xwi_nom    ibn_nom   0  cparasitic  c=5f
-xwo_nom    vout_nom  0  cparasitic  c=10f
+xloads_nom  vc_nom  ibn_nom  vout_nom  0  vref_loads
 iac_nom    0  vc_nom  dc 0  ac 1
 
 xpins_high  vdd  th3 th2 th1 th0 bh3 bh2 bh1 bh0  trim_pins  code=255
@@ -43,11 +36,7 @@ xcore_high  vdd  vc_high  0  vref_core
 xtrim_high  vdd  vc_high  0  th3 th2 th1 th0 bh3 bh2 bh1 bh0  vref_trim
 xbias_high  vdd  0  ibn_high  vref_bias
 xbuf_high   vdd  0  vc_high  vout_high  vout_high  ibn_high  vref_buf
-xload_high  vout_high  0  cap_cmim  w=36.5u  l=36.5u
-xww_high    vc_high    0  cparasitic  c=122f
-xwc_high    vc_high    0  cparasitic  c=10f
-xwi_high    ibn_high   0  cparasitic  c=5f
-xwo_high    vout_high  0  cparasitic  c=10f
+xloads_high  vc_high  ibn_high  vout_high  0  vref_loads
 iac_high    0  vc_high  dc 0  ac 1
 
 .control

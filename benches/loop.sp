@@ -2,6 +2,7 @@ loop: buffer loop gain with the loop broken at the inverting input
 * ==============================================================================
 * loop.sp  buffer phase margin on the 2 pF load
 * ==============================================================================
+.include ../cells/vref_top.spice
 .include fixture.inc
 .include nominal.inc
 
@@ -21,11 +22,7 @@ xcore  vdd  vcore  0  vref_core
 xtrim  vdd  vcore  0  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_trim
 xbias  vdd  0  ibn  vref_bias
 xbuf   vdd  0  vcore  inn  vout  ibn  vref_buf
-xload  vout  0  cap_cmim  w=36.5u  l=36.5u
-xwwell vcore 0  cparasitic  c=122f
-xwcore vcore 0  cparasitic  c=10f
-xwibn  ibn   0  cparasitic  c=5f
-xwout  vout  0  cparasitic  c=10f
+xloads vcore  ibn  vout  0  vref_loads
 cadc   vout  0  0.2p
 
 lbreak  vout   inn  1e18

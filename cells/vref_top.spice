@@ -16,14 +16,22 @@ xbias  vdd  vss  ibn  vref_bias
 xbuf   vdd  vss  vcore  vout  vout  ibn  vref_buf
 
 * ------------------------------------------------------------------------------
-* Output load
+* Loads
 * ------------------------------------------------------------------------------
+xloads  vcore  ibn  vout  vss  vref_loads
+
+.ends vref_top
+
+* ==============================================================================
+* Output load and estimated wire and well loads of vref_top
+* ==============================================================================
+* Benches that open a loop place the blocks of vref_top themselves and take
+* their loads from here, so every bench sees the same estimates.
+.subckt vref_loads vcore ibn vout vss
+
 * 36.5 um square of MIM gives the 2 pF load at 1.5 fF/um2
 xload  vout  vss  cap_cmim  w=36.5u  l=36.5u
 
-* ------------------------------------------------------------------------------
-* Estimated wire and well loads
-* ------------------------------------------------------------------------------
 * vref_core and vref_trim are drawn, and their extraction holds their wiring
 * but no n-well to substrate capacitance. The wells of the 27 bottom units
 * (4.5 fF each as drawn) are therefore lumped on vcore. An off trim bit's well
@@ -33,4 +41,4 @@ xwcore  vcore  vss  cparasitic  c=10f   $ core to trim array and buffer input
 xwibn   ibn    vss  cparasitic  c=5f    $ bias to buffer tail mirror
 xwout   vout   vss  cparasitic  c=10f   $ buffer to load and pin
 
-.ends vref_top
+.ends vref_loads

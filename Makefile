@@ -5,10 +5,10 @@
 PYTHON  ?= python3
 CONFIG  := signoff/vref.toml
 CONFIGS := signoff/vref_core.toml signoff/vref_trim.toml signoff/vref.toml signoff/crossings.toml
-BENCHES := top idd line loop offset startup bias_start bias_loop leak step trim
+BENCHES := top idd line loop offset startup bias_start bias_loop leak step codestep trim model
 CORNER  ?= typ
 
-.PHONY: all test unit rules signoff nominal note layout mismatch clean
+.PHONY: all test unit rules signoff nominal note layout mismatch datasheet clean
 
 # ------------------------------------------------------------------------------
 # Whole reference at one corner
@@ -62,6 +62,10 @@ mismatch: layout
 	    > build/mismatch/$$corner.log; \
 	done
 	$(PYTHON) -m model.spread build/mismatch/slow_cold build/mismatch/sf_hot build/mismatch/fs_hot
+
+# Datasheet plots from the records of the last sign-off run, into doc.
+datasheet:
+	$(PYTHON) -m model.plots build/signoff/vref/spec doc
 
 clean:
 	rm -rf build

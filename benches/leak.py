@@ -14,9 +14,9 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches.leak_deck import ROOT, deck, subcircuits
-from benches.trim import ERROR
 from model.measure import printed_values
 from model.post import check_bias
+from model.spice import SESSION_ERROR
 
 FIGURES = ("leak_low_pct", "gate_low_pct", "core_low_na", "leak_nominal_pct", "gate_nominal_pct",
            "core_nominal_na", "leak_high_pct", "gate_high_pct", "core_high_na", "leak_pct", "gate_pct")
@@ -37,7 +37,7 @@ def main():
     run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, text=True,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     (folder / "ngspice.log").write_text(run.stdout)
-    failed = [line for line in run.stdout.splitlines() if ERROR.search(line)]
+    failed = [line for line in run.stdout.splitlines() if SESSION_ERROR.search(line)]
     if run.returncode or failed:
         raise RuntimeError(f"ngspice exit {run.returncode}: {failed[0].strip() if failed else 'no message'}")
 

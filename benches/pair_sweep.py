@@ -7,8 +7,6 @@
 import math
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -20,13 +18,13 @@ import matplotlib.pyplot as plt
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from model.devices import K_OVER_Q, KELVIN, constant_current_threshold
+from model.spice import SpiceError, read_table, run_deck
 from model.trim import box_tc_ppm
 
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
-K_OVER_Q = 8.617333e-5
-KELVIN = 273.15
 EXTRACT_TEMPS = (0.0, 27.0, 70.0)
 SWEEP_TEMPS = np.arange(0.0, 70.1, 5.0)
 I_REF = 1e-9                # A per square, constant-current threshold
@@ -74,11 +72,6 @@ CELL_CODES = {"core": None, "code 0/0": (0, 0), "code 0/15": (0, 15), "code 8/8"
               "code 15/0": (15, 0), "code 15/15": (15, 15)}
 WIDTH_CHECK = (2.0, 10.0, 22.0, 100.0, 264.0)
 
-ERROR = re.compile(r"error|fatal|timestep too small|singular matrix|no convergence|"
-                   r"aborted|unknown vector|no such vector|not found|gmin stepping failed|"
-                   r"source stepping failed", re.I)
-
-
 class SweepError(RuntimeError):
     pass
 
@@ -108,36 +101,6 @@ def header(corner, temp=None, vdd=None):
         f".temp {corner_temp if temp is None else temp:g}",
         f".param vdd={corner_vdd if vdd is None else vdd:g}",
     ])
-
-
-def run_deck(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT)
-    messages = [line.strip() for line in log.read_text().splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or messages:
-        raise SweepError(f"{deck.name}: ngspice exit {result.returncode}: "
-                         + "; ".join(messages[:5]) + f" (see {log})")
-
-
-def read_table(path, columns):
-    """Read a wrdata file written with wr_vecnames, checking every column."""
-    if not path.is_file():
-        raise SweepError(f"no output {path}")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()],
-                        ndmin=2)
-    except ValueError as error:
-        raise SweepError(f"{path.name}: unparsed line ({error})")
-    missing = [name for name in columns if name not in names]
-    if missing or data.shape[1] != len(names) or not data.size or not np.all(np.isfinite(data)):
-        raise SweepError(f"{path.name}: bad table (missing {missing[:3]}, shape {data.shape})")
-    return {name: data[:, names.index(name)] for name in names}
 
 
 def temperature_sweep(folder, name, lines, nodes):
@@ -232,19 +195,13 @@ def extract(folder):
     for temp in EXTRACT_TEMPS:
         table = read_table(folder / f"vt_{temp:g}.dat", [f"i(vm{index})" for index in range(len(devices))])
         gate = table["v-sweep"] if "v-sweep" in table else next(iter(table.values()))
-        thermal = K_OVER_Q * (temp + KELVIN)
         for index, (name, side, model, length) in enumerate(devices):
             width = TOP_UNIT if side == "top" else BOTTOM_UNIT
-            current = np.abs(table[f"i(vm{index})"]) / (width / length)
-            usable = (current > 0) & (gate > (-1.0 if side == "top" else 0.02))
-            log_current = np.log(current[usable])
-            voltage = gate[usable]
-            window = np.abs(log_current - math.log(I_REF)) < math.log(100.0)
-            if not (log_current[0] < math.log(I_REF) < log_current[-1]) or np.any(np.diff(log_current[window]) <= 0):
-                raise SweepError(f"{name}: {I_REF:g} A per square not crossed cleanly at {temp:g} C")
-            threshold = float(np.interp(math.log(I_REF), log_current, voltage))
-            slope = float(np.interp(threshold, voltage, np.gradient(log_current, voltage)))
-            result[(name, temp)] = (threshold, 1.0 / (slope * thermal))
+            try:
+                result[(name, temp)] = constant_current_threshold(
+                    gate, table[f"i(vm{index})"], width / length, temp, I_REF, -1.0 if side == "top" else 0.02)
+            except ValueError as error:
+                raise SweepError(f"{name}: {error}")
     return result
 
 
@@ -606,6 +563,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except SweepError as error:
+    except (SweepError, SpiceError) as error:
         print(f"pair_sweep: {error}", file=sys.stderr)
         sys.exit(1)

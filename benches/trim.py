@@ -3,24 +3,23 @@
 # trim.py  production trim search and trimmed temperature sweep
 # ==============================================================================
 """Run as a sign-off command bench: all 256 codes are read at vout at two test
-temperatures, the production choice picks the code, and the output is swept
-over 0 to 70 C at that code, all in one ngspice session."""
+temperatures, the production procedure picks its code from a few of them with
+the model's help, the all-codes search picks the code whose two readings differ
+least, and the output is swept over 0 to 70 C at both codes."""
 
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from model.post import check_bias
+from model.spice import SpiceError, Session
+from model.production import NOMINAL_TEMP, TEST_TEMPS, summary, trim
 from model.trim import CODES, box_tc_ppm, pick_code, pin_levels
+from model.vref import SWEEP_TEMPS, Model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-TEST_TEMPS = (5.0, 65.0)
-SWEEP_TEMPS = sorted({*range(0, 71, 5), 27})
-NOMINAL_TEMP = 27.0
 IB_PROBE = "@n.xdut.xbias.xout.nsg13_lv_nmos[ids]"
 PINS = [f"tmod{bit}" for bit in range(3, -1, -1)] + [f"bmod{bit}" for bit in range(3, -1, -1)]
 
@@ -35,55 +34,6 @@ rsup   supply  vdd  10
 xdut   vdd  0  vout  {pin_nodes}  vref_top
 .end
 """
-
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|no convergence|"
-                   r"simulation\(s\) aborted|unknown vector|no such vector", re.I)
-VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
-
-
-# ------------------------------------------------------------------------------
-# ngspice session
-# ------------------------------------------------------------------------------
-
-class Session:
-    """One interactive ngspice process fed on its standard input."""
-
-    def __init__(self, deck, folder):
-        self.log = open(folder / "ngspice.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=folder, text=True,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.marker = 0
-        self.fallbacks = 0
-
-    def run(self, commands):
-        """Send commands, return the values printed as 'name = number', in order."""
-        self.marker += 1
-        sentinel = f"@@done{self.marker}"
-        self.process.stdin.write("\n".join(commands) + f"\necho {sentinel}\n")
-        self.process.stdin.flush()
-        values = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise RuntimeError(f"ngspice ended early (exit {self.process.wait()})")
-            self.log.write(line)
-            text = line.split("->", 1)[-1] if line.startswith("ngspice") else line
-            if text.strip() == sentinel:
-                return values
-            if ERROR.search(text):
-                raise RuntimeError(f"ngspice: {text.strip()}")
-            if "Transient op finished" in text:
-                self.fallbacks += 1
-            match = VALUE.match(text)
-            if match:
-                values.append(float(match[2]))
-
-    def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.close()
-        self.process.wait()
-        self.log.close()
-
 
 def set_code(code, current, supply):
     """alter lines for the pins that differ from the current code."""
@@ -101,54 +51,71 @@ def read_at(session, temp, codes, supply, with_bias=False):
     values = session.run(commands)
     width = 2 if with_bias else 1
     if len(values) != width * len(codes):
-        raise RuntimeError(f"{len(values)} readings at {temp:g} C for {len(codes)} codes")
+        raise SpiceError(f"{len(values)} readings at {temp:g} C for {len(codes)} codes")
     return [values[index * width:(index + 1) * width] for index in range(len(codes))]
 
 
 # ------------------------------------------------------------------------------
-# Production procedure and sweep
+# Production procedure, all-codes search and sweeps
 # ------------------------------------------------------------------------------
+# The procedure asks for its few codes from the all-codes readings, which are
+# the same operating points that it would simulate itself.
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     supply = float(os.environ["SIGNOFF_VDD"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     deck = folder / "trim.sp"
     if not netlist.is_file():
         raise OSError(f"no netlist {netlist}")
     pins = "\n".join(f"v{pin}  {pin}_drive  0  dc 0\nr{pin}  {pin}_drive  {pin}  10k" for pin in PINS)
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist,
+    deck.write_text(DECK.format(header=header, netlist=netlist,
                                 top=ROOT / "cells" / "vref_top.spice", pins=pins, pin_nodes=" ".join(PINS)))
+
+    # model of this corner and sample
+    model = Model.characterise(folder, header, netlist)
+    curves, slopes = model.trim_inputs(supply)
 
     session = Session(deck, folder)
     try:
         codes = list(range(CODES))
         readings = {temp: {code: row[0] for code, row in zip(codes, read_at(session, temp, codes, supply))}
                     for temp in TEST_TEMPS}
-        code = pick_code(readings[TEST_TEMPS[0]], readings[TEST_TEMPS[1]], *TEST_TEMPS)
-        sweep = {temp: read_at(session, temp, [code], supply, with_bias=True)[0] for temp in SWEEP_TEMPS + [corner_temp]}
+        choice = trim(lambda code, temp: readings[temp][code], curves, SWEEP_TEMPS, slopes)
+        code = choice["code"]
+        search = pick_code(readings[TEST_TEMPS[0]], readings[TEST_TEMPS[1]], *TEST_TEMPS)
+        sweeps = {chosen: {temp: read_at(session, temp, [chosen], supply, with_bias=True)[0]
+                           for temp in SWEEP_TEMPS + (corner_temp,)} for chosen in {code, search}}
     finally:
         session.close()
 
     with open(folder / "trim_readings.csv", "w") as table:
-        table.write(f"code,vout_{TEST_TEMPS[0]:g}c_v,vout_{TEST_TEMPS[1]:g}c_v\n")
+        table.write(f"code,vout_{TEST_TEMPS[0]:g}c_v,vout_{TEST_TEMPS[1]:g}c_v,read_by_procedure\n")
         for index in range(CODES):
-            table.write(f"{index},{readings[TEST_TEMPS[0]][index]:.9e},{readings[TEST_TEMPS[1]][index]:.9e}\n")
-    with open(folder / "trim_sweep.csv", "w") as table:
-        table.write("temp_c,vout_v,ib_a\n")
-        for temp in SWEEP_TEMPS:
-            table.write(f"{temp:g},{sweep[temp][0]:.9e},{sweep[temp][1]:.9e}\n")
+            table.write(f"{index},{readings[TEST_TEMPS[0]][index]:.9e},{readings[TEST_TEMPS[1]][index]:.9e},"
+                        f"{int(index in choice['read'])}\n")
+    for chosen, name in ((code, "trim_sweep.csv"), (search, "trim_search_sweep.csv")):
+        with open(folder / name, "w") as table:
+            table.write("temp_c,vout_v,ib_a\n")
+            for temp in SWEEP_TEMPS:
+                table.write(f"{temp:g},{sweeps[chosen][temp][0]:.9e},{sweeps[chosen][temp][1]:.9e}\n")
 
-    tc = box_tc_ppm(SWEEP_TEMPS, [sweep[temp][0] for temp in SWEEP_TEMPS], NOMINAL_TEMP)
-    ib_na = sweep[corner_temp][1] * 1e9
-    check_bias([ib_na], corner)
+    tc, tc_search = (box_tc_ppm(SWEEP_TEMPS, [sweeps[chosen][temp][0] for temp in SWEEP_TEMPS], NOMINAL_TEMP)
+                     for chosen in (code, search))
+    ib_na = sweeps[code][corner_temp][1] * 1e9
+    check_bias([ib_na, model.lowest_ib * 1e9], corner)
     print(f"code = {code}")
     print(f"tcode = {code >> 4}")
     print(f"bcode = {code & 15}")
     print(f"tc_ppm_per_c = {tc:.6g}")
-    print(f"vref_mv = {sweep[NOMINAL_TEMP][0] * 1000:.6f}")
+    print(f"vref_mv = {sweeps[code][NOMINAL_TEMP][0] * 1000:.6f}")
+    for name, value in summary(choice).items():
+        print(f"{name} = {value}")
+    print(f"search_code = {search}")
+    print(f"tc_search_ppm_per_c = {tc_search:.6g}")
     print(f"ib_na = {ib_na:.6g}")
     print(f"fallback_ops = {session.fallbacks}")
 

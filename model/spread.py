@@ -11,7 +11,7 @@ from model.measure import printed_values
 from model.trim import split_code
 
 SAMPLE = re.compile(r"_sample_(\d+)$")
-FIGURES = ("code", "tc_ppm_per_c", "vref_mv")
+FIGURES = ("code", "tc_ppm_per_c", "vref_mv", "codes_read", "tc_search_ppm_per_c")
 
 
 # ------------------------------------------------------------------------------
@@ -53,12 +53,15 @@ def spread(samples):
         raise ValueError(f"{len(samples)} samples give no spread")
     codes = [split_code(values["code"]) for values in samples.values()]
     tcs = [values["tc_ppm_per_c"] for values in samples.values()]
+    searches = [values["tc_search_ppm_per_c"] for values in samples.values()]
     vrefs = [values["vref_mv"] for values in samples.values()]
     edge = sorted(sample for sample, (tcode, bcode) in zip(samples, codes) if {tcode, bcode} & {0, 15})
     return {"samples": len(samples),
             "tcode": (min(code[0] for code in codes), max(code[0] for code in codes)),
             "bcode": (min(code[1] for code in codes), max(code[1] for code in codes)),
             "tc_ppm_per_c": (min(tcs), statistics.median(tcs), max(tcs)),
+            "tc_search_ppm_per_c": (min(searches), statistics.median(searches), max(searches)),
+            "codes_read": max(values["codes_read"] for values in samples.values()),
             "vref_mv": (statistics.mean(vrefs), statistics.stdev(vrefs)),
             "at_range_end": edge}
 
@@ -66,10 +69,13 @@ def spread(samples):
 def report(folder):
     figures = spread(read_samples(folder))
     low, middle, high = figures["tc_ppm_per_c"]
+    search_low, search_middle, search_high = figures["tc_search_ppm_per_c"]
     mean, sigma = figures["vref_mv"]
     return (f"{pathlib.Path(folder).name}: {figures['samples']} samples, "
             f"tcode {figures['tcode'][0]} to {figures['tcode'][1]}, bcode {figures['bcode'][0]} to {figures['bcode'][1]}, "
             f"TC {low:.1f} / {middle:.1f} / {high:.1f} ppm/C (least, median, most), "
+            f"all-codes search TC {search_low:.1f} / {search_middle:.1f} / {search_high:.1f} ppm/C, "
+            f"at most {figures['codes_read']:.0f} codes read, "
             f"V_R {mean:.2f} mV sigma {sigma:.2f} mV, "
             f"samples at a range end: {figures['at_range_end'] or 'none'}")
 

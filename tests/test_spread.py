@@ -7,10 +7,12 @@ import pytest
 from model.spread import read_samples, spread
 
 
-def write_run(folder, sample, code, tc, vref, extra=""):
+def write_run(folder, sample, code, tc, vref, extra="", search=None, read=20):
     run = folder / "spec" / "trim" / f"slow_cold_vdd_1.2_sample_{sample}"
     run.mkdir(parents=True)
-    (run / "command.log").write_text(f"code = {code}\ntc_ppm_per_c = {tc}\nvref_mv = {vref}\n{extra}")
+    (run / "command.log").write_text(f"code = {code}\ntc_ppm_per_c = {tc}\nvref_mv = {vref}\n"
+                                     f"codes_read = {read}\ntc_search_ppm_per_c = {tc + 5 if search is None else search}\n"
+                                     f"{extra}")
 
 
 def test_ranges_and_edges(tmp_path):
@@ -22,6 +24,24 @@ def test_ranges_and_edges(tmp_path):
     assert figures["tc_ppm_per_c"] == (10.0, 30.0, 50.0)
     assert figures["vref_mv"] == pytest.approx((172.0, 1.0))
     assert figures["at_range_end"] == [2, 3]
+    assert figures["tc_search_ppm_per_c"] == (15.0, 35.0, 55.0)
+    assert figures["codes_read"] == 20
+
+
+def test_most_codes_read_in_either_order(tmp_path):
+    for sample, read in enumerate((24, 17), 1):
+        write_run(tmp_path / "a", sample, 36, 30.0, 171.0, read=read)
+        write_run(tmp_path / "b", sample, 36, 30.0, 171.0, read=41 - read)
+    assert spread(read_samples(tmp_path / "a"))["codes_read"] == 24
+    assert spread(read_samples(tmp_path / "b"))["codes_read"] == 24
+
+
+def test_a_run_without_the_search_figure_fails(tmp_path):
+    run = tmp_path / "spec" / "trim" / "slow_cold_vdd_1.2_sample_1"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("code = 36\ntc_ppm_per_c = 30\nvref_mv = 171\ncodes_read = 20\n")
+    with pytest.raises(ValueError, match="tc_search_ppm_per_c"):
+        read_samples(tmp_path)
 
 
 def test_order_of_samples_does_not_matter(tmp_path):

@@ -1,0 +1,170 @@
+codestep: settling of vout after a trim code change on a powered part
+* ==============================================================================
+* codestep.sp  vout settling after trim code steps while powered
+* ==============================================================================
+.include ../cells/vref_top.spice
+
+* ------------------------------------------------------------------------------
+* Code-stepping trim pins
+* ------------------------------------------------------------------------------
+* Each pin is a CMOS level from a 10 kOhm driver that follows the supply, as
+* trim_pins gives, and moves from its bit of code before to its bit of code
+* after as edge rises from 0 to 1. code is 16 * tcode + bcode.
+* ngspice expands each parameter of a B-source line on its own, without
+* brackets around the whole brace, so every brace below holds one parameter.
+.subckt code_pins vdd edge tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0 before=0 after=0
+.param bit7a = {floor(before/128) - 2*floor(before/256)}
+.param bit6a = {floor(before/64)  - 2*floor(before/128)}
+.param bit5a = {floor(before/32)  - 2*floor(before/64)}
+.param bit4a = {floor(before/16)  - 2*floor(before/32)}
+.param bit3a = {floor(before/8)   - 2*floor(before/16)}
+.param bit2a = {floor(before/4)   - 2*floor(before/8)}
+.param bit1a = {floor(before/2)   - 2*floor(before/4)}
+.param bit0a = {before            - 2*floor(before/2)}
+.param bit7b = {floor(after/128)  - 2*floor(after/256)}
+.param bit6b = {floor(after/64)   - 2*floor(after/128)}
+.param bit5b = {floor(after/32)   - 2*floor(after/64)}
+.param bit4b = {floor(after/16)   - 2*floor(after/32)}
+.param bit3b = {floor(after/8)    - 2*floor(after/16)}
+.param bit2b = {floor(after/4)    - 2*floor(after/8)}
+.param bit1b = {floor(after/2)    - 2*floor(after/4)}
+.param bit0b = {after             - 2*floor(after/2)}
+btmod3  drive7  0  v = v(vdd) * ({bit7a} * (1 - v(edge)) + {bit7b} * v(edge))
+btmod2  drive6  0  v = v(vdd) * ({bit6a} * (1 - v(edge)) + {bit6b} * v(edge))
+btmod1  drive5  0  v = v(vdd) * ({bit5a} * (1 - v(edge)) + {bit5b} * v(edge))
+btmod0  drive4  0  v = v(vdd) * ({bit4a} * (1 - v(edge)) + {bit4b} * v(edge))
+bbmod3  drive3  0  v = v(vdd) * ({bit3a} * (1 - v(edge)) + {bit3b} * v(edge))
+bbmod2  drive2  0  v = v(vdd) * ({bit2a} * (1 - v(edge)) + {bit2b} * v(edge))
+bbmod1  drive1  0  v = v(vdd) * ({bit1a} * (1 - v(edge)) + {bit1b} * v(edge))
+bbmod0  drive0  0  v = v(vdd) * ({bit0a} * (1 - v(edge)) + {bit0b} * v(edge))
+rtmod3  drive7  tmod3  10k
+rtmod2  drive6  tmod2  10k
+rtmod1  drive5  tmod1  10k
+rtmod0  drive4  tmod0  10k
+rbmod3  drive3  bmod3  10k
+rbmod2  drive2  bmod2  10k
+rbmod1  drive1  bmod1  10k
+rbmod0  drive0  bmod0  10k
+.ends code_pins
+
+* ------------------------------------------------------------------------------
+* Supply and code edge
+* ------------------------------------------------------------------------------
+* Every copy starts from the operating point at its first code, and its pins
+* move to the second code in 1 us from 1 ms. The DC value of the edge is
+* switched for the operating point at the second code.
+vsup   supply  0    {vdd}
+rsup   supply  vdd  10
+vedge  edge    0    dc 0  pwl(0 0 1m 0 1.001m 1)
+
+* ------------------------------------------------------------------------------
+* Units under test
+* ------------------------------------------------------------------------------
+* Every switch on and off (0 and 255), the largest V_R change (15 and 240),
+* a single bit on after the longest time floating (8 and 128), and the two
+* steps of design review finding R17 (0 to 15, and 7 to 8 for a small final
+* change).
+xpins_0to255   vdd  edge  t3_0to255 t2_0to255 t1_0to255 t0_0to255 b3_0to255 b2_0to255 b1_0to255 b0_0to255  code_pins  before=0 after=255
+x0to255        vdd  0  vout_0to255   t3_0to255 t2_0to255 t1_0to255 t0_0to255 b3_0to255 b2_0to255 b1_0to255 b0_0to255  vref_top
+cadc_0to255    vout_0to255   0  0.2p
+xpins_255to0   vdd  edge  t3_255to0 t2_255to0 t1_255to0 t0_255to0 b3_255to0 b2_255to0 b1_255to0 b0_255to0  code_pins  before=255 after=0
+x255to0        vdd  0  vout_255to0   t3_255to0 t2_255to0 t1_255to0 t0_255to0 b3_255to0 b2_255to0 b1_255to0 b0_255to0  vref_top
+cadc_255to0    vout_255to0   0  0.2p
+xpins_15to240  vdd  edge  t3_15to240 t2_15to240 t1_15to240 t0_15to240 b3_15to240 b2_15to240 b1_15to240 b0_15to240  code_pins  before=15 after=240
+x15to240       vdd  0  vout_15to240  t3_15to240 t2_15to240 t1_15to240 t0_15to240 b3_15to240 b2_15to240 b1_15to240 b0_15to240  vref_top
+cadc_15to240   vout_15to240  0  0.2p
+xpins_240to15  vdd  edge  t3_240to15 t2_240to15 t1_240to15 t0_240to15 b3_240to15 b2_240to15 b1_240to15 b0_240to15  code_pins  before=240 after=15
+x240to15       vdd  0  vout_240to15  t3_240to15 t2_240to15 t1_240to15 t0_240to15 b3_240to15 b2_240to15 b1_240to15 b0_240to15  vref_top
+cadc_240to15   vout_240to15  0  0.2p
+xpins_0to8     vdd  edge  t3_0to8 t2_0to8 t1_0to8 t0_0to8 b3_0to8 b2_0to8 b1_0to8 b0_0to8  code_pins  before=0 after=8
+x0to8          vdd  0  vout_0to8     t3_0to8 t2_0to8 t1_0to8 t0_0to8 b3_0to8 b2_0to8 b1_0to8 b0_0to8  vref_top
+cadc_0to8      vout_0to8     0  0.2p
+xpins_0to128   vdd  edge  t3_0to128 t2_0to128 t1_0to128 t0_0to128 b3_0to128 b2_0to128 b1_0to128 b0_0to128  code_pins  before=0 after=128
+x0to128        vdd  0  vout_0to128   t3_0to128 t2_0to128 t1_0to128 t0_0to128 b3_0to128 b2_0to128 b1_0to128 b0_0to128  vref_top
+cadc_0to128    vout_0to128   0  0.2p
+xpins_0to15    vdd  edge  t3_0to15 t2_0to15 t1_0to15 t0_0to15 b3_0to15 b2_0to15 b1_0to15 b0_0to15  code_pins  before=0 after=15
+x0to15         vdd  0  vout_0to15    t3_0to15 t2_0to15 t1_0to15 t0_0to15 b3_0to15 b2_0to15 b1_0to15 b0_0to15  vref_top
+cadc_0to15     vout_0to15    0  0.2p
+xpins_7to8     vdd  edge  t3_7to8 t2_7to8 t1_7to8 t0_7to8 b3_7to8 b2_7to8 b1_7to8 b0_7to8  code_pins  before=7 after=8
+x7to8          vdd  0  vout_7to8     t3_7to8 t2_7to8 t1_7to8 t0_7to8 b3_7to8 b2_7to8 b1_7to8 b0_7to8  vref_top
+cadc_7to8      vout_7to8     0  0.2p
+
+.control
+save v(vout_0to255) v(vout_255to0) v(vout_15to240) v(vout_240to15) v(vout_0to8) v(vout_0to128) v(vout_0to15) v(vout_7to8)
+
+* settled outputs at the second code
+alter vedge dc = 1
+op
+let after_0to255_mv   = v(vout_0to255) * 1000
+let after_255to0_mv   = v(vout_255to0) * 1000
+let after_15to240_mv  = v(vout_15to240) * 1000
+let after_240to15_mv  = v(vout_240to15) * 1000
+let after_0to8_mv     = v(vout_0to8) * 1000
+let after_0to128_mv   = v(vout_0to128) * 1000
+let after_0to15_mv    = v(vout_0to15) * 1000
+let after_7to8_mv     = v(vout_7to8) * 1000
+print after_0to255_mv after_255to0_mv after_15to240_mv after_240to15_mv
+print after_0to8_mv after_0to128_mv after_0to15_mv after_7to8_mv
+let ib_na = @n.x0to255.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+let ib_na = @n.x255to0.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+let ib_na = @n.x15to240.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+let ib_na = @n.x240to15.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+let ib_na = @n.x0to8.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+let ib_na = @n.x0to128.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+let ib_na = @n.x0to15.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+let ib_na = @n.x7to8.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+
+* settled outputs at the first code
+alter vedge dc = 0
+op
+let before_0to255_mv  = v(vout_0to255) * 1000
+let before_255to0_mv  = v(vout_255to0) * 1000
+let before_15to240_mv = v(vout_15to240) * 1000
+let before_240to15_mv = v(vout_240to15) * 1000
+let before_0to8_mv    = v(vout_0to8) * 1000
+let before_0to128_mv  = v(vout_0to128) * 1000
+let before_0to15_mv   = v(vout_0to15) * 1000
+let before_7to8_mv    = v(vout_7to8) * 1000
+print before_0to255_mv before_255to0_mv before_15to240_mv before_240to15_mv
+print before_0to8_mv before_0to128_mv before_0to15_mv before_7to8_mv
+
+* code steps, recorded to 40 ms past the edge, twice the production wait
+tran 20u 41m
+set wr_singlescale
+set wr_vecnames
+wrdata codestep_0to255.dat   v(vout_0to255)
+wrdata codestep_255to0.dat   v(vout_255to0)
+wrdata codestep_15to240.dat  v(vout_15to240)
+wrdata codestep_240to15.dat  v(vout_240to15)
+wrdata codestep_0to8.dat     v(vout_0to8)
+wrdata codestep_0to128.dat   v(vout_0to128)
+wrdata codestep_0to15.dat    v(vout_0to15)
+wrdata codestep_7to8.dat     v(vout_7to8)
+
+* bias at the last time point
+let ib_na = @n.x0to255.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+let ib_na = @n.x255to0.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+let ib_na = @n.x15to240.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+let ib_na = @n.x240to15.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+let ib_na = @n.x0to8.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+let ib_na = @n.x0to128.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+let ib_na = @n.x0to15.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+let ib_na = @n.x7to8.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+print ib_na
+.endc
+.end

@@ -1,0 +1,162 @@
+# ==============================================================================
+# blocks.py  block simulations that feed the model
+# ==============================================================================
+
+import pathlib
+
+import numpy as np
+
+from model.spice import SpiceError, read_table, run_deck
+
+BLOCK_TEMPS = (0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0)
+SUPPLIES = (1.08, 1.20, 1.32)
+NOMINAL_SUPPLY = 1.20
+SWEEP = (0.08, 0.30, 0.002)         # V at the core node
+MISMATCH_COPIES = 40
+MISMATCH_TEMPS = (0.0, 27.0, 70.0)
+TRIM_PINS = 8
+
+
+def _control(temps, sweep_source, name, vectors, sweep=SWEEP):
+    start, stop, step = sweep
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for temp in temps:
+        lines += [f"option temp={temp:g}", f"dc {sweep_source} {start:g} {stop:g} {step:g}",
+                  f"wrdata {name}_{temp:g}.dat " + " ".join(vectors)]
+    return lines + [".endc", ".end", ""]
+
+
+def _tables(folder, name, temps, vectors):
+    tables = {}
+    for temp in temps:
+        table = read_table(pathlib.Path(folder) / f"{name}_{temp:g}.dat", vectors)
+        sweep = table.get("v-sweep")
+        if sweep is None:
+            raise SpiceError(f"{name}_{temp:g}.dat has no sweep column")
+        tables[temp] = {"v": sweep, **{vector: table[vector] for vector in vectors}}
+    return tables
+
+
+# ------------------------------------------------------------------------------
+# Units
+# ------------------------------------------------------------------------------
+# One top unit under its cascode at each supply, one bottom unit, and one top
+# with drain and source both on the core node. The last carries no channel
+# current, so its gate current is the tunnelling of both overlaps at V_GS = -V,
+# and half of it is what the source overlap of a working top draws from vcore.
+
+def unit_runs(folder, header, units, temps=BLOCK_TEMPS):
+    """{temp: {v, top_<k>, bottom, gate, cas}} per unit, A and V, sources into vcore."""
+    cascode, top, bottom = (units[role] for role in ("cascode", "top", "bottom"))
+    lines = ["units: one top unit at each supply, one bottom unit, one top at V_DS = 0",
+             f'.include "{header}"', "", "vs  s  0  0.15"]
+    for index, supply in enumerate(SUPPLIES):
+        lines += [f"vdd{index}  vdd{index}  0  {supply:g}",
+                  f"vm{index}  s  s{index}  0",
+                  f"xc{index}  vdd{index}  0  cas{index}  0  {cascode[0]}  {cascode[1]}",
+                  f"xt{index}  cas{index}  0  s{index}  0  {top[0]}  {top[1]}"]
+    lines += ["vmb  s  sb  0", f"xb  0  0  sb  sb  {bottom[0]}  {bottom[1]}",
+              "vmz  s  z  0", "vgz  gz  0  0", f"xz  z  gz  z  0  {top[0]}  {top[1]}", ""]
+    middle = SUPPLIES.index(NOMINAL_SUPPLY)
+    vectors = [f"top_{index}" for index in range(len(SUPPLIES))] + ["bottom", "gate", "cas"]
+    lets = [f"let top_{index} = -i(vm{index})" for index in range(len(SUPPLIES))]
+    lets += ["let bottom = i(vmb)", "let gate = i(vgz)", f"let cas = v(cas{middle}) - v(s)"]
+    control = _control(temps, "vs", "units", vectors)
+    for index, line in enumerate(control):
+        if line.startswith("wrdata"):
+            control[index] = "\n".join(lets + [line])
+    run_deck(folder, "units", "\n".join(lines + control))
+    return _tables(folder, "units", temps, vectors)
+
+
+# ------------------------------------------------------------------------------
+# Array leakage, buffer and bias
+# ------------------------------------------------------------------------------
+# vref_trim at code 0 on a forced core node gives the off-bit leakage. The
+# follower with its own bias, at each supply, follows the forced node.
+
+def array_runs(folder, header, netlist, temps=BLOCK_TEMPS):
+    """{temp: {v, off, input, offset_<k>, ib_<k>}}, currents in A out of vcore."""
+    lines = ["array: vref_trim at code 0, follower and bias at each supply, core node forced",
+             f'.include "{header}"', f'.include "{netlist}"', "", ".option itl1=500 itl2=500", "vs  s  0  0.15",
+             "vdt  vdt  0  {vdd}", "vmo  s  so  0",
+             "xtrim  vdt  so  0  " + "  ".join(["0"] * TRIM_PINS) + "  vref_trim"]
+    for index, supply in enumerate(SUPPLIES):
+        gate = "si" if supply == NOMINAL_SUPPLY else "s"
+        lines += [f"vdd{index}  vdd{index}  0  {supply:g}",
+                  f"xbias{index}  vdd{index}  0  ibb{index}  vref_bias",
+                  f"vib{index}  ibb{index}  ibf{index}  0",
+                  f"xbuf{index}  vdd{index}  0  {gate}  out{index}  out{index}  ibf{index}  vref_buf"]
+    lines += ["vmi  s  si  0", ""]
+    vectors = ["off", "input"] + [f"offset_{index}" for index in range(len(SUPPLIES))] \
+        + [f"ib_{index}" for index in range(len(SUPPLIES))]
+    lets = ["let off = i(vmo)", "let input = i(vmi)"]
+    lets += [f"let offset_{index} = v(out{index}) - v(s)" for index in range(len(SUPPLIES))]
+    lets += [f"let ib_{index} = abs(i(vib{index}))" for index in range(len(SUPPLIES))]
+    control = _control(temps, "vs", "array", vectors)
+    for index, line in enumerate(control):
+        if line.startswith("wrdata"):
+            control[index] = "\n".join(lets + [line])
+    run_deck(folder, "array", "\n".join(lines + control), stepping=True)
+    return _tables(folder, "array", temps, vectors)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch of single units
+# ------------------------------------------------------------------------------
+# The corner's MOS sections are swapped for their mismatch sections, and every
+# copy is its own instance, so each draws its own sample under one fixed seed.
+
+def mismatch_header(header):
+    text = pathlib.Path(header).read_text()
+    lines, swapped = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and pathlib.Path(words[1]).name in (
+                "cornerMOSlv.lib", "cornerMOShv.lib"):
+            if not words[2].endswith("_mismatch"):
+                words[2] += "_mismatch"
+            line = " ".join(words)
+            swapped += 1
+        lines.append(line)
+    if swapped != 2:
+        raise SpiceError(f"{header}: {swapped} MOS library lines found, not 2")
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_runs(folder, header, units, netlist, voltage, copies=MISMATCH_COPIES, temps=MISMATCH_TEMPS):
+    """{temp: {top: array, bottom: array}} unit currents at voltage, and {offset: array} of followers."""
+    folder = pathlib.Path(folder)
+    (folder / "mismatch_header.spice").write_text(mismatch_header(header))
+    cascode, top, bottom = (units[role] for role in ("cascode", "top", "bottom"))
+    lines = ["mismatch: single units and followers, one sample each", '.include "mismatch_header.spice"',
+             f'.include "{netlist}"', "", f"vs  s  0  {voltage:.6g}", "vdd  vdd  0  {vdd}"]
+    for index in range(copies):
+        lines += [f"vmt{index}  s  st{index}  0",
+                  f"xc{index}  vdd  0  cas{index}  0  {cascode[0]}  {cascode[1]}",
+                  f"xt{index}  cas{index}  0  st{index}  0  {top[0]}  {top[1]}",
+                  f"vmb{index}  s  sb{index}  0",
+                  f"xb{index}  0  0  sb{index}  sb{index}  {bottom[0]}  {bottom[1]}",
+                  f"xbias{index}  vdd  0  ib{index}  vref_bias",
+                  f"xbuf{index}  vdd  0  s  out{index}  out{index}  ib{index}  vref_buf"]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+    names = []
+    for temp in temps:
+        lines += [f"option temp={temp:g}", "op"]
+        for index in range(copies):
+            lines += [f"let t{index}_{temp:g} = -i(vmt{index})", f"let b{index}_{temp:g} = i(vmb{index})",
+                      f"let o{index}_{temp:g} = v(out{index}) - v(s)"]
+            names += [f"t{index}_{temp:g}", f"b{index}_{temp:g}", f"o{index}_{temp:g}"]
+        lines.append(f"wrdata mismatch_{temp:g}.dat " + " ".join(names[-3 * copies:]))
+    lines += [".endc", ".end", ""]
+    run_deck(folder, "mismatch", "\n".join(lines), stepping=True)
+    values = {}
+    for temp in temps:
+        table = read_table(folder / f"mismatch_{temp:g}.dat", [name for name in names if name.endswith(f"_{temp:g}")])
+        values.update({name: float(column[0]) for name, column in table.items()})
+    result = {}
+    for temp in temps:
+        result[temp] = {"top": np.array([values[f"t{index}_{temp:g}"] for index in range(copies)]),
+                        "bottom": np.array([values[f"b{index}_{temp:g}"] for index in range(copies)]),
+                        "offset": np.array([values[f"o{index}_{temp:g}"] for index in range(copies)])}
+    return result

@@ -7,7 +7,7 @@ fast transistors with high supply and hot. The crossings below take the other
 supply at the process and temperature ends, and set the kit's passive corners
 against the transistor corner. Each block's shortest bench was run at every
 crossing with the extracted vref_core and vref_trim beside the schematic bias
-and buffer (nominal code 50, tcode 3 and bcode 2). Every figure comes from the
+and buffer (nominal code 118, tcode 7 and bcode 6). Every figure comes from the
 run of `signoff run signoff/crossings.toml` within `make test` of this
 revision, which ended in SIGNOFF PASS. CI runs the same configuration.
 
@@ -73,7 +73,7 @@ Row                         Limit   ss_hv_cold  ff_lv_hot  sf_lv_cold  fs_hv_col
 ==========================  ======  ==========  =========  ==========  ==========  ===========  ==========
 Follower error (mV)         ≤ 5     0.083       0.073      0.128       0.058       0.082        0.074
 Buffer phase margin (deg)   ≥ 50    80.9        80.1       80.6        79.9        80.2         80.7
-Core leakage (%)            ≤ 1.0   0.229       0.038      0.029       0.052       0.229        0.038
+Core leakage (%)            ≤ 1.0   0.227       0.038      0.028       0.051       0.227        0.038
 Bias start-up (ms)          ≤ 5     2.11        0.38       0.43        1.29        1.74         0.38
 Bias loop margin (dB)       ≥ 3     6.79        5.72       6.45        6.63        6.25         5.78
 Status                              held        held       held        held        held         held
@@ -84,10 +84,10 @@ The figures that the same benches report beside the rows are listed below.
 ===============================  ==========  =========  ==========  ==========  ===========  ==========
 Figure                           ss_hv_cold  ff_lv_hot  sf_lv_cold  fs_hv_cold  ss_bcs_cold  ff_wcs_hot
 ===============================  ==========  =========  ==========  ==========  ===========  ==========
-vout at code 50 (mV)             174.7       173.2      149.4       201.3       174.6        173.4
-Supply current (nA)              2.69        32.9       8.95        9.16        2.11         45.3
+vout at code 118 (mV)            174.5       173.0      149.2       201.1       174.4        173.1
+Supply current (nA)              2.69        36.8       8.96        9.16        2.11         49.2
 Core current, code 0 (nA)        0.0051      11.8       0.038       0.027       0.0051       11.8
-Top gate current, gate_pct (%)   2.69        0.066      0.57        7.03        2.69         0.066
+Top gate current, gate_pct (%)   2.66        0.065      0.56        6.96        2.66         0.065
 ===============================  ==========  =========  ==========  ==========  ===========  ==========
 
 4. Reading
@@ -103,7 +103,7 @@ compensation. At the cold crossings abs(L) peaks above its DC value, most at
 ss_bcs_cold, where the compensation caps are 0.9 of typical.
 
 Core leakage is largest at the ss crossings, where the core current at code 0 is
-5 pA, and it equals that of slow_cold (0.229%), so neither the supply nor the
+5 pA, and it equals that of slow_cold (0.227%), so neither the supply nor the
 capacitor corner moves it. Bias start-up is slowest at ss_hv_cold (2.11 ms).
 
 The source-side gate current of the on top units reaches 7.0% of the core

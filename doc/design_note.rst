@@ -74,6 +74,8 @@ For hvp 0.4 under lvn 0.5 this gives V_R = 161.7 mV + 13.98 mV ln r at 0 C and
 160.4 mV + 17.73 mV ln r at 70 C, so ln r_0 = 0.35 and r_0 = 1.4. Note that r_0 depends
 exponentially on a small slope difference. An error of 0.1 mV/K in dV_T/dT moves r_0 by a
 factor of about 2, so the ratio must come from simulation and the trim must cover the rest.
+The model of the whole reference (doc/model.rst) solves this balance with the terms that the
+drawn cells add, with V_T and n fitted at the operating point of each corner.
 
 3. Device thresholds
 ====================
@@ -245,8 +247,8 @@ side or at their gates, as the plan asked, so that no switch touched vcore. Each
 on vcore, and their overlap tunnelling, junctions and wells with them. The last of them missed the
 core leakage row at code 0 (9.5% at slow_cold), put 1.07 pF on vcore at code 0, and coupled supply
 steps into vcore through the off bottom gates at vdd. The attempts are recorded in
-doc/attempts_core_leakage.rst. The production search at typ now picks code 3/2 on the extracted
-cells (benches/nominal.inc), where the core current is 0.28 nA (leak bench, typ, extracted).
+doc/attempts_core_leakage.rst. The production procedure at typ picks code 7/6 on the extracted
+cells (benches/nominal.inc), where the core current is 0.36 nA (leak bench, typ, extracted).
 
 8. Departures from the plan
 ===========================
@@ -353,9 +355,14 @@ smaller input pair cut the peak to 0.81% at codes 0 and 254 on the schematic (do
 notes 13 and 14). On the extracted cells at four codes the peak is 0.60 to 0.92% at four corners
 and 1.14% at slow_cold, at code 31. The recovery meets its 1 ms at every corner but slow_cold,
 where code 0 takes 0.78 ms and the codes with bits on take 1.95 to 2.31 ms. The on switches hold
-their gates at vdd, and the difference of the peaks of code 0 and the nominal code (0.12% of vout
-on 0.57 pF) puts their coupling at about 0.17 fF each. That charge is removed only by the 5 to
-12 pA core current (note 18). Both rows stand in signoff/pending.
+their gates at vdd, and a step couples about 4.2 fF from vdd into vcore at code 255, of which the
+extracted wiring of vref_trim (vdd, the pin lines and the gate lines beside vcore, tsrc and bsrc)
+holds about 3.0 fF and the switch devices about 0.15 fF each. That charge is removed only by the 5
+to 12 pA core current, with C/g of 1.1 to 1.3 ms (note 18). Three attempts are recorded in
+doc/attempts_supply_step/, and the third shows that neither the buffer nor the loads can meet the
+recovery. A shielded trim array with a switch-driver rail that does not follow the step is the
+remaining fix, and it is not made in this revision, so both rows stand as out of reach with their
+best figures.
 
 12. Schematic and extracted
 ===========================
@@ -374,7 +381,7 @@ V_R of vref_core alone, typ                 175.98 mV       176.03 mV
 V_R of vref_core alone, fs_hot              200.68 mV       200.71 mV
 Untrimmed TC of vref_core alone, typ        0.9 ppm/C       14.7 ppm/C
 Untrimmed TC of vref_core alone, slow_cold  55.8 ppm/C      36.7 ppm/C
-Production code at typ                      15/14           3/2
+All-codes search code at typ                15/14           3/2
 Trimmed TC at that code, typ                26.7 ppm/C      18.5 ppm/C
 Trimmed vout at 27 C, typ                   176.66 mV       177.22 mV
 C_vcore, code 0, slow_cold                  0.472 pF        0.480 pF

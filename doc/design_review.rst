@@ -205,22 +205,26 @@ vref_core and vref_trim with the schematic bias and buffer unless stated.
        lowest V_R. At sf and 0 C every code missed 1% (1.19% at code 31),
        and the bench ran only codes 0 and nominal.
      - false pass of a project row
-     - The step bench runs codes 0, 31, nominal and 255. The row is now
-       missed at slow_cold on the extracted cells (1.14% at code 31) and
-       stands in signoff/pending. The crossings were not given the step
-       bench while the row is open at a locked corner.
+     - The step bench runs codes 0, 31, nominal and 255. The row is
+       missed at slow_cold on the extracted cells (1.14% at code 31). Three
+       attempts are recorded in doc/attempts_supply_step/, the third of
+       which found that the trim array's wiring carries most of the
+       coupling, and the row carries out_of_reach.
      - step at every corner, four codes
-     - 0.60 to 0.92% at four corners, 1.14% at slow_cold (pending).
+     - 0.60 to 0.92% at four corners, 1.14% at slow_cold (pending, out of
+       reach in this revision).
    * - R17
      - A code change while powered shares a floating bit net's charge with
        vcore: 0 to 15 moves vout by 21.7 mV at slow_cold, and 7 to 8 by
        16 mV for a final change of 0.7 mV, settling to 0.1 mV in up to
        9 ms. The trim bench reads each code from an operating point.
      - minor, costs test time
-     - Not fixed. The wait before each reading belongs to the production
-       procedure, which comes with the model.
-     - none yet (scratch transients of the review)
-     - Listed in signoff/pending (trim_settling).
+     - The production procedure waits 20 ms after every code change before
+       a reading (model/production.py), and a project row holds vout
+       within 0.1 mV of its new value by then.
+     - codestep at every corner, eight code steps
+     - 0.17 to 1.07 ms at four corners and 8.57 ms at slow_cold (0 to 128),
+       extracted (limit 20 ms).
    * - R18
      - Code 240 (every top bit, no bottom bit), not code 0, has the least
        current per pF, 9.5 pA/pF at slow_cold, and took 5.34 ms after a

@@ -268,5 +268,71 @@ reaching vcore through the buffer pair, a nearly fixed voltage that is largest
 in percent where V_R is lowest. The switches are of minimum size already. This
 fault is not fixed, and both rows stand in signoff/pending with their figures.
 
+A later split of the charge (doc/attempts_supply_step/attempt_3.rst) found that
+the on bits couple about 4.2 fF from vdd at code 255, of which the extracted
+wiring of vref_trim holds about 3.0 fF (vdd, the pin lines and the switch gate
+lines beside vcore, tsrc and bsrc) and the eight switch devices about 0.15 fF
+each. Extra capacitance on vcore lowers the peak but lengthens the recovery,
+and the rows are recorded as out of reach for this revision.
+
 Run: step bench at every corner on the extracted cells
 (`signoff sim signoff/vref.toml step --samples 0`).
+
+19. Schematic units did not stand for the extracted ones
+=========================================================
+
+The first model took its top and bottom units as the cells write them
+(w=22u l=0.5u ng=1). Against the whole reference on the extracted cells at
+fs_hot, code 14/15, it was 0.67 mV low at 0 C. Magic writes every device with
+its drawn junctions and pre_layout=0, and pre_layout=0 alone raises the current
+of a top unit by 2.7% (0 C, fs). The model now copies the unit devices from the
+netlist that is simulated, taking for each kind the parameters that most of the
+core's units share, and the difference at 0 C fell to 0.06 mV with the same
+fits.
+
+Run: scratch unit decks at fs_hot with both device lines, and the core and
+trim alone on the schematic and on the extracted netlists (DC sweep of
+temperature, code 14/15).
+
+20. Overlap tunnelling bends the top unit's current at the cold end
+===================================================================
+
+With one exponential fitted to the top unit's source current, the model was
+0.71 mV low at 0 C at fs_hot, and the top's fitted source slope factor fell from
+1.07 at 70 C to 0.94 at 0 C. The source overlap of each top unit draws its
+tunnelling current from vcore (6% of the channel current at 0 C, fs_hot), and
+that current hardly follows V_R. The block run now holds a third top unit with
+drain and source both on the forced node, which carries no channel current, so
+half of its gate current is the source-overlap current. The model fits the
+channel current alone and subtracts the overlap current as its own term, and
+the difference at 0 C fell to 0.18 mV.
+
+Run: scratch unit decks at all five corners against the trim bench's sweep of
+the sign-off run of revision a1b0293.
+
+21. Follower sweeps fall back to transient operating points
+===========================================================
+
+The model's block run of the three followers with their own bias copies swept
+the forced input from 80 to 300 mV at 0 to 70 C. At slow_cold 27 of the points
+failed gmin and source stepping and ended in a transient operating point,
+which a self-biased bias may leave in a wrong state. With the iteration limits
+itl1 and itl2 raised to 500 one point of 888 still falls back. The run now
+accepts a finished transient operating point there, and the model bench fails
+when the lowest bias current of the run is under a tenth of the corner's
+expected I_B, as every other bench does.
+
+Run: scratch array decks at slow_cold with and without the raised limits.
+
+22. A planted fault in one trim bit was trimmed around
+======================================================
+
+The first planted model fault drew the eight bottom units of bit 3 at 2.5 um.
+At slow_cold the production procedure then chose code 2/3 instead of a code
+with bmod3 on, because the part's slopes moved by 6.4 uV/K, and at that code the
+model agreed within 0.06 mV. The fault now draws every bottom unit of vref_trim
+at 2.5 um, so every code that the trim can use at a corner with a ratio under
+one carries it, and agree_mv rose to 2.8 mV at slow_cold and 2.7 mV at typ.
+
+Run: model bench on patched copies of the project
+(`signoff sim signoff/vref.toml model --corner CORNER --samples 0`).

@@ -1,8 +1,8 @@
 # Molar-Trim: trimmed 2T voltage reference for IHP SG13G2
 
-Molar-Trim is a hard IP voltage reference for the sensor front end and ADC of a battery-powered patch chip in IHP SG13G2. It runs from 1.08 to 1.32 V over 0 to 70 C, draws 7.0 nA at typical, and gives about 177 mV at vout after a two-temperature production trim (section 2). Its core is a two-transistor reference: a gate-grounded sg13_lv_nmos under a cascode feeds its subthreshold current into diode-connected sg13_hv_pmos units, and the width ratio, set by four top and four bottom trim bits, sets the temperature coefficient. Each trim bit joins the core node through one thick-oxide switch. A gate-tunnelling nanoampere bias feeds a PMOS-input five-transistor OTA, which buffers the core node onto a 2 pF cap_cmim.
+Molar-Trim is a hard IP voltage reference for the sensor front end and ADC of a battery-powered patch chip in IHP SG13G2. It runs from 1.08 to 1.32 V over 0 to 70 C, draws 7.0 nA at typical, and gives about 177 mV at vout after a two-temperature production trim chosen with the help of a Python model (section 2). The datasheet is doc/datasheet.rst. Its core is a two-transistor reference: a gate-grounded sg13_lv_nmos under a cascode feeds its subthreshold current into diode-connected sg13_hv_pmos units, and the width ratio, set by four top and four bottom trim bits, sets the temperature coefficient. Each trim bit joins the core node through one thick-oxide switch. A gate-tunnelling nanoampere bias feeds a PMOS-input five-transistor OTA, which buffers the core node onto a 2 pF cap_cmim.
 
-vref_core and vref_trim are drawn by a klayout.db script, pass DRC and LVS, and every bench simulates their extracted netlists beside the schematic bias and buffer. The Python model, its production procedure, its planted fault and the datasheet are not built yet, and signoff/pending lists them with the two supply-step rows that slow_cold misses.
+vref_core and vref_trim are drawn by a klayout.db script, pass DRC and LVS, and every bench simulates their extracted netlists beside the schematic bias and buffer. The model (model/vref.py) takes its parameters from block runs at each corner and agrees with the transistors within 0.17 mV (doc/model.rst). Every row of the specification is met. The project's two supply-step rows are missed at slow_cold and stand in signoff/pending as out of reach after three recorded attempts.
 
 ## 1. Block diagram
 
@@ -30,7 +30,7 @@ The ports of vref_top are listed below.
 | tmod3..tmod0 | input | top trim bits, 1 connects a unit group of weight 8, 4, 2, 1 |
 | bmod3..bmod0 | input | bottom trim bits, 1 connects a unit group of weight 8, 4, 2, 1 |
 
-Trim pins must sit at a rail from power-up. The nominal code (benches/nominal.inc, tmod 3 and bmod 2) is the production choice at typical on the extracted cells.
+Trim pins must sit at a rail from power-up. The nominal code (benches/nominal.inc, tmod 7 and bmod 6) is the production procedure's choice at typical on the extracted cells.
 
 ## 2. Results
 
@@ -38,25 +38,28 @@ The figures below come from the sign-off run of this revision (`make test`). Eve
 
 | Row | Limit | typ | slow_cold | fast_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| Trimmed TC, 0 to 70 C at 1.2 V (ppm/C) | ≤ 150, stretch ≤ 60 | 18.5 | 25.2 | 16.7 | 7.3 | 47.9 |
-| Trimmed vout at 27 C, 1.2 V (mV) | reported | 177.2 | 172.7 | 172.1 | 147.1 | 200.4 |
-| Trim code, tmod/bmod | | 3/2 | 10/12 | 12/12 | 8/10 | 14/15 |
-| Trimmed vout sigma, 30 seeds (mV) | ≤ 3.5 | 0.99 | | | | |
+| Trimmed TC, 0 to 70 C at 1.2 V (ppm/C) | ≤ 150, stretch ≤ 60 | 16.5 | 23.4 | 16.6 | 7.3 | 41.9 |
+| Trimmed vout at 27 C, 1.2 V (mV) | reported | 177.0 | 172.5 | 171.5 | 147.1 | 199.8 |
+| Production code, tmod/bmod (codes read) | | 7/6 (20) | 7/9 (24) | 14/15 (20) | 8/10 (23) | 12/14 (23) |
+| TC of the all-codes two-point search (ppm/C) | reported | 18.5 | 25.2 | 16.7 | 7.3 | 47.9 |
+| Trimmed vout sigma, 30 seeds (mV) | ≤ 3.5 | 0.91 | | | | |
 | Buffer offset sigma, 30 seeds (mV) | ≤ 2.0 | 0.85 | | | | |
-| Line sensitivity, 1.08 to 1.32 V (%/V) | ≤ 1.0 | 0.18 | 0.12 | 0.28 | 0.24 | 0.23 |
-| Supply current (nA) | ≤ 40 at typ, stretch ≤ 100 | 7.0 | 2.1 | 45.3 | 9.5 | 15.9 |
-| Buffer phase margin, 2 pF (deg) | ≥ 50 | 78.9 | 81.5 | 79.3 | 80.2 | 79.9 |
+| Line sensitivity, 1.08 to 1.32 V (%/V) | ≤ 1.0 | 0.18 | 0.12 | 0.28 | 0.25 | 0.24 |
+| Supply current (nA) | ≤ 40 at typ, stretch ≤ 100 | 7.0 | 2.1 | 49.2 | 10.7 | 16.8 |
+| Buffer phase margin, 2 pF (deg) | ≥ 50 | 79.2 | 81.4 | 79.3 | 80.3 | 79.9 |
 | Start-up, vout within 1%, worst of 4 codes and 3 ramps (ms) | ≤ 20 | 0.93 | 5.61 | 0.47 | 0.70 | 2.57 |
-| Core leakage, worst code (%) | ≤ 1.0 | 0.064 | 0.229 | 0.038 | 0.111 | 0.184 |
+| Core leakage, worst code (%) | ≤ 1.0 | 0.064 | 0.227 | 0.038 | 0.110 | 0.183 |
 | Bias start-up, I_B within 10% (ms) | ≤ 5 | 0.94 | 1.62 | 0.50 | 0.60 | 2.12 |
-| Follower error, vout - vcore (mV) | ≤ 2 typ, ≤ 5 | 0.075 | 0.082 | 0.074 | 0.139 | 0.017 |
+| Follower error, vout - vcore (mV) | ≤ 2 typ, ≤ 5 | 0.075 | 0.082 | 0.074 | 0.140 | 0.017 |
+| Model agreement, trimmed curve (mV) | ≤ 1.0 | 0.067 | 0.061 | 0.066 | 0.048 | 0.173 |
+| Noise 0.1 to 10 Hz, model from .noise (uVrms) | stretch ≤ 50 | 11.0 | 16.7 | 10.7 | 11.4 | 13.6 |
+| Model sigma of trimmed vout (mV) | beside vref_sigma | 1.01 | 1.01 | 1.05 | 1.04 | 1.02 |
 | Bias loop margin to +1 (dB) | ≥ 3, project | 6.56 | 7.39 | 5.75 | 5.22 | 5.38 |
+| Settling after a trim code change, to 0.1 mV (ms) | ≤ 20, project | 0.89 | 8.57 | 0.17 | 0.28 | 1.07 |
 | Supply step peak, 4 codes (%) | ≤ 1.0, project | 0.92 | **1.14** | 0.75 | 0.83 | 0.60 |
-| Supply step recovery to 0.1%, 4 codes (ms) | ≤ 1.0, project | 0.34 | **2.31** | 0.08 | 0.16 | 0.56 |
-| Model agreement (mV) | ≤ 1.0 | not built | | | | |
-| Noise 0.1 to 10 Hz (uVrms) | stretch ≤ 50 | not built | | | | |
+| Supply step recovery to 0.1%, 4 codes (ms) | ≤ 1.0, project | 0.34 | **2.34** | 0.08 | 0.16 | 0.56 |
 
-The two supply-step rows are the project's own, from an assumed 10-bit, 1 kS/s ADC behind the reference (doc/design_note.rst, section 11). Both are missed at slow_cold, where the gate charge of the on trim switches and the coupling through the buffer pair are removed only by a core current of 5 to 12 pA, and both stand in signoff/pending. The drawn cells are judged alone in their own configurations, and the crossings of the specification's ranges in a fourth (doc/crossings.rst), as listed below.
+The two supply-step rows are the project's own, from an assumed 10-bit, 1 kS/s ADC behind the reference (doc/design_note.rst, section 11). Both are missed at slow_cold, where a step couples about 4.2 fF from vdd into vcore, most of it through the wiring of vref_trim, and only a core current of 5 to 12 pA removes it. Three attempts are recorded in doc/attempts_supply_step/, and both rows carry out_of_reach in signoff/vref.toml and stand in signoff/pending with their figures. The drawn cells are judged alone in their own configurations, and the crossings of the specification's ranges in a fourth (doc/crossings.rst), as listed below.
 
 | Configuration | Row | Limit | Figures over the corners |
 |---|---|---|---|
@@ -64,7 +67,7 @@ The two supply-step rows are the project's own, from an assumed 10-bit, 1 kS/s A
 | vref_trim.toml | current from vcore with every bit off, extracted (fA) | ≤ 50 | 0.42 to 1.63 |
 | crossings.toml | follower error, phase margin, core leakage, bias start-up, bias loop margin at six crossings | as above | every row held |
 
-Offline, 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot gave trimmed TCs of 24.5 to 25.8, 6.7 to 8.1 and 46.7 to 48.8 ppm/C (`make mismatch`, doc/mismatch.rst).
+Offline, 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot gave trimmed TCs of 21.9 to 23.9, 6.5 to 7.8 and 40.9 to 44.5 ppm/C with the production procedure, against 24.5 to 25.8, 6.7 to 8.1 and 46.7 to 48.8 ppm/C with the all-codes search (`make mismatch`, doc/mismatch.rst).
 
 ## 3. Layout
 
@@ -104,11 +107,13 @@ The benches of vref.toml are listed below.
 | bias_loop | ac, bias loop split at ibn | loop_peak, loop_dc, loop_margin_db |
 | leak | command: deck written from the simulated netlist by benches/leak_deck.py, codes 0, nominal and 255 | leak_pct, gate_pct |
 | step | 10 us supply steps between 1.32 and 1.08 V, codes 0, 31, nominal and 255 | step_peak_pct, step_recovery_ms |
-| trim | command: all 256 codes at 5 and 65 C, then 0 to 70 C at the chosen code | tc_ppm_per_c, vref_mv, code |
+| codestep | eight trim code steps on a powered part (0 to 255, 255 to 0, 15 to 240, 240 to 15, 0 to 8, 0 to 128, 0 to 15, 7 to 8) | code_settle_ms, code_step_mv |
+| trim | command: block runs and model, all 256 codes at 5 and 65 C, the production procedure from its candidates and the all-codes search beside it, then 0 to 70 C at both codes | tc_ppm_per_c, vref_mv, code, codes_read, search_code, tc_search_ppm_per_c |
+| model | command: block runs of units, trim array, follower and bias, the model fitted to them, the production procedure on transistors, 0 to 70 C at its code, mismatch draws and .noise | agree_mv, noise_uvrms, model_sigma_mv, model and transistor TC, device parameters |
 | cvcore | op and ac at 100 Hz, three codes, no row | cvcore_low_pf, cvcore_nominal_pf, cvcore_high_pf |
 | bias_op | op of the bias on its buffer, no row | ib_na, which remakes model/expected_ib.toml |
 
-Every bench prints ib_na and fails when I_B is under a tenth of the value in model/expected_ib.toml, so a bias resting at zero current can't pass. Two faults are planted: a buffer mirror gate on the wrong net (tests/faults/buffer_mirror_gate_on_out.patch, caught by the function row at every corner) and a trim unit wired to its neighbour bit in the layout script (tests/faults/trim_unit_on_neighbour_bit.patch, caught by LVS).
+Every bench prints ib_na and fails when I_B is under a tenth of the value in model/expected_ib.toml, so a bias resting at zero current can't pass. Three faults are planted: a buffer mirror gate on the wrong net (tests/faults/buffer_mirror_gate_on_out.patch, caught by the function row at every corner), a trim unit wired to its neighbour bit in the layout script (tests/faults/trim_unit_on_neighbour_bit.patch, caught by LVS), and every bottom unit of vref_trim drawn and netlisted at half width (tests/faults/trim_bottom_units_narrow.patch, which LVS can't see and the model_agreement row catches, 2.7 mV at typ).
 
 ## 5. Use
 
@@ -120,12 +125,13 @@ The commands below are run from the repository root. They need ngspice 45, KLayo
 | `make test` | the layouts, unit tests (`python3 -m pytest -q tests`), the own rule measurement on both GDS, and `signoff run` of every configuration, as CI runs them |
 | `make layout` | build/gds/vref_core.gds and build/gds/vref_trim.gds, and their PNGs in doc/ |
 | `make rules` | layout/rules.py on both GDS (LU.b and wide-metal spacing) |
-| `make nominal` | the production search at typ on the extracted cells, written into benches/nominal.inc |
-| `make mismatch` | 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot, about 20 minutes, recorded in doc/mismatch.rst |
+| `make nominal` | the production procedure at typ on the extracted cells, written into benches/nominal.inc |
+| `make mismatch` | 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot, about 35 minutes, recorded in doc/mismatch.rst |
+| `make datasheet` | the datasheet plots in doc/ from the records of the last `make test` |
 | `make note` | the device-pair sweeps and plots of the design note, into build/note |
 | `bash .ci/run` | CI: installs the packages, runs `make -k test`, checks that every run simulated the extracted cells, prints signoff/pending and the four verdicts |
 
-A whole `make test` takes about eleven minutes on eight cores. The Python packages come from PyPI under the names that the code imports, and no substitute package was needed.
+A whole `make test` takes about 19 minutes on eight cores. The Python packages come from PyPI under the names that the code imports, and no substitute package was needed.
 
 ## 6. Contents
 
@@ -134,9 +140,9 @@ The folders are listed below.
 | Folder | Content |
 |---|---|
 | cells/ | vref_core, vref_trim, vref_bias, vref_buf and vref_top, one hand-written subcircuit a file |
-| benches/ | ngspice decks, the trim and leak command benches, the leak and start-up deck writers, the pair sweep |
+| benches/ | ngspice decks, the trim, model and leak command benches, the leak and start-up deck writers, the pair sweep |
 | layout/ | the klayout.db script of vref_core and vref_trim, and the own measurement of LU.b and the wide-metal spacing |
-| model/ | production trim choice, box TC, settling, supply-step, bias-guard and mismatch-spread measurements |
+| model/ | the model (vref.py), its block runs (blocks.py), device fits (devices.py) and netlist reading (netlist.py), the production procedure (production.py), the noise estimate (noise.py), the datasheet plots (plots.py), and the box TC, settling, code-step, supply-step, bias-guard and mismatch-spread measurements |
 | signoff/ | locked limits copy, the four configurations, pending |
-| tests/ | pytest for the own measurement code, cases/ with own inputs, faults/ with the planted faults |
-| doc/ | design note, design review, failure notes, leakage attempts, crossings, mismatch, plots and layout pictures |
+| tests/ | pytest for the model, the production procedure and the own measurement code, cases/ with own inputs, faults/ with the planted faults |
+| doc/ | datasheet, model and production trim, design note, design review, failure notes, leakage and supply-step attempts, crossings, mismatch, plots and layout pictures |

@@ -15,12 +15,13 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches.trim import DECK, PINS, ROOT, read_at
+from benches.trim import DECK, PINS, ROOT, TESTER_SEED, read_at
 from model.blocks import mismatch_runs
 from model.devices import thermal_voltage
 from model.noise import buffer_noise, core_noise, integrate_rms, known_answer, output_density
 from model.post import check_bias
-from model.production import NOMINAL_TEMP, TEST_TEMPS, candidates, summary, trim
+from model.production import (ACCURACY, NOMINAL_TEMP, TEST_TEMPS, candidates, model_slopes, reader_with_error,
+                              summary, trim)
 from model.spice import Session
 from model.trim import CODES, box_tc_ppm, split_code
 from model.vref import CORE_UNITS, SWEEP_TEMPS, Model
@@ -28,6 +29,7 @@ from model.vref import CORE_UNITS, SWEEP_TEMPS, Model
 SUPPLY_SWEEP = np.round(np.arange(1.08, 1.3201, 0.02), 3)
 SUPPLY_TEMPS = (0.0, 27.0, 70.0)
 DRAWS = 400
+OFFSET_LIMIT = 5e-3         # V, a follower further off is at a false operating point
 SEED = 1
 
 
@@ -41,11 +43,15 @@ SEED = 1
 # own curves, and its output at 27 C is kept.
 
 def unit_spreads(samples):
-    """Per side: covariance of (ln current factor, threshold term in V) of one unit."""
+    """Per side: covariance of (ln current factor, threshold term in V) of one unit.
+
+    samples holds the copies' currents at a cold and a hot temperature,
+    {temp: {"t": top currents, "b": bottom currents}}.
+    """
     cold, hot = min(samples), max(samples)
     spreads = {}
-    for side in ("top", "bottom"):
-        low, high = np.log(samples[cold][side]), np.log(samples[hot][side])
+    for side, label in (("top", "t"), ("bottom", "b")):
+        low, high = np.log(samples[cold][label]), np.log(samples[hot][label])
         low, high = low - low.mean(), high - high.mean()
         inverse = 1 / thermal_voltage(cold), 1 / thermal_voltage(hot)
         threshold = (low - high) / (inverse[0] - inverse[1])
@@ -69,12 +75,12 @@ def unit_masks():
     return masks, sum(sizes)
 
 
-def trimmed_sigma(model, spreads, curves, slopes):
+def trimmed_sigma(model, spreads, curves):
     generator = np.random.default_rng(SEED)
     masks, count = unit_masks()
     temps = np.array(SWEEP_TEMPS, dtype=float)
     inverse = 1 / thermal_voltage(temps)
-    codes = candidates(curves, SWEEP_TEMPS, slopes)
+    codes = candidates(curves, SWEEP_TEMPS, model_slopes(curves, SWEEP_TEMPS), sum(TEST_TEMPS) / 2)
     results = []
     for _ in range(DRAWS):
         weights = {}
@@ -84,7 +90,8 @@ def trimmed_sigma(model, spreads, curves, slopes):
             weights[side] = masks[side] @ factors
         sample = model.curves(temps=SWEEP_TEMPS, top_weight=weights["top"], bottom_weight=weights["bottom"])
         at = {temp: sample[:, SWEEP_TEMPS.index(temp)] for temp in TEST_TEMPS}
-        choice = trim(lambda code, temp: float(at[temp][code]), curves, SWEEP_TEMPS, slopes, codes=codes)
+        read = lambda code, temp: float(at[temp][code]) + float(generator.normal(0.0, ACCURACY))
+        choice = trim(read, curves, SWEEP_TEMPS, codes=codes)
         results.append(sample[choice["code"], SWEEP_TEMPS.index(NOMINAL_TEMP)])
     return float(np.std(results, ddof=1))
 
@@ -98,6 +105,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     supply = float(os.environ["SIGNOFF_VDD"])
+    seed = int(os.environ["SIGNOFF_SEED"] or 0)
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     if not netlist.is_file():
@@ -106,7 +114,7 @@ def main():
     # block runs and model
     model = Model.characterise(folder, header, netlist)
     check_bias([model.lowest_ib * 1e9], corner)
-    curves, slopes = model.trim_inputs(supply)
+    curves = model.curves(supply=supply)
 
     # production procedure and sweep on transistors
     deck = folder / "model_chip.sp"
@@ -115,7 +123,9 @@ def main():
                                 pins=pins, pin_nodes=" ".join(PINS)))
     session = Session(deck, folder)
     try:
-        choice = trim(lambda code, temp: read_at(session, temp, [code], supply)[0][0], curves, SWEEP_TEMPS, slopes)
+        read = reader_with_error(lambda code, temp: read_at(session, temp, [code], supply)[0][0], ACCURACY,
+                                 [TESTER_SEED, seed])
+        choice = trim(read, curves, SWEEP_TEMPS)
         code = choice["code"]
         sweep = {temp: read_at(session, temp, [code], supply, with_bias=True)[0]
                  for temp in SWEEP_TEMPS + (corner_temp,)}
@@ -128,12 +138,12 @@ def main():
 
     # mismatch
     centre = float(model.parameter("centre", NOMINAL_TEMP))
-    samples = mismatch_runs(folder, header, model.units, netlist, centre)
-    offsets = samples[NOMINAL_TEMP]["offset"]
-    if np.any(np.abs(offsets) > 0.02):
-        raise RuntimeError(f"a mismatch follower is {np.max(np.abs(offsets)) * 1e3:.1f} mV off, so its bias did not start")
-    spreads = unit_spreads({temp: samples[temp] for temp in (min(samples), max(samples))})
-    core_sigma = trimmed_sigma(model, spreads, curves, slopes)
+    currents, offsets = mismatch_runs(folder, header, model.units, netlist, centre)
+    if np.any(np.abs(offsets) > OFFSET_LIMIT):
+        raise RuntimeError(f"a mismatch follower is {np.max(np.abs(offsets)) * 1e3:.1f} mV off, "
+                           f"so it sits at a false operating point")
+    spreads = unit_spreads(currents)
+    core_sigma = trimmed_sigma(model, spreads, curves)
     follower_sigma = float(np.std(offsets, ddof=1))
 
     # noise
@@ -143,7 +153,8 @@ def main():
     total = output_density(core, buffer)
     noise_uvrms = integrate_rms(total["freq"], total["density"]) * 1e6
     bottom_model, bottom_parameters, *_ = model.units["bottom"]
-    check = known_answer(folder, header, f"{bottom_model} {bottom_parameters}")
+    unit_current = float(model.bottom_unit_current(corner_temp, supply, code))
+    check = known_answer(folder, header, f"{bottom_model} {bottom_parameters}", current=unit_current)
 
     # records
     with open(folder / "model_curve.csv", "w") as table:
@@ -169,6 +180,7 @@ def main():
     print(f"noise_buffer_uvrms = {integrate_rms(buffer['freq'], buffer['density']) * 1e6:.6g}")
     print(f"noise_bias_share = {buffer['bias_share']:.4g}")
     print(f"noise_check_ratio = {check['ratio']:.4g}")
+    print(f"noise_check_current_pa = {unit_current * 1e12:.4g}")
     print(f"model_sigma_mv = {np.hypot(core_sigma, follower_sigma) * 1e3:.6g}")
     print(f"model_core_sigma_mv = {core_sigma * 1e3:.6g}")
     print(f"model_follower_sigma_mv = {follower_sigma * 1e3:.6g}")

@@ -15,12 +15,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from model.post import check_bias
 from model.spice import SpiceError, Session
-from model.production import NOMINAL_TEMP, TEST_TEMPS, summary, trim
+from model.production import ACCURACY, NOMINAL_TEMP, TEST_TEMPS, reader_with_error, summary, trim
 from model.trim import CODES, box_tc_ppm, pick_code, pin_levels
 from model.vref import SWEEP_TEMPS, Model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 IB_PROBE = "@n.xdut.xbias.xout.nsg13_lv_nmos[ids]"
+TESTER_SEED = 7             # tester noise, combined with the sample's seed
 PINS = [f"tmod{bit}" for bit in range(3, -1, -1)] + [f"bmod{bit}" for bit in range(3, -1, -1)]
 
 DECK = """trim: whole reference with its trim pins on DC sources
@@ -58,14 +59,16 @@ def read_at(session, temp, codes, supply, with_bias=False):
 # ------------------------------------------------------------------------------
 # Production procedure, all-codes search and sweeps
 # ------------------------------------------------------------------------------
-# The procedure asks for its few codes from the all-codes readings, which are
-# the same operating points that it would simulate itself.
+# Every code is read at both test temperatures with the tester's error added
+# (seeded). The procedure asks for its few codes from those readings, and the
+# all-codes search uses all of them.
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     supply = float(os.environ["SIGNOFF_VDD"])
+    seed = int(os.environ["SIGNOFF_SEED"] or 0)
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     deck = folder / "trim.sp"
@@ -77,14 +80,16 @@ def main():
 
     # model of this corner and sample
     model = Model.characterise(folder, header, netlist)
-    curves, slopes = model.trim_inputs(supply)
+    curves = model.curves(supply=supply)
 
     session = Session(deck, folder)
     try:
         codes = list(range(CODES))
-        readings = {temp: {code: row[0] for code, row in zip(codes, read_at(session, temp, codes, supply))}
-                    for temp in TEST_TEMPS}
-        choice = trim(lambda code, temp: readings[temp][code], curves, SWEEP_TEMPS, slopes)
+        exact = {temp: {code: row[0] for code, row in zip(codes, read_at(session, temp, codes, supply))}
+                 for temp in TEST_TEMPS}
+        noisy = reader_with_error(lambda code, temp: exact[temp][code], ACCURACY, [TESTER_SEED, seed])
+        readings = {temp: {code: noisy(code, temp) for code in codes} for temp in TEST_TEMPS}
+        choice = trim(lambda code, temp: readings[temp][code], curves, SWEEP_TEMPS)
         code = choice["code"]
         search = pick_code(readings[TEST_TEMPS[0]], readings[TEST_TEMPS[1]], *TEST_TEMPS)
         sweeps = {chosen: {temp: read_at(session, temp, [chosen], supply, with_bias=True)[0]
@@ -93,9 +98,11 @@ def main():
         session.close()
 
     with open(folder / "trim_readings.csv", "w") as table:
-        table.write(f"code,vout_{TEST_TEMPS[0]:g}c_v,vout_{TEST_TEMPS[1]:g}c_v,read_by_procedure\n")
+        table.write(f"code,vout_{TEST_TEMPS[0]:g}c_v,vout_{TEST_TEMPS[1]:g}c_v,"
+                    f"read_{TEST_TEMPS[0]:g}c_v,read_{TEST_TEMPS[1]:g}c_v,read_by_procedure\n")
         for index in range(CODES):
-            table.write(f"{index},{readings[TEST_TEMPS[0]][index]:.9e},{readings[TEST_TEMPS[1]][index]:.9e},"
+            table.write(f"{index},{exact[TEST_TEMPS[0]][index]:.9e},{exact[TEST_TEMPS[1]][index]:.9e},"
+                        f"{readings[TEST_TEMPS[0]][index]:.9e},{readings[TEST_TEMPS[1]][index]:.9e},"
                         f"{int(index in choice['read'])}\n")
     for chosen, name in ((code, "trim_sweep.csv"), (search, "trim_search_sweep.csv")):
         with open(folder / name, "w") as table:

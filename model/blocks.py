@@ -12,8 +12,9 @@ BLOCK_TEMPS = (0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0)
 SUPPLIES = (1.08, 1.20, 1.32)
 NOMINAL_SUPPLY = 1.20
 SWEEP = (0.08, 0.30, 0.002)         # V at the core node
-MISMATCH_COPIES = 40
-MISMATCH_TEMPS = (0.0, 27.0, 70.0)
+MISMATCH_COPIES = 100
+MISMATCH_TEMPS = (0.0, 70.0)
+FOLLOWER_TEMP = 27.0
 TRIM_PINS = 8
 
 
@@ -124,39 +125,52 @@ def mismatch_header(header):
     return "\n".join(lines) + "\n"
 
 
+def _mismatch_deck(folder, name, title, netlist, voltage, copies, temps, placed, measured):
+    lines = [f"{name}: {title}, one sample each", '.include "mismatch_header.spice"', f'.include "{netlist}"', "",
+             ".option itl1=500 itl2=500", f"vs  s  0  {voltage:.6g}", "vdd  vdd  0  {vdd}"]
+    for index in range(copies):
+        lines += placed(index)
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+    values = {}
+    for temp in temps:
+        names = [f"{label}{index}" for index in range(copies) for label, _ in measured]
+        lines += [f"option temp={temp:g}", "op"]
+        lines += [f"let {label}{index} = {expression.format(index=index)}"
+                  for index in range(copies) for label, expression in measured]
+        lines.append(f"wrdata {name}_{temp:g}.dat " + " ".join(names))
+    lines += [".endc", ".end", ""]
+    run_deck(folder, name, "\n".join(lines), stepping=True)
+    for temp in temps:
+        table = read_table(pathlib.Path(folder) / f"{name}_{temp:g}.dat", names)
+        values[temp] = {label: np.array([float(table[f"{label}{index}"][0]) for index in range(copies)])
+                        for label, _ in measured}
+    return values
+
+
 def mismatch_runs(folder, header, units, netlist, voltage, copies=MISMATCH_COPIES, temps=MISMATCH_TEMPS):
-    """{temp: {top: array, bottom: array}} unit currents at voltage, and {offset: array} of followers."""
+    """{temp: {t: array, b: array}} unit currents at voltage, and the follower offsets at 27 C.
+
+    The followers are run at 27 C alone, because with forty self-biased copies
+    an operating point at a far temperature can fall back to a transient one
+    and leave them at a false state.
+    """
     folder = pathlib.Path(folder)
     (folder / "mismatch_header.spice").write_text(mismatch_header(header))
     cascode, top, bottom = (units[role] for role in ("cascode", "top", "bottom"))
-    lines = ["mismatch: single units and followers, one sample each", '.include "mismatch_header.spice"',
-             f'.include "{netlist}"', "", f"vs  s  0  {voltage:.6g}", "vdd  vdd  0  {vdd}"]
-    for index in range(copies):
-        lines += [f"vmt{index}  s  st{index}  0",
-                  f"xc{index}  vdd  0  cas{index}  0  {cascode[0]}  {cascode[1]}",
-                  f"xt{index}  cas{index}  0  st{index}  0  {top[0]}  {top[1]}",
-                  f"vmb{index}  s  sb{index}  0",
-                  f"xb{index}  0  0  sb{index}  sb{index}  {bottom[0]}  {bottom[1]}",
-                  f"xbias{index}  vdd  0  ib{index}  vref_bias",
-                  f"xbuf{index}  vdd  0  s  out{index}  out{index}  ib{index}  vref_buf"]
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
-    names = []
-    for temp in temps:
-        lines += [f"option temp={temp:g}", "op"]
-        for index in range(copies):
-            lines += [f"let t{index}_{temp:g} = -i(vmt{index})", f"let b{index}_{temp:g} = i(vmb{index})",
-                      f"let o{index}_{temp:g} = v(out{index}) - v(s)"]
-            names += [f"t{index}_{temp:g}", f"b{index}_{temp:g}", f"o{index}_{temp:g}"]
-        lines.append(f"wrdata mismatch_{temp:g}.dat " + " ".join(names[-3 * copies:]))
-    lines += [".endc", ".end", ""]
-    run_deck(folder, "mismatch", "\n".join(lines), stepping=True)
-    values = {}
-    for temp in temps:
-        table = read_table(folder / f"mismatch_{temp:g}.dat", [name for name in names if name.endswith(f"_{temp:g}")])
-        values.update({name: float(column[0]) for name, column in table.items()})
-    result = {}
-    for temp in temps:
-        result[temp] = {"top": np.array([values[f"t{index}_{temp:g}"] for index in range(copies)]),
-                        "bottom": np.array([values[f"b{index}_{temp:g}"] for index in range(copies)]),
-                        "offset": np.array([values[f"o{index}_{temp:g}"] for index in range(copies)])}
-    return result
+
+    def unit(index):
+        return [f"vmt{index}  s  st{index}  0",
+                f"xc{index}  vdd  0  cas{index}  0  {cascode[0]}  {cascode[1]}",
+                f"xt{index}  cas{index}  0  st{index}  0  {top[0]}  {top[1]}",
+                f"vmb{index}  s  sb{index}  0",
+                f"xb{index}  0  0  sb{index}  sb{index}  {bottom[0]}  {bottom[1]}"]
+
+    def follower(index):
+        return [f"xbias{index}  vdd  0  ib{index}  vref_bias",
+                f"xbuf{index}  vdd  0  s  out{index}  out{index}  ib{index}  vref_buf"]
+
+    currents = _mismatch_deck(folder, "mismatch_units", "single units", netlist, voltage, copies, temps, unit,
+                              [("t", "-i(vmt{index})"), ("b", "i(vmb{index})")])
+    offsets = _mismatch_deck(folder, "mismatch_followers", "followers with their own bias", netlist, voltage,
+                             copies, (FOLLOWER_TEMP,), follower, [("o", "v(out{index}) - v(s)")])
+    return currents, offsets[FOLLOWER_TEMP]["o"]

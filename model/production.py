@@ -6,30 +6,41 @@ import math
 
 import numpy as np
 
-from model.trim import CODES, box_tc_ppm
+from model.trim import CODES, box_tc_ppm, pick_code
 
 TEST_TEMPS = (5.0, 65.0)
 NOMINAL_TEMP = 27.0
 ACCURACY = 50e-6            # V, one reading of the tester, one sigma
 WAIT = 20e-3                # s after every code change before a reading
-SLOPE_SPAN = 6e-6           # V/K either side of the model's slope, covered by the candidates
+SLOPE_SPAN = 10e-6          # V/K either side of the model's slope, covered by the candidates
 SLOPE_STEP = 0.5e-6         # V/K between the corrections that pick candidates
 CONSISTENCY = 4.0           # sigmas of a slope reading, beyond which the model is not trusted
-MODEL_SLOPE = 0.3e-6        # V/K, the model's own slope error allowed beside the tester's
+MODEL_SLOPE = 1.0e-6        # V/K, the model's own slope error allowed beside the tester's
+SLOPE_SIGMA = 1.5e-6        # V/K, largest slope uncertainty of a code, about half a trim step
 
 
 # ------------------------------------------------------------------------------
-# Chip curves from the model
+# Part curves from the model
 # ------------------------------------------------------------------------------
 # A part differs from the model mainly by a ratio or threshold-slope error,
 # which adds a nearly constant slope to every code. The part's slope is taken
-# as a + b s_model(code), and its curve as the model's curve plus the slope
-# difference times (T - mid), so the model's curvature is kept.
+# as shift + scale * s_model(code), and its curve as the model's curve plus
+# the slope difference times (T - middle), so the model's curvature is kept.
 
-def corrected(curves, temps, slopes, shift, scale):
+def model_slopes(curves, temps, test_temps=TEST_TEMPS):
+    """Slope of every code's model curve between the test temperatures, V/K."""
+    temps = np.asarray(temps, dtype=float)
+    first, second = test_temps
+    if not (temps[0] <= min(first, second) and max(first, second) <= temps[-1]):
+        raise ValueError(f"test temperatures {first:g} and {second:g} C lie outside the model's "
+                         f"{temps[0]:g} to {temps[-1]:g} C")
+    at = np.array([[np.interp(temp, temps, curve) for temp in (first, second)] for curve in curves])
+    return (at[:, 1] - at[:, 0]) / (second - first)
+
+
+def corrected(curves, temps, slopes, shift, scale, middle):
     """Curves of every code with its slope moved to shift + scale * slopes."""
     temps = np.asarray(temps, dtype=float)
-    middle = (TEST_TEMPS[0] + TEST_TEMPS[1]) / 2
     change = shift + (scale - 1.0) * slopes
     return curves + change[:, None] * (temps[None, :] - middle)
 
@@ -38,11 +49,11 @@ def box_tcs(curves, temps):
     return np.array([box_tc_ppm(list(temps), list(curve), NOMINAL_TEMP) for curve in curves])
 
 
-def candidates(curves, temps, slopes):
+def candidates(curves, temps, slopes, middle):
     """Codes that minimise the box TC for some slope shift within +-SLOPE_SPAN."""
     chosen = []
     for shift in np.arange(-SLOPE_SPAN, SLOPE_SPAN + SLOPE_STEP / 2, SLOPE_STEP):
-        code = int(np.argmin(box_tcs(corrected(curves, temps, slopes, shift, 1.0), temps)))
+        code = int(np.argmin(box_tcs(corrected(curves, temps, slopes, shift, 1.0, middle), temps)))
         if code not in chosen:
             chosen.append(code)
     return chosen
@@ -58,45 +69,49 @@ def _reading(value, code, temp):
     return float(value)
 
 
-def trim(read, curves, temps, model_slopes, accuracy=ACCURACY, test_temps=TEST_TEMPS, codes=None):
+def trim(read, curves, temps, accuracy=ACCURACY, test_temps=TEST_TEMPS, codes=None):
     """The code to fuse, and the record of how it was chosen.
 
     read(code, temp) returns vout in V read WAIT after the code was set.
-    curves holds the model's vout of every code (rows) at temps (columns), and
-    model_slopes its slope between the test temperatures in V/K. Every
-    candidate is read at the first test temperature, then at the second.
-    codes, when given, are the candidates already found for these curves.
+    curves holds the model's vout of every code (rows) at temps (columns).
+    Every candidate is read at the first test temperature, then at the
+    second. codes, when given, are the candidates already found for these
+    curves and test temperatures.
 
-    The choice is the read code whose model curve, turned to its own measured
-    slope, has the least box TC. When the measured slopes don't follow the
-    model's within the tester's accuracy (trusted false), the read code whose
-    readings differ least is taken instead. covered is false when the part's
-    slope shift lies outside the span that the candidates cover, so a better
-    code may exist among those not read.
+    The measured slopes give the part's slope shift and scale against the
+    model's, and the read code whose model curve, turned to that fitted
+    slope, has the least box TC is chosen. When the measured slopes don't
+    follow the fit within the tester's accuracy (trusted false), or the shift
+    lies outside the span that the candidates cover (covered false), every
+    code is read at both temperatures and the one whose readings differ least
+    is taken (fallback).
     """
     first, second = (float(temp) for temp in test_temps)
     if first == second:
         raise ValueError(f"both test temperatures are {first:g} C, so no slope can be read")
     if not (accuracy > 0 and math.isfinite(accuracy)):
         raise ValueError(f"tester accuracy {accuracy!r} is not a positive number")
+    sigma = math.sqrt(2.0) * accuracy / abs(second - first)
+    if sigma > SLOPE_SIGMA:
+        raise ValueError(f"test temperatures {first:g} and {second:g} C read a slope to only "
+                         f"{sigma * 1e6:.2g} uV/K with {accuracy * 1e6:g} uV readings, over {SLOPE_SIGMA * 1e6:g}")
     curves = np.asarray(curves, dtype=float)
-    model_slopes = np.asarray(model_slopes, dtype=float)
-    if curves.shape != (CODES, len(temps)) or model_slopes.shape != (CODES,):
-        raise ValueError(f"the model gives curves {curves.shape} and slopes {model_slopes.shape}, "
-                         f"not {CODES} codes at {len(temps)} temperatures")
-    if not (np.all(np.isfinite(curves)) and np.all(np.isfinite(model_slopes))):
+    if curves.shape != (CODES, len(temps)):
+        raise ValueError(f"the model gives curves {curves.shape}, not {CODES} codes at {len(temps)} temperatures")
+    if not np.all(np.isfinite(curves)):
         raise ValueError("the model gives a value that is not finite")
+    middle = (first + second) / 2
+    slopes = model_slopes(curves, temps, (first, second))
 
-    codes = candidates(curves, temps, model_slopes) if codes is None else list(codes)
+    codes = candidates(curves, temps, slopes, middle) if codes is None else list(codes)
     readings = {first: {}, second: {}}
     for temp in (first, second):
         for code in codes:
             readings[temp][code] = _reading(read(code, temp), code, temp)
     measured = np.array([(readings[second][code] - readings[first][code]) / (second - first) for code in codes])
 
-    # slope correction, shift alone unless the candidates span the scale
-    predicted = model_slopes[codes]
-    sigma = math.sqrt(2.0) * accuracy / abs(second - first)
+    # slope shift, and scale where the candidates span it
+    predicted = slopes[codes]
     if np.ptp(predicted) > 10 * sigma and len(codes) >= 3:
         scale, shift = np.polyfit(predicted, measured, 1)
     else:
@@ -105,16 +120,28 @@ def trim(read, curves, temps, model_slopes, accuracy=ACCURACY, test_temps=TEST_T
     trusted = residual <= CONSISTENCY * sigma + MODEL_SLOPE
     covered = abs(shift) <= SLOPE_SPAN
 
-    if trusted:
-        tcs = box_tcs(corrected(curves[codes], temps, predicted, measured - predicted, 1.0), temps)
+    if trusted and covered:
+        tcs = box_tcs(corrected(curves[codes], temps, predicted, shift, scale, middle), temps)
         code = codes[int(np.argmin(tcs))]
     else:
-        code = codes[int(np.argmin(np.abs(measured)))]
-    return {"code": code, "read": codes, "readings": readings, "shift": float(shift), "scale": float(scale),
-            "residual": residual, "sigma": sigma, "trusted": trusted, "covered": covered}
+        for temp in (first, second):
+            for other in range(CODES):
+                if other not in readings[temp]:
+                    readings[temp][other] = _reading(read(other, temp), other, temp)
+        code = pick_code(readings[first], readings[second], first, second)
+    return {"code": code, "read": sorted(readings[first]), "readings": readings, "shift": float(shift),
+            "scale": float(scale), "residual": residual, "sigma": sigma, "trusted": trusted,
+            "covered": covered, "fallback": not (trusted and covered)}
+
+
+def reader_with_error(read, accuracy, seed):
+    """read with the tester's error added: seeded normal noise of accuracy (V) on every reading."""
+    generator = np.random.default_rng(seed)
+    return lambda code, temp: read(code, temp) + float(generator.normal(0.0, accuracy))
 
 
 def summary(choice):
     """Figures of a choice for a bench to print, beside its code."""
     return {"codes_read": len(choice["read"]), "model_trusted": int(choice["trusted"]),
-            "model_covered": int(choice["covered"]), "slope_shift_uv_per_k": round(choice["shift"] * 1e6, 4)}
+            "model_covered": int(choice["covered"]), "fallback": int(choice["fallback"]),
+            "slope_shift_uv_per_k": round(choice["shift"] * 1e6, 4)}

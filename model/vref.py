@@ -8,7 +8,6 @@ import numpy as np
 
 from model.blocks import NOMINAL_SUPPLY, SUPPLIES, array_runs, unit_runs
 from model.netlist import core_units
-from model.production import TEST_TEMPS
 from model.devices import exponential_fit, thermal_voltage
 from model.trim import CODES, box_tc_ppm, split_code
 
@@ -202,6 +201,12 @@ class Model:
             raise ValueError("the core balance did not converge")
         return voltage
 
+    def bottom_unit_current(self, temp, supply, code):
+        """Channel current of one bottom unit at the code's V_R."""
+        voltage = self.core(temp, supply, code)
+        return I_REF * self.squares_bottom * np.exp(
+            (voltage - self.parameter("vt_bottom", temp)) / (self.parameter("n_bottom", temp) * thermal_voltage(temp)))
+
     def follower(self, temp, supply, vin):
         """vout of the unity-gain follower for an input vin."""
         centre = self.parameter("centre", temp)
@@ -221,11 +226,6 @@ class Model:
         codes = np.asarray(list(codes))[:, None]
         temps = np.asarray(temps, dtype=float)[None, :]
         return self.vout(temps, supply, codes, **weights)
-
-    def trim_inputs(self, supply=NOMINAL_SUPPLY):
-        """Curves of every code over SWEEP_TEMPS, and slopes between the test temperatures, in V/K."""
-        test = self.curves(temps=TEST_TEMPS, supply=supply)
-        return self.curves(supply=supply), (test[:, 1] - test[:, 0]) / (TEST_TEMPS[1] - TEST_TEMPS[0])
 
     def box_tc(self, code, temps=SWEEP_TEMPS, supply=NOMINAL_SUPPLY):
         return box_tc_ppm(list(temps), list(self.curves([code], temps, supply)[0]))

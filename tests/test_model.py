@@ -235,10 +235,17 @@ def test_unit_spreads_split_factor_and_threshold():
     factor = generator.normal(0.0, 0.05, 400)
     threshold = generator.normal(0.0, 1e-3, 400)
     samples = {temp: {side: np.exp(factor + threshold / thermal_voltage(temp)) * 1e-11
-                      for side in ("top", "bottom")} for temp in (0.0, 70.0)}
+                      for side in ("t", "b")} for temp in (0.0, 70.0)}
     spreads = unit_spreads(samples)
     assert math.sqrt(spreads["top"][0, 0]) == pytest.approx(0.05, rel=0.1)
     assert math.sqrt(spreads["top"][1, 1]) == pytest.approx(1e-3, rel=0.1)
-    samples = {temp: {side: np.exp(factor) * 1e-11 for side in ("top", "bottom")} for temp in (0.0, 70.0)}
+    samples = {temp: {side: np.exp(factor) * 1e-11 for side in ("t", "b")} for temp in (0.0, 70.0)}
     spreads = unit_spreads(samples)
     assert math.sqrt(spreads["bottom"][1, 1]) < 1e-9
+
+
+def test_bottom_unit_current_at_the_balance(ideal):
+    voltage = closed_form(27.0, 3, 2)
+    _, bottom = ideal_thresholds(27.0)
+    expected = exponential(voltage, bottom, BOTTOM_SLOPE, 27.0, SQUARES_BOTTOM)
+    assert ideal.bottom_unit_current(27.0, 1.2, 16 * 3 + 2) == pytest.approx(expected, rel=1e-4)

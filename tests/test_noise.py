@@ -169,7 +169,7 @@ def fake_unit(monkeypatch, scale, current=20e-12, corner=10.0, zero=False):
     monkeypatch.setattr(noise, "run_deck", run)
 
 
-@pytest.mark.parametrize("scale", [1.0, 1.6, 0.7])
+@pytest.mark.parametrize("scale", [1.0, 1.2, 0.85])
 def test_known_answer_ratio(tmp_path, monkeypatch, scale):
     fake_unit(monkeypatch, scale)
     result = noise.known_answer(tmp_path, fake_header(tmp_path), "sg13_hv_pmos w=5u l=0.4u ng=1")
@@ -184,7 +184,8 @@ def fake_header(tmp_path):
     return path
 
 
-@pytest.mark.parametrize("scale", [2.5, 0.3])
+# a slip of 4 q I for 2 q I is a factor of sqrt(2) either way
+@pytest.mark.parametrize("scale", [1.414, 0.707, 2.5, 0.3])
 def test_known_answer_far_ratio_fails(tmp_path, monkeypatch, scale):
     fake_unit(monkeypatch, scale)
     with pytest.raises(SpiceError, match="times the shot-noise"):

@@ -82,15 +82,15 @@ says model.
 ==================================  ===============================  ========  ========  ========  ========  ==================
 Parameter                           Condition                        Min       Typ       Max       Unit      Bench, level
 ==================================  ===============================  ========  ========  ========  ========  ==================
-Output voltage, trimmed             27 C, 1.2 V                      147.07    176.98    199.76    mV        trim, extracted
-Output voltage sigma                27 C, 1.2 V, 30 seeds, typ                 0.91                mV        trim, extracted
-Output voltage sigma, model         27 C, 1.2 V, 400 draws                     1.01      1.05      mV        model
-Temperature coefficient, trimmed    box, 0 to 70 C, 1.2 V            7.3       16.5      41.9      ppm/C     trim, extracted
+Output voltage, trimmed             27 C, 1.2 V                      146.91    176.98    199.65    mV        trim, extracted
+Output voltage sigma                27 C, 1.2 V, 30 seeds, typ                 0.90                mV        trim, extracted
+Output voltage sigma, model         27 C, 1.2 V, 400 draws                     1.10      1.14      mV        model
+Temperature coefficient, trimmed    box, 0 to 70 C, 1.2 V            7.2       16.5      43.1      ppm/C     trim, extracted
 Line sensitivity                    1.08 to 1.32 V                   0.12      0.18      0.28      %/V       line, extracted
 Supply current                      whole IP                         2.11      7.04      49.2      nA        idd, extracted
 Core current                        nominal code                     0.0078    0.357     18.1      nA        leak, extracted
 Bias current I_B                                                     0.132     0.494     1.04      nA        trim, extracted
-Output noise                        0.1 to 10 Hz                     10.7      11.0      16.7      uVrms     model, .noise
+Output noise                        0.1 to 10 Hz                     10.7      10.9      17.3      uVrms     model, .noise
 Follower error, vout - vcore                                         0.017     0.075     0.140     mV        top, extracted
 Buffer offset sigma                 30 seeds, typ                              0.85                mV        offset, schematic
 Phase margin                        2 pF load, unity gain            79.2      79.2      81.4      deg       loop, schematic
@@ -103,7 +103,7 @@ Supply step recovery                to 0.1%                          0.08      0
 The corner spread of the output (147 to 200 mV) is reported and not held, as
 the specification asks. The supply step figures miss the project's own limits
 of 1% and 1 ms at slow_cold only (section 6.3). The model agrees with the
-transistors on the trimmed output against temperature within 0.048 to 0.17 mV
+transistors on the trimmed output against temperature within 0.033 to 0.17 mV
 at the five corners (doc/model.rst).
 
 The trimmed output against temperature at the five corners is shown below.
@@ -139,12 +139,12 @@ The output noise density is shown below.
 A code is 16 tcode + bcode, where tcode drives tmod3..tmod0 and bcode drives
 bmod3..bmod0. The unit counts of a code are listed below.
 
-===========  ======================  ===========================
-Pins         Units on vcore          Effect
-===========  ======================  ===========================
-tcode        12 + tcode top units    raises vout and its slope
-bcode        12 + bcode bottom units lowers vout and its slope
-===========  ======================  ===========================
+===========  ========================  ===========================
+Pins         Units on vcore            Effect
+===========  ========================  ===========================
+tcode        12 + tcode top units      raises vout and its slope
+bcode        12 + bcode bottom units   lowers vout and its slope
+===========  ========================  ===========================
 
 One step of tcode or bcode moves vout by about 0.6 to 1 mV and its slope by
 about 3 uV/K near the nominal code. The code settles to 0.1 mV within 8.6 ms
@@ -153,35 +153,39 @@ of a change at slow_cold (codestep bench).
 5.2 Production procedure
 ------------------------
 
-The procedure is model/production.py. At the first test temperature (5 C) the
-tester sets each candidate code, waits 20 ms and reads vout. It reads the same
-codes at the second test temperature (65 C). The candidates (20 to 25 codes)
-are the codes that the model finds flattest for any slope shift of up to
-6 uV/K, and each read code's model curve is turned to its measured slope, so
-the chosen code has the least box TC with the curvature taken into account.
-The tester's accuracy (default 50 uV a reading) sets when the readings are
-taken not to follow the model, and the procedure then falls back to the read
-code whose readings differ least. It fails on a missing code, a non-numeric
-reading or equal test temperatures.
+The procedure is model/production.py, and the model that it uses is
+characterised once at typ. At the first test temperature (5 C) the tester sets
+each candidate code, waits 20 ms and reads vout. It reads the same codes at the
+second test temperature (65 C). The candidates (34 to 38 codes) are the codes
+that the model finds flattest for any slope shift of up to 10 uV/K. The
+measured slopes are fitted against the model's, every candidate's model curve
+is turned to the fitted slope, and the code with the least box TC is chosen, so
+the curvature is taken into account. The tester's accuracy (default 50 uV a
+reading) sets the slope uncertainty, and the procedure refuses test
+temperatures that read a slope to worse than 1.5 uV/K. A part whose slopes do
+not follow the model, or lie outside the span, is read at every code and
+trimmed by the least two-point difference. The procedure fails on a missing
+code, a non-numeric reading or equal test temperatures.
 
 The codes chosen at the five corners are listed below, beside those of a
-search over all 256 codes for the least two-point difference (trim bench,
-sign-off run, extracted core and trim).
+search over all 256 codes for the least two-point difference on the same
+readings, each with 50 uV of tester error (trim bench, sign-off run, extracted
+core and trim).
 
 ==========  ============  ==========  ===========  ==============  ===========
 Corner      Procedure     Codes       TC           All-codes       TC
             code (t/b)    read        (ppm/C)      search (t/b)    (ppm/C)
 ==========  ============  ==========  ===========  ==============  ===========
-typ         7/6           20          16.5         3/2             18.5
-slow_cold   7/9           24          23.4         10/12           25.2
-fast_hot    14/15         20          16.6         12/12           16.7
-sf_hot      8/10          23          7.3          8/10            7.3
-fs_hot      12/14         23          41.9         14/15           47.9
+typ         7/6           36          16.5         5/4             17.4
+slow_cold   5/7           37          23.3         10/12           25.2
+fast_hot    15/15         36          16.7         13/13           16.7
+sf_hot      6/8           37          7.2          12/15           11.9
+fs_hot      10/12         34          43.1         2/3             43.3
 ==========  ============  ==========  ===========  ==============  ===========
 
-Over 30 mismatch seeds the procedure gives 21.9 to 23.9 ppm/C at slow_cold,
-6.5 to 7.8 ppm/C at sf_hot and 40.9 to 44.5 ppm/C at fs_hot (`make mismatch`,
-doc/mismatch.rst).
+Over 30 mismatch seeds with the same tester error the procedure gives 22.2 to
+25.3 ppm/C at slow_cold, 6.6 to 8.3 ppm/C at sf_hot and 40.9 to 44.5 ppm/C at
+fs_hot (`make mismatch`, doc/mismatch.rst).
 
 6. Application notes
 ====================

@@ -16,8 +16,12 @@ review of the as-built schematic at revision ed9eb2a, whose failing cases were
 run on a copy of the project. R16 to R18 come from a third review, of the
 switches on vcore, the per-bit wells and the buffer changes that followed R13
 and R15, by a reviewer who had no part in them, working from the
-specification, the plan and the cells, with runs on a copy of the schematic. Runs of R12 onwards are on the extracted
-vref_core and vref_trim with the schematic bias and buffer unless stated.
+specification, the plan and the cells, with runs on a copy of the schematic. R19 to R27
+come from a fourth review, of the model and the production procedure, by a
+reviewer who had no part in them, working from the specification, the model
+document and its code, with synthetic parts and the readings of the sign-off
+run. Runs of R12 onwards are on the extracted vref_core and vref_trim with the
+schematic bias and buffer unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -234,6 +238,96 @@ vref_core and vref_trim with the schematic bias and buffer unless stated.
      - startup at every corner, four codes and three ramps
      - 5.6 ms at code 240 after the 10 us ramp, slow_cold, extracted
        (limit 20 ms).
+
+   * - R19
+     - The procedure turned every candidate's model curve to its own
+       measured slope, so tester noise chose the code. With 50 uV readings
+       over 200 seeds at fs_hot the TC reached 47.1 mean and 53.6 most
+       against 45.1 and 47.3 with one fitted slope, and 59.7 over mismatch
+       draws.
+     - costs margin (stretch row)
+     - Every candidate is turned to the slope fitted over all read codes
+       (shift and scale). The trim and model benches and the model's
+       mismatch draws add seeded tester error of 50 uV to every reading.
+     - trim and model at every corner; tests/test_production.py (noisy
+       readings stay within 2 ppm/C of the best code)
+     - Trimmed TC with tester error 7.2 to 43.1 ppm/C at the five corners;
+       over 30 seeds 40.9 to 44.5 ppm/C at fs_hot (doc/mismatch.rst).
+   * - R20
+     - One model serves every part in production, but the benches paired
+       each corner with its own model. With the typ model, slow_cold and
+       sf_hot parts shifted by 7.9 and 7.7 uV/K, outside the 6 uV/K span,
+       and got 29.1 and 13.0 ppm/C.
+     - costs margin
+     - The span is 10 uV/K (34 to 37 candidates). A part outside it is read
+       at every code (R21). doc/model.rst, section 6, names the model that
+       production uses.
+     - trim at every corner (codes_read, model_covered)
+     - 34 to 37 codes read, model_covered = 1 at every corner, shifts of
+       -0.47 to -1.80 uV/K (trim bench).
+   * - R21
+     - The fallback took the least two-point difference among the
+       candidates only, 62.0 ppm/C at fs_hot for a part with half-strength
+       bottom trim units, against 50.0 from all codes.
+     - costs margin (stretch row)
+     - A part that does not follow the model, or lies outside the span, is
+       read at every code and trimmed by the all-codes search.
+     - tests/test_production.py; the planted model fault at typ
+     - The faulted copy falls back and reads 256 codes (model bench, typ);
+       agree_mv 5.08 mV catches the fault.
+   * - R22
+     - trim() took other test temperatures but kept the model's slopes and
+       the pivot of 5 and 65 C, so at 5 and 45 C fs_hot chose 63.8 ppm/C and
+       called it trusted.
+     - false pass
+     - The model's slopes and the pivot are taken at the test temperatures
+       given.
+     - tests/test_production.py
+     - Passes.
+   * - R23
+     - Nothing held the test temperatures apart for the tester's accuracy:
+       30 and 40 C gave 54.5 ppm/C mean at fs_hot, all trusted.
+     - minor
+     - The procedure refuses a slope uncertainty over 1.5 uV/K, about half a
+       trim step (1.18 uV/K at 5 and 65 C with 50 uV).
+     - tests/test_production.py
+     - Passes.
+   * - R24
+     - At slow_cold the forty followers of the mismatch run all sat 12 to
+       18 mV off at 70 C, after a transient operating point, and only 27 C
+       was checked.
+     - minor, hidden
+     - The followers run at 27 C alone in their own deck with raised
+       iteration limits, 100 copies, and the bench fails on any follower
+       over 5 mV off. The units run at 0 and 70 C in another deck.
+     - model at every corner
+     - No follower over 5 mV off at any corner; follower offset sigma 1.05
+       to 1.08 mV.
+   * - R25
+     - The model's slope sits 0.26 to 2.4 uV/K above the transistors' at
+       every code and corner, so a third of the span went to model error.
+     - minor
+     - Not fixed. The fitted shift takes it out for every part, and the
+       span was widened (R20).
+     - trim and model at every corner (slope_shift_uv_per_k)
+     - Shifts of -0.47 to -1.80 uV/K at the five corners (trim bench).
+   * - R26
+     - The model's slope allowance of 0.3 uV/K lay under fast_hot's own
+       residual of 0.315 uV/K, so a fine tester fell back on good parts.
+     - minor
+     - 1.0 uV/K, three times the largest residual of the sign-off run.
+     - tests/test_production.py
+     - Passes.
+   * - R27
+     - The known-answer band of 0.5 to 2 passed a slip of 4 q I for 2 q I,
+       and fast_hot read 1.66 at 20 pA.
+     - minor
+     - At 20 pA and 70 C the unit's junction leakage carries noise of its
+       own. The check now runs at the unit's operating current from the
+       model, with a band of 0.8 to 1.25.
+     - model at every corner; tests/test_noise.py
+     - 1.04 to 1.05 at the five corners, at 0.41 pA (slow_cold) to 966 pA
+       (fast_hot) a unit.
 
 2. Found sound
 ==============

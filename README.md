@@ -34,15 +34,15 @@ Trim pins must sit at a rail from power-up. The nominal code (benches/nominal.in
 
 ## 2. Results
 
-The figures below come from the sign-off run of this revision (`make test`). Every row is simulated with the extracted vref_core and vref_trim (Magic, capacitance only, with the bottom-unit wells lumped on vcore because the extraction has none) beside the schematic vref_bias and vref_buf, and the kit's junction areas. signoff labels these rows "schematic" in its own table, and CI checks each run's netlist instead (signoff/pending, netlist_label).
+The figures below come from the sign-off run of this revision (`make test`). Every row is simulated with the extracted vref_core and vref_trim (Magic, capacitance only, with the bottom-unit wells lumped on vcore because the extraction has none) beside the schematic vref_bias and vref_buf, and the kit's junction areas. signoff labels these rows "schematic" in its own table, and CI checks each run's netlist instead (signoff/pending, netlist_label). The trim rows read every code with 50 uV of seeded tester error (doc/model.rst, section 6).
 
 | Row | Limit | typ | slow_cold | fast_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| Trimmed TC, 0 to 70 C at 1.2 V (ppm/C) | ≤ 150, stretch ≤ 60 | 16.5 | 23.4 | 16.6 | 7.3 | 41.9 |
-| Trimmed vout at 27 C, 1.2 V (mV) | reported | 177.0 | 172.5 | 171.5 | 147.1 | 199.8 |
-| Production code, tmod/bmod (codes read) | | 7/6 (20) | 7/9 (24) | 14/15 (20) | 8/10 (23) | 12/14 (23) |
-| TC of the all-codes two-point search (ppm/C) | reported | 18.5 | 25.2 | 16.7 | 7.3 | 47.9 |
-| Trimmed vout sigma, 30 seeds (mV) | ≤ 3.5 | 0.91 | | | | |
+| Trimmed TC, 0 to 70 C at 1.2 V (ppm/C) | ≤ 150, stretch ≤ 60 | 16.5 | 23.3 | 16.7 | 7.2 | 43.1 |
+| Trimmed vout at 27 C, 1.2 V (mV) | reported | 177.0 | 172.3 | 172.1 | 146.9 | 199.6 |
+| Production code, tmod/bmod (codes read) | | 7/6 (36) | 5/7 (37) | 15/15 (36) | 6/8 (37) | 10/12 (34) |
+| TC of the all-codes two-point search (ppm/C) | reported | 17.4 | 25.2 | 16.7 | 11.9 | 43.3 |
+| Trimmed vout sigma, 30 seeds (mV) | ≤ 3.5 | 0.90 | | | | |
 | Buffer offset sigma, 30 seeds (mV) | ≤ 2.0 | 0.85 | | | | |
 | Line sensitivity, 1.08 to 1.32 V (%/V) | ≤ 1.0 | 0.18 | 0.12 | 0.28 | 0.25 | 0.24 |
 | Supply current (nA) | ≤ 40 at typ, stretch ≤ 100 | 7.0 | 2.1 | 49.2 | 10.7 | 16.8 |
@@ -51,9 +51,9 @@ The figures below come from the sign-off run of this revision (`make test`). Eve
 | Core leakage, worst code (%) | ≤ 1.0 | 0.064 | 0.227 | 0.038 | 0.110 | 0.183 |
 | Bias start-up, I_B within 10% (ms) | ≤ 5 | 0.94 | 1.62 | 0.50 | 0.60 | 2.12 |
 | Follower error, vout - vcore (mV) | ≤ 2 typ, ≤ 5 | 0.075 | 0.082 | 0.074 | 0.140 | 0.017 |
-| Model agreement, trimmed curve (mV) | ≤ 1.0 | 0.067 | 0.061 | 0.066 | 0.048 | 0.173 |
-| Noise 0.1 to 10 Hz, model from .noise (uVrms) | stretch ≤ 50 | 11.0 | 16.7 | 10.7 | 11.4 | 13.6 |
-| Model sigma of trimmed vout (mV) | beside vref_sigma | 1.01 | 1.01 | 1.05 | 1.04 | 1.02 |
+| Model agreement, trimmed curve (mV) | ≤ 1.0 | 0.067 | 0.061 | 0.066 | 0.033 | 0.173 |
+| Noise 0.1 to 10 Hz, model from .noise (uVrms) | stretch ≤ 50 | 10.9 | 17.3 | 10.7 | 11.4 | 13.7 |
+| Model sigma of trimmed vout (mV) | beside vref_sigma | 1.10 | 1.09 | 1.14 | 1.12 | 1.10 |
 | Bias loop margin to +1 (dB) | ≥ 3, project | 6.56 | 7.39 | 5.75 | 5.22 | 5.38 |
 | Settling after a trim code change, to 0.1 mV (ms) | ≤ 20, project | 0.89 | 8.57 | 0.17 | 0.28 | 1.07 |
 | Supply step peak, 4 codes (%) | ≤ 1.0, project | 0.92 | **1.14** | 0.75 | 0.83 | 0.60 |
@@ -67,7 +67,7 @@ The two supply-step rows are the project's own, from an assumed 10-bit, 1 kS/s A
 | vref_trim.toml | current from vcore with every bit off, extracted (fA) | ≤ 50 | 0.42 to 1.63 |
 | crossings.toml | follower error, phase margin, core leakage, bias start-up, bias loop margin at six crossings | as above | every row held |
 
-Offline, 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot gave trimmed TCs of 21.9 to 23.9, 6.5 to 7.8 and 40.9 to 44.5 ppm/C with the production procedure, against 24.5 to 25.8, 6.7 to 8.1 and 46.7 to 48.8 ppm/C with the all-codes search (`make mismatch`, doc/mismatch.rst).
+Offline, 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot, with 50 uV of tester error, gave trimmed TCs of 22.2 to 25.3, 6.6 to 8.3 and 40.9 to 44.5 ppm/C with the production procedure, against 22.5 to 32.3, 6.9 to 18.2 and 41.0 to 54.4 ppm/C with the all-codes search on the same readings (`make mismatch`, doc/mismatch.rst).
 
 ## 3. Layout
 
@@ -83,6 +83,36 @@ vref_core and vref_trim are drawn by layout/vref_cells.py, which places the kit'
 ## 4. Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help`). It is not part of this repository, and the project writes no check that it makes. Only a run that ends in SIGNOFF PASS is signed off. This revision ends in SIGNOFF OPEN for signoff/vref.toml and in SIGNOFF PASS for the other three configurations. Every failing item stands in signoff/pending with its figure and reason, and CI prints that list.
+
+The release run of this revision, `signoff run signoff/vref.toml --release`, printed the lines below (exit status 0). It ends in SIGNOFF OPEN, not PASS, because the two supply-step rows stand unmet, recorded as out of reach, so this revision is not signed off for release.
+
+```
+signoff 1.6c: vref (models, ihp-sg13g2); logs in build/signoff/vref
+N/A   rebuilt      no [[rebuilt]] view is listed
+N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
+N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
+N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
+N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
+PASS  lock         2 of 2 items passed, 0 s
+OPEN  spec         14 of 16 items passed, 687 s
+        fail supply_step_peak: 1.13632 % (at most 1) at slow_cold; 5 values from 0.60047 to 1.1363, 1 outside [open: 1.14% at slow_cold at code 31 (limit 1%), extracted; 0.60 to 0.92% at the other corners. Out of reach in this revision after three recorded attempts (doc/attempts_supply_step/attempt_1.rst to attempt_3.rst): the on bits couple about 4.2 fF from vdd into vcore, 3.0 fF of it through the wiring of vref_trim, and only 5 to 12 pA of core current removes it. Best figure seen 0.62% with 1 pF more on vcore, not kept because it lengthens the recovery to 3.2 ms]
+        fail supply_step_recovery: 2.33588 ms (at most 1) at slow_cold; 5 values from 0.081347 to 2.3359, 1 outside [open: 2.34 ms at slow_cold at code 7/6 (limit 1 ms), extracted; 0.08 to 0.56 ms at the other corners. Out of reach in this revision after the same three attempts: C/g at vcore is 1.1 to 1.3 ms, and a perfect shield of the trim wiring would give 0.97 ms at best (netlist emulation); the shielded array with a switch-driver rail that does not follow the step is left for a later revision]
+        note: vref_bias, vref_buf: simulated from the SPICE netlist, with no layout extracted
+        note: supply_current: the specification holds total supply current at typical, 1.2 V and 27 C only
+        note: function_typ: this row holds the whole circuit at typical alone, and the row function holds it at every corner
+        note: stretch row tc_trimmed_stretch, met on the schematic: 43.1273 ppm/C (at most 60) at fs_hot vdd=1.2; 5 values from 7.219 to 43.127
+        note: stretch row noise_stretch, met on the schematic: 17.2914 uVrms (at most 50) at slow_cold vdd=1.2; 5 values from 10.743 to 17.291
+        note: stretch row supply_current_every_corner, met on the schematic: 49.15991 nA (at most 100) at fast_hot; 5 values from 2.1093 to 49.16
+        note: supply_step_peak: the step bench drives its own supply between 1.32 and 1.08 V, so the corner's supply is not used
+        note: supply_step_peak is unmet and recorded as out of reach: doc/attempts_supply_step/attempt_1.rst, doc/attempts_supply_step/attempt_2.rst, doc/attempts_supply_step/attempt_3.rst
+        note: supply_step_recovery: the step bench drives its own supply between 1.32 and 1.08 V, so the corner's supply is not used
+        note: supply_step_recovery is unmet and recorded as out of reach: doc/attempts_supply_step/attempt_1.rst, doc/attempts_supply_step/attempt_2.rst, doc/attempts_supply_step/attempt_3.rst
+        note: not run, as no row uses them: bias_op, cvcore
+        note: the project's own commands, whose figures are taken as printed: trim, leak, model
+N/A   goals        no [[goal]] has a bound
+PASS  faults       2 of 2 items passed, 296 s
+SIGNOFF OPEN vref (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
 
 The configurations are listed below. CI runs all four.
 
@@ -113,7 +143,7 @@ The benches of vref.toml are listed below.
 | cvcore | op and ac at 100 Hz, three codes, no row | cvcore_low_pf, cvcore_nominal_pf, cvcore_high_pf |
 | bias_op | op of the bias on its buffer, no row | ib_na, which remakes model/expected_ib.toml |
 
-Every bench prints ib_na and fails when I_B is under a tenth of the value in model/expected_ib.toml, so a bias resting at zero current can't pass. Three faults are planted: a buffer mirror gate on the wrong net (tests/faults/buffer_mirror_gate_on_out.patch, caught by the function row at every corner), a trim unit wired to its neighbour bit in the layout script (tests/faults/trim_unit_on_neighbour_bit.patch, caught by LVS), and every bottom unit of vref_trim drawn and netlisted at half width (tests/faults/trim_bottom_units_narrow.patch, which LVS can't see and the model_agreement row catches, 2.7 mV at typ).
+Every bench prints ib_na and fails when I_B is under a tenth of the value in model/expected_ib.toml, so a bias resting at zero current can't pass. Three faults are planted: a buffer mirror gate on the wrong net (tests/faults/buffer_mirror_gate_on_out.patch, caught by the function row at every corner), a trim unit wired to its neighbour bit in the layout script (tests/faults/trim_unit_on_neighbour_bit.patch, caught by LVS), and every bottom unit of vref_trim drawn and netlisted at half width (tests/faults/trim_bottom_units_narrow.patch, which LVS can't see and the model_agreement row catches, 5.1 mV at typ on a patched copy).
 
 ## 5. Use
 
@@ -126,7 +156,7 @@ The commands below are run from the repository root. They need ngspice 45, KLayo
 | `make layout` | build/gds/vref_core.gds and build/gds/vref_trim.gds, and their PNGs in doc/ |
 | `make rules` | layout/rules.py on both GDS (LU.b and wide-metal spacing) |
 | `make nominal` | the production procedure at typ on the extracted cells, written into benches/nominal.inc |
-| `make mismatch` | 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot, about 35 minutes, recorded in doc/mismatch.rst |
+| `make mismatch` | 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot, about 25 minutes, recorded in doc/mismatch.rst |
 | `make datasheet` | the datasheet plots in doc/ from the records of the last `make test` |
 | `make note` | the device-pair sweeps and plots of the design note, into build/note |
 | `bash .ci/run` | CI: installs the packages, runs `make -k test`, checks that every run simulated the extracted cells, prints signoff/pending and the four verdicts |

@@ -15,85 +15,19 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches.trim import DECK, PINS, ROOT, TESTER_SEED, read_at
+from benches.trim import TESTER_SEED, read_at, write_deck
 from model.blocks import mismatch_runs
-from model.devices import thermal_voltage
+from model.mismatch import trimmed_sigma, unit_spreads
 from model.noise import buffer_noise, core_noise, integrate_rms, known_answer, output_density
 from model.post import check_bias
-from model.production import (ACCURACY, NOMINAL_TEMP, TEST_TEMPS, candidates, model_slopes, reader_with_error,
-                              summary, trim)
+from model.production import ACCURACY, NOMINAL_TEMP, reader_with_error, summary, trim
 from model.spice import Session
-from model.trim import CODES, box_tc_ppm, split_code
-from model.vref import CORE_UNITS, SWEEP_TEMPS, Model
+from model.trim import box_tc_ppm
+from model.vref import SWEEP_TEMPS, Model
 
 SUPPLY_SWEEP = np.round(np.arange(1.08, 1.3201, 0.02), 3)
 SUPPLY_TEMPS = (0.0, 27.0, 70.0)
-DRAWS = 400
 OFFSET_LIMIT = 5e-3         # V, a follower further off is at a false operating point
-SEED = 1
-
-
-# ------------------------------------------------------------------------------
-# Mismatch
-# ------------------------------------------------------------------------------
-# Each sampled unit's current factor is split into a part that holds over
-# temperature (current factor) and one that scales with 1/phi_T (threshold),
-# from its currents at 0 and 70 C. The trim array's units are drawn afresh
-# from those spreads, every draw is trimmed by the production procedure on its
-# own curves, and its output at 27 C is kept.
-
-def unit_spreads(samples):
-    """Per side: covariance of (ln current factor, threshold term in V) of one unit.
-
-    samples holds the copies' currents at a cold and a hot temperature,
-    {temp: {"t": top currents, "b": bottom currents}}.
-    """
-    cold, hot = min(samples), max(samples)
-    spreads = {}
-    for side, label in (("top", "t"), ("bottom", "b")):
-        low, high = np.log(samples[cold][label]), np.log(samples[hot][label])
-        low, high = low - low.mean(), high - high.mean()
-        inverse = 1 / thermal_voltage(cold), 1 / thermal_voltage(hot)
-        threshold = (low - high) / (inverse[0] - inverse[1])
-        factor = low - threshold * inverse[0]
-        spreads[side] = np.cov(np.vstack([factor, threshold]))
-    return spreads
-
-
-def unit_masks():
-    """On units of every code, top and bottom, core units first then bits 0 to 3."""
-    sizes = [CORE_UNITS, 1, 2, 4, 8]
-    masks = {"top": np.zeros((CODES, sum(sizes))), "bottom": np.zeros((CODES, sum(sizes)))}
-    for code in range(CODES):
-        for side, value in zip(("top", "bottom"), split_code(code)):
-            masks[side][code, :CORE_UNITS] = 1
-            start = CORE_UNITS
-            for bit in range(4):
-                if (value >> bit) & 1:
-                    masks[side][code, start:start + sizes[bit + 1]] = 1
-                start += sizes[bit + 1]
-    return masks, sum(sizes)
-
-
-def trimmed_sigma(model, spreads, curves):
-    generator = np.random.default_rng(SEED)
-    masks, count = unit_masks()
-    temps = np.array(SWEEP_TEMPS, dtype=float)
-    inverse = 1 / thermal_voltage(temps)
-    codes = candidates(curves, SWEEP_TEMPS, model_slopes(curves, SWEEP_TEMPS), sum(TEST_TEMPS) / 2)
-    results = []
-    for _ in range(DRAWS):
-        weights = {}
-        for side in ("top", "bottom"):
-            draws = generator.multivariate_normal([0.0, 0.0], spreads[side], size=count)
-            factors = np.exp(draws[:, :1] + draws[:, 1:] * inverse[None, :])
-            weights[side] = masks[side] @ factors
-        sample = model.curves(temps=SWEEP_TEMPS, top_weight=weights["top"], bottom_weight=weights["bottom"])
-        at = {temp: sample[:, SWEEP_TEMPS.index(temp)] for temp in TEST_TEMPS}
-        read = lambda code, temp: float(at[temp][code]) + float(generator.normal(0.0, ACCURACY))
-        choice = trim(read, curves, SWEEP_TEMPS, codes=codes)
-        results.append(sample[choice["code"], SWEEP_TEMPS.index(NOMINAL_TEMP)])
-    return float(np.std(results, ddof=1))
 
 
 # ------------------------------------------------------------------------------
@@ -117,10 +51,7 @@ def main():
     curves = model.curves(supply=supply)
 
     # production procedure and sweep on transistors
-    deck = folder / "model_chip.sp"
-    pins = "\n".join(f"v{pin}  {pin}_drive  0  dc 0\nr{pin}  {pin}_drive  {pin}  10k" for pin in PINS)
-    deck.write_text(DECK.format(header=header, netlist=netlist, top=ROOT / "cells" / "vref_top.spice",
-                                pins=pins, pin_nodes=" ".join(PINS)))
+    deck = write_deck(folder / "model_chip.sp", header, netlist)
     session = Session(deck, folder)
     try:
         read = reader_with_error(lambda code, temp: read_at(session, temp, [code], supply)[0][0], ACCURACY,
@@ -173,7 +104,6 @@ def main():
             table.write(",".join(f"{value:.6e}" for value in values) + "\n")
 
     # figures
-    tcode, bcode = split_code(code)
     print(f"agree_mv = {agree_mv:.6g}")
     print(f"noise_uvrms = {noise_uvrms:.6g}")
     print(f"noise_core_uvrms = {integrate_rms(core['freq'], core['density']) * 1e6:.6g}")
@@ -187,9 +117,6 @@ def main():
     for side in ("top", "bottom"):
         print(f"{side}_factor_sigma_pct = {np.sqrt(spreads[side][0, 0]) * 100:.4g}")
         print(f"{side}_threshold_sigma_mv = {np.sqrt(spreads[side][1, 1]) * 1e3:.4g}")
-    print(f"code = {code}")
-    print(f"tcode = {tcode}")
-    print(f"bcode = {bcode}")
     for name, value in summary(choice).items():
         print(f"{name} = {value}")
     print(f"model_tc_ppm_per_c = {box_tc_ppm(list(SWEEP_TEMPS), list(predicted)):.6g}")

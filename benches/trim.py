@@ -16,13 +16,12 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model.post import check_bias
 from model.spice import SpiceError, Session
 from model.production import ACCURACY, NOMINAL_TEMP, TEST_TEMPS, reader_with_error, summary, trim
-from model.trim import CODES, box_tc_ppm, pick_code, pin_levels
+from model.trim import CODES, PINS, box_tc_ppm, pick_code, pin_levels
 from model.vref import SWEEP_TEMPS, Model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 IB_PROBE = "@n.xdut.xbias.xout.nsg13_lv_nmos[ids]"
 TESTER_SEED = 7             # tester noise, combined with the sample's seed
-PINS = [f"tmod{bit}" for bit in range(3, -1, -1)] + [f"bmod{bit}" for bit in range(3, -1, -1)]
 
 DECK = """trim: whole reference with its trim pins on DC sources
 .include "{header}"
@@ -35,6 +34,16 @@ rsup   supply  vdd  10
 xdut   vdd  0  vout  {pin_nodes}  vref_top
 .end
 """
+
+def write_deck(path, header, netlist):
+    """The whole reference with every trim pin on its own DC source through 10 k."""
+    if not pathlib.Path(netlist).is_file():
+        raise OSError(f"no netlist {netlist}")
+    pins = "\n".join(f"v{pin}  {pin}_drive  0  dc 0\nr{pin}  {pin}_drive  {pin}  10k" for pin in PINS)
+    path.write_text(DECK.format(header=header, netlist=netlist, top=ROOT / "cells" / "vref_top.spice",
+                                pins=pins, pin_nodes=" ".join(PINS)))
+    return path
+
 
 def set_code(code, current, supply):
     """alter lines for the pins that differ from the current code."""
@@ -71,12 +80,7 @@ def main():
     seed = int(os.environ["SIGNOFF_SEED"] or 0)
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    deck = folder / "trim.sp"
-    if not netlist.is_file():
-        raise OSError(f"no netlist {netlist}")
-    pins = "\n".join(f"v{pin}  {pin}_drive  0  dc 0\nr{pin}  {pin}_drive  {pin}  10k" for pin in PINS)
-    deck.write_text(DECK.format(header=header, netlist=netlist,
-                                top=ROOT / "cells" / "vref_top.spice", pins=pins, pin_nodes=" ".join(PINS)))
+    deck = write_deck(folder / "trim.sp", header, netlist)
 
     # model of this corner and sample
     model = Model.characterise(folder, header, netlist)
@@ -114,13 +118,10 @@ def main():
                      for chosen in (code, search))
     ib_na = sweeps[code][corner_temp][1] * 1e9
     check_bias([ib_na, model.lowest_ib * 1e9], corner)
-    print(f"code = {code}")
-    print(f"tcode = {code >> 4}")
-    print(f"bcode = {code & 15}")
-    print(f"tc_ppm_per_c = {tc:.6g}")
-    print(f"vref_mv = {sweeps[code][NOMINAL_TEMP][0] * 1000:.6f}")
     for name, value in summary(choice).items():
         print(f"{name} = {value}")
+    print(f"tc_ppm_per_c = {tc:.6g}")
+    print(f"vref_mv = {sweeps[code][NOMINAL_TEMP][0] * 1000:.6f}")
     print(f"search_code = {search}")
     print(f"tc_search_ppm_per_c = {tc_search:.6g}")
     print(f"ib_na = {ib_na:.6g}")

@@ -146,9 +146,11 @@ tcode        12 + tcode top units      raises vout and its slope
 bcode        12 + bcode bottom units   lowers vout and its slope
 ===========  ========================  ===========================
 
-One step of tcode or bcode moves vout by about 0.6 to 1 mV and its slope by
-about 3 uV/K near the nominal code. The code settles to 0.1 mV within 8.6 ms
-of a change at slow_cold (codestep bench).
+One step of tcode or bcode moves vout by about 0.8 mV and its slope by about
+3 uV/K near the nominal code, computed from the 2T relation with the model's
+parameters at typ (doc/model.rst, section 1). The code settles to 0.1 mV within
+8.6 ms of a change at slow_cold (codestep bench, sign-off run, extracted core
+and trim).
 
 5.2 Production procedure
 ------------------------
@@ -197,14 +199,15 @@ vout is meant for a high-impedance input such as an ADC's sampling capacitor
 of up to about 0.2 pF, which the benches place beside the internal 2 pF. The
 output can source and sink only the follower's few nanoamperes of tail
 current, so a resistive load or a switched capacitor that draws charge faster
-than the buffer's unity-gain bandwidth (0.6 to 4.9 kHz) must be buffered
-again.
+than the buffer's unity-gain bandwidth (0.6 to 4.9 kHz over the five corners,
+loop bench, sign-off run, schematic buffer) must be buffered again.
 
 6.2 Supply ramp
 ---------------
 
 vout comes within 1% of its final value within 5.6 ms of the end of a supply
-ramp at slow_cold, the slowest corner, for ramps of 10 us to 10 ms and codes
+ramp at slow_cold, the slowest corner (startup bench, sign-off run, extracted
+core and trim), for ramps of 10 us to 10 ms and codes
 0, 240, the nominal code and 255. The start-up at slow_cold is shown below.
 
 .. figure:: datasheet_startup.png
@@ -218,10 +221,11 @@ ramp at slow_cold, the slowest corner, for ramps of 10 us to 10 ms and codes
 
 A 10 us supply step between 1.32 and 1.08 V moves vout by 0.60 to 0.92% at
 four corners and by 1.14% at slow_cold, and vout is back within 0.1% after
-0.08 to 0.56 ms, or 2.34 ms at slow_cold. The step couples about 4.2 fF from
-vdd into the core node through the wiring of the trim array and the on trim
-switches, and only the core current of a few picoamperes removes that charge
-when cold (doc/attempts_supply_step/). A converter that samples the reference
+0.08 to 0.56 ms, or 2.34 ms at slow_cold (step bench, sign-off run, extracted
+core and trim). The step couples about 4.2 fF from vdd into the core node
+through the wiring of the trim array and the on trim switches (scratch decks
+from the extracted netlist, doc/attempts_supply_step/attempt_3.rst), and only
+the core current of a few picoamperes removes that charge when cold. A converter that samples the reference
 at slow_cold should hold off conversions for 2.5 ms after a supply step of
 that size, or the supply should be ramped slower than the core's time constant
 of about 1.2 ms.
@@ -232,7 +236,8 @@ of about 1.2 ms.
 The trim pins must sit at vss or vdd from power-up, because a pin at mid-rail
 draws crossover current in its inverter. They are static inputs for fuses or
 a register, and a code change while powered moves vout by up to 30 mV and
-settles within 8.6 ms to 0.1 mV.
+settles within 8.6 ms to 0.1 mV (codestep bench, sign-off run, extracted core
+and trim).
 
 7. Layout
 =========

@@ -357,7 +357,8 @@ and 1.14% at slow_cold, at code 31. The recovery meets its 1 ms at every corner 
 where code 0 takes 0.78 ms and the codes with bits on take 1.95 to 2.31 ms. The on switches hold
 their gates at vdd, and a step couples about 4.2 fF from vdd into vcore at code 255, of which the
 extracted wiring of vref_trim (vdd, the pin lines and the gate lines beside vcore, tsrc and bsrc)
-holds about 3.0 fF and the switch devices about 0.15 fF each. That charge is removed only by the 5
+holds about 3.0 fF and the switch devices about 0.15 fF each (scratch decks from the extracted
+netlist of the sign-off run, doc/attempts_supply_step/attempt_3.rst). That charge is removed only by the 5
 to 12 pA core current, with C/g of 1.1 to 1.3 ms (note 18). Three attempts are recorded in
 doc/attempts_supply_step/, and the third shows that neither the buffer nor the loads can meet the
 recovery. A shielded trim array with a switch-driver rail that does not follow the step is the

@@ -4,8 +4,9 @@ Design failure notes, trimmed 2T reference
 
 Each note below records a failure met while the schematic was built, with its
 cause and the fix taken. A note whose fix is not in place says so, and its row
-stands in signoff/pending. Figures are schematic, and each note names the run that
-made them. Runs called scratch were block decks outside the repository and are
+stands in signoff/pending. Figures of notes 1 to 12 are schematic, later notes
+say whether they come from the schematic, the extracted cells or the model,
+and each note names the run that made them. Runs called scratch were block decks outside the repository and are
 not committed.
 
 1. Thin-oxide input pair loads the core node
@@ -336,3 +337,45 @@ one carries it, and agree_mv rose to 2.8 mV at slow_cold and 2.7 mV at typ.
 
 Run: model bench on patched copies of the project
 (`signoff sim signoff/vref.toml model --corner CORNER --samples 0`).
+
+23. Tester error chose the trim code
+====================================
+
+The first production procedure turned every candidate's model curve to that
+code's own measured slope. With readings free of error it gave 41.9 ppm/C at
+fs_hot, but the fourth review (design review, R19) showed that with 50 uV of
+tester error a code whose two readings happen to err in its favour wins: over
+200 seeds at fs_hot the TC reached 53.6 ppm/C, against 47.3 ppm/C with one
+slope fitted over all the candidates. The procedure now turns every candidate
+to the fitted slope (shift and scale against the model's), and the trim and
+model benches read every code with seeded tester error of 50 uV.
+
+Run: the review's synthetic parts built from the model of the sign-off run;
+then trim and model at every corner (`make test`), 43.1 ppm/C at fs_hot.
+
+24. Mismatch followers at a false operating point
+=================================================
+
+The model bench's mismatch run first held forty units and forty followers with
+their own bias in one deck at 0, 27 and 70 C. At slow_cold the operating point
+at 70 C fell back to a transient one, and all forty followers sat 12 to 18 mV
+off, while only 27 C was checked (design review, R24). The followers now run at
+27 C alone in a deck of their own with raised iteration limits, the units at 0
+and 70 C in another, and the bench fails on any follower more than 5 mV off.
+
+Run: model bench at slow_cold (`signoff sim signoff/vref.toml model --corner
+slow_cold --samples 0`), before and after.
+
+25. The noise known answer read high at the hot corners
+=======================================================
+
+The known-answer check fed one bottom unit with 20 pA and compared its white
+density with sqrt(2 q I)/g. At fast_hot it read 1.66 and at sf_hot 1.32,
+inside the first band of 0.5 to 2, which also passed a slip of 4 q I for
+2 q I. At 70 C the unit's own junction leakage is comparable with 20 pA and
+makes noise of its own. The check now runs at the unit's operating current
+from the model (0.41 pA at slow_cold to 966 pA at fast_hot), where it reads
+1.04 to 1.05 at every corner, and its band is 0.8 to 1.25.
+
+Run: scratch runs of model/noise.py known_answer at 20 pA, 200 pA and 1 nA at
+the five corners, then model at every corner (`make test`).

@@ -10,8 +10,8 @@ corner on the netlist that sign-off simulates (the extracted vref_core and
 vref_trim beside the schematic vref_bias and vref_buf). The production
 procedure uses the model to pick the trim code from vout read at two test
 temperatures. The code is in model/ (vref.py for the equations, blocks.py
-for the block runs, production.py for the procedure, noise.py for the noise
-estimate) and the bench in benches/model.py.
+for the block runs, production.py for the procedure, mismatch.py for the
+mismatch propagation, noise.py for the noise estimate) and the bench in benches/model.py.
 
 1. Equations
 ============

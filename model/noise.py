@@ -9,11 +9,10 @@ import re
 import numpy as np
 
 from model.spice import SpiceError, read_table, run_deck
-from model.trim import pin_levels
+from model.trim import PINS, pin_levels
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "vref_top.spice"
-PINS = [f"tmod{bit}" for bit in range(3, -1, -1)] + [f"bmod{bit}" for bit in range(3, -1, -1)]
 
 CHARGE = 1.602176634e-19
 SWEEP = "dec 20 0.01 1k"

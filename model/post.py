@@ -1,5 +1,5 @@
 # ==============================================================================
-# post.py  bench post-processing: bias guard and start-up settling
+# post.py  bench post-processing: bias guard, settling and steps
 # ==============================================================================
 
 import argparse
@@ -12,6 +12,8 @@ from model.measure import printed_values, read_columns, settle_time
 
 EXPECTED = pathlib.Path(__file__).with_name("expected_ib.toml")
 FLOOR_SHARE = 0.1
+BAND_MV = 0.1               # settling band of a trim reading after a code step
+EDGE_S = 1e-3               # code edge of the codestep bench
 
 
 # ------------------------------------------------------------------------------
@@ -155,6 +157,73 @@ def step_figures(folder, labels, tolerance=1e-3, edges=STEP_EDGES):
     return worst_peak, worst_recovery
 
 
+# ------------------------------------------------------------------------------
+# Trim code steps
+# ------------------------------------------------------------------------------
+
+def settle_within(times, values, final, band, start=0.0):
+    """Time from start until values stay within +-band (V) of final.
+
+    The band is absolute because a trim reading needs the same accuracy at
+    every code. Raises ValueError when the record ends outside it."""
+    if not band > 0:
+        raise ValueError(f"band {band!r} V is not positive")
+    if not final:
+        raise ValueError("the settled value is zero, which vout never is")
+    return settle_time(times, values, final, band / abs(final), start)
+
+
+def code_step(times, values, before, after, edge=EDGE_S, band=BAND_MV / 1000):
+    """Settling time in s from the code edge at edge, against after.
+
+    before and after are the settled outputs at the two codes, from operating
+    points. Before the edge the record must hold before within the band, so a
+    copy that did not start settled at its first code fails."""
+    if not times or times[0] >= edge or times[-1] <= edge:
+        raise ValueError(f"the record does not span the code edge at {edge:g} s")
+    early = [value for time, value in zip(times, values) if time < edge]
+    drift = max(abs(value - before) for value in early)
+    if drift > band:
+        raise ValueError(f"vout moves {drift * 1000:.4g} mV from its first code's {before * 1000:.6g} mV "
+                         f"before the edge, so the copy did not start settled")
+    return settle_within(times, values, after, band, edge)
+
+
+def codestep_figures(folder, labels, edge=EDGE_S, band=BAND_MV / 1000):
+    """Settling (ms) and output change (mV, after - before) of every copy.
+
+    codestep_LABEL.dat holds v(vout_LABEL), and run.log prints the settled
+    outputs before_LABEL_mv and after_LABEL_mv at the two codes."""
+    if not labels:
+        raise ValueError("no copies given")
+    log = (folder / "run.log").read_text()
+    figures = {}
+    for label in labels:
+        before = _settled(log, f"before_{label}_mv") / 1000
+        after = _settled(log, f"after_{label}_mv") / 1000
+        columns = read_columns(folder / f"codestep_{label}.dat")
+        column = f"v(vout_{label})"
+        if "time" not in columns or column not in columns:
+            raise ValueError(f"codestep_{label}.dat lacks time or {column}: {sorted(columns)}")
+        settle = code_step(columns["time"], columns[column], before, after, edge, band)
+        figures[label] = (settle * 1000, (after - before) * 1000)
+    return figures
+
+
+def codestep_worst(figures, band_mv=BAND_MV):
+    """Longest settling (ms) and largest output change in magnitude (mV).
+
+    The copies include steps of several mV at every corner, so a largest
+    change inside the band means the pins never moved, and that fails."""
+    if not figures:
+        raise ValueError("no copies measured")
+    settle = max(settle for settle, _ in figures.values())
+    change = max(abs(change) for _, change in figures.values())
+    if change <= band_mv:
+        raise ValueError(f"no copy changed vout by more than {band_mv:g} mV, so no code was stepped")
+    return settle, change
+
+
 def parse_ramps(text):
     """'fast=10e-6,slow=10e-3' as {label: ramp time in s}."""
     ramps = {}
@@ -168,7 +237,7 @@ def parse_ramps(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("task", choices=("guard", "startup", "bias_start", "step"))
+    parser.add_argument("task", choices=("guard", "startup", "bias_start", "step", "codestep"))
     parser.add_argument("--labels", default="low,nominal,high", help="start-up copies, comma-separated")
     parser.add_argument("--ramps", default="fast=10e-6,slow=10e-3", help="ramp copies as label=ramp_s")
     args = parser.parse_args(argv)
@@ -188,6 +257,17 @@ def main(argv=None):
             peak, recovery = step_figures(folder, args.labels.split(","))
             print(f"step_peak_pct = {peak:.6g}")
             print(f"step_recovery_ms = {recovery:.6g}")
+        elif args.task == "codestep":
+            labels = args.labels.split(",")
+            if not all(label.strip() for label in labels):
+                raise ValueError(f"labels {args.labels!r} hold an empty name")
+            figures = codestep_figures(folder, [label.strip() for label in labels])
+            for label, (settle, change) in figures.items():
+                print(f"settle_{label}_ms = {settle:.6g}")
+                print(f"shift_{label}_mv = {change:.6g}")
+            settle, change = codestep_worst(figures)
+            print(f"code_settle_ms = {settle:.6g}")
+            print(f"code_step_mv = {change:.6g}")
     except (KeyError, OSError, ValueError) as error:
         print(f"Error: post-processing failed: {error}", file=sys.stderr)
         return 1

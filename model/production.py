@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from model.trim import CODES, box_tc_ppm, pick_code
+from model.trim import BOTTOM_BITS, CODES, box_tc_ppm, pick_code
 
 TEST_TEMPS = (5.0, 65.0)
 NOMINAL_TEMP = 27.0
@@ -141,7 +141,9 @@ def reader_with_error(read, accuracy, seed):
 
 
 def summary(choice):
-    """Figures of a choice for a bench to print, beside its code."""
-    return {"codes_read": len(choice["read"]), "model_trusted": int(choice["trusted"]),
+    """Figures of a choice for a bench to print: the code, its pin groups and how it was found."""
+    code = choice["code"]
+    return {"code": code, "tcode": code >> BOTTOM_BITS, "bcode": code & ((1 << BOTTOM_BITS) - 1),
+            "codes_read": len(choice["read"]), "model_trusted": int(choice["trusted"]),
             "model_covered": int(choice["covered"]), "fallback": int(choice["fallback"]),
             "slope_shift_uv_per_k": round(choice["shift"] * 1e6, 4)}

@@ -7,6 +7,7 @@ import math
 TOP_BITS = 4
 BOTTOM_BITS = 4
 CODES = 1 << (TOP_BITS + BOTTOM_BITS)
+PINS = [f"tmod{bit}" for bit in range(TOP_BITS - 1, -1, -1)] + [f"bmod{bit}" for bit in range(BOTTOM_BITS - 1, -1, -1)]
 
 
 # ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from model.codestep import code_step, codestep_figures, main, settle_within, worst
+from model.post import code_step, codestep_figures, codestep_worst as worst, main, settle_within
 
 EDGE = 1e-3
 
@@ -120,7 +120,7 @@ def test_main_prints_figures_and_guards_the_bias(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "typ")
     (tmp_path / "run.log").write_text(log + "ib_na = 0.49\n")
-    assert main(["--labels", "up,down"]) == 0
+    assert main(["codestep", "--labels", "up,down"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["code_settle_ms"]) == pytest.approx(math.log(73) * 2, rel=0.01)
     assert float(printed["code_step_mv"]) == pytest.approx(23.3, rel=1e-6)
@@ -128,6 +128,6 @@ def test_main_prints_figures_and_guards_the_bias(tmp_path, monkeypatch, capsys):
     assert float(printed["shift_down_mv"]) == pytest.approx(-7.3, rel=1e-6)
     # a bias resting near zero current fails the run
     (tmp_path / "run.log").write_text(log + "ib_na = 0.001\n")
-    assert main(["--labels", "up,down"]) == 1
+    assert main(["codestep", "--labels", "up,down"]) == 1
     (tmp_path / "run.log").write_text(log)
-    assert main(["--labels", "up,down"]) == 1
+    assert main(["codestep", "--labels", "up,down"]) == 1

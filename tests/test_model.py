@@ -8,9 +8,9 @@ import pathlib
 import numpy as np
 import pytest
 
-from benches.model import unit_masks, unit_spreads
 from model.blocks import BLOCK_TEMPS, SUPPLIES, mismatch_header
 from model.devices import constant_current_threshold, exponential_fit, thermal_voltage
+from model.mismatch import unit_masks, unit_spreads
 from model.netlist import core_units, devices
 from model.vref import I_REF, Model, unit_counts
 

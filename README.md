@@ -67,7 +67,7 @@ The two supply-step rows are the project's own, from an assumed 10-bit, 1 kS/s A
 | vref_trim.toml | current from vcore with every bit off, extracted (fA) | ≤ 50 | 0.42 to 1.63 |
 | crossings.toml | follower error, phase margin, core leakage, bias start-up, bias loop margin at six crossings | as above | every row held |
 
-Offline, 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot, with 50 uV of tester error, gave trimmed TCs of 22.2 to 25.3, 6.6 to 8.3 and 40.9 to 44.5 ppm/C with the production procedure, against 22.5 to 32.3, 6.9 to 18.2 and 41.0 to 54.4 ppm/C with the all-codes search on the same readings (`make mismatch`, doc/mismatch.rst).
+Offline, 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot, with 50 uV of tester error, gave trimmed TCs of 22.2 to 25.3, 6.6 to 8.3 and 40.9 to 44.5 ppm/C with the production procedure, against 22.5 to 32.3, 6.9 to 18.2 and 41.0 to 54.4 ppm/C with the all-codes search on the same readings (`make mismatch`, extracted core and trim, doc/mismatch.rst).
 
 ## 3. Layout
 
@@ -172,7 +172,7 @@ The folders are listed below.
 | cells/ | vref_core, vref_trim, vref_bias, vref_buf and vref_top, one hand-written subcircuit a file |
 | benches/ | ngspice decks, the trim, model and leak command benches, the leak and start-up deck writers, the pair sweep |
 | layout/ | the klayout.db script of vref_core and vref_trim, and the own measurement of LU.b and the wide-metal spacing |
-| model/ | the model (vref.py), its block runs (blocks.py), device fits (devices.py) and netlist reading (netlist.py), the production procedure (production.py), the noise estimate (noise.py), the datasheet plots (plots.py), and the box TC, settling, code-step, supply-step, bias-guard and mismatch-spread measurements |
+| model/ | the model (vref.py), its block runs (blocks.py), device fits (devices.py) and netlist reading (netlist.py), the production procedure (production.py), the mismatch propagation (mismatch.py), the noise estimate (noise.py), the datasheet plots (plots.py), and the box TC, settling, code-step, supply-step, bias-guard and mismatch-spread measurements |
 | signoff/ | locked limits copy, the four configurations, pending |
 | tests/ | pytest for the model, the production procedure and the own measurement code, cases/ with own inputs, faults/ with the planted faults |
 | doc/ | datasheet, model and production trim, design note, design review, failure notes, leakage and supply-step attempts, crossings, mismatch, plots and layout pictures |

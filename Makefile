@@ -2,13 +2,22 @@
 # Makefile  trimmed 2T reference: benches, sign-off and tests
 # ==============================================================================
 
+VENV    := build/venv
+VENV_OK := $(VENV)/installed
+
+# The venv's bin goes first on PATH, so make, the tests and every post script
+# or command bench that signoff starts as plain python3 use its packages. The
+# path is absolute because signoff runs benches in their own folders.
+BASE_PATH   := $(PATH)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 PYTHON  ?= python3
 CONFIG  := signoff/vref.toml
 CONFIGS := signoff/vref_core.toml signoff/vref_trim.toml signoff/vref.toml signoff/crossings.toml
 BENCHES := top idd line loop offset startup bias_start bias_loop leak step codestep trim model
 CORNER  ?= typ
 
-.PHONY: all test unit rules signoff nominal note layout mismatch datasheet clean
+.PHONY: all test unit rules signoff nominal note layout mismatch datasheet venv clean
 
 # ------------------------------------------------------------------------------
 # Whole reference at one corner
@@ -45,6 +54,15 @@ nominal: layout
 	signoff sim $(CONFIG) trim --corner typ --samples 0 | tee build/trim_typ.txt
 	$(PYTHON) -m model.nominal build/trim_typ.txt > benches/nominal.inc
 
+# The production trim's one model, from block runs at typ on the nominal
+# sample, committed as model/typ_model.toml. Rerun it when a cell or the PDK
+# changes.
+.PHONY: typmodel
+typmodel: layout $(VENV_OK)
+	rm -rf build/typmodel
+	signoff sim $(CONFIG) typmodel --corner typ --samples 0 --out build/typmodel
+	cp build/typmodel/spec/typmodel/typ/typ_model.toml model/typ_model.toml
+
 # Design-note sweeps of the bare 2T pair and their plots.
 note:
 	$(PYTHON) benches/pair_sweep.py build/note
@@ -54,11 +72,13 @@ layout:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vref_cells.py
 
 # Offline: 30 mismatch samples of the trim bench at three corners, then the
-# spread of the chosen code and the TC. The results are recorded in doc/.
+# spread of the chosen code and the TC and the refused samples. The results
+# are recorded in doc/. MISMATCH_JOBS samples run at once.
+MISMATCH_JOBS ?= 2
 mismatch: layout
 	mkdir -p build/mismatch
 	@set -e; for corner in slow_cold sf_hot fs_hot; do \
-	  signoff sim $(CONFIG) trim --corner $$corner --samples 30 --out build/mismatch/$$corner \
+	  signoff sim -j $(MISMATCH_JOBS) $(CONFIG) trim --corner $$corner --samples 30 --out build/mismatch/$$corner \
 	    > build/mismatch/$$corner.log; \
 	done
 	$(PYTHON) -m model.spread build/mismatch/slow_cold build/mismatch/sf_hot build/mismatch/fs_hot
@@ -66,6 +86,24 @@ mismatch: layout
 # Datasheet plots from the records of the last sign-off run, into doc.
 datasheet:
 	$(PYTHON) -m model.plots build/signoff/vref/spec doc
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+# Debian's own python3 refuses pip (PEP 668), so the packages go into a venv
+# made from whichever python3 the machine has. A changed requirements.txt
+# rebuilds it from scratch.
+venv: $(VENV_OK)
+
+$(VENV_OK): requirements.txt
+	rm -rf $(VENV)
+	PATH="$(BASE_PATH)" python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check \
+	  -r requirements.txt
+	touch $@
+
+# Every target that runs Python, or lets signoff start it
+all test unit rules signoff nominal note mismatch datasheet: $(VENV_OK)
 
 clean:
 	rm -rf build

@@ -26,8 +26,11 @@ xcore  vdd  vcore  0  vref_core
 xtrim  vdd  vcore  0  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_trim
 xbias  vdd  0  ibn_bias  vref_bias
 xbuf   vdd  0  vcore  vout  vout  ibn_buf  vref_buf
-xloads vcore  ibn_buf  vout  0  vref_loads
+xadc   vdd  0  vout  fb  fb  vadc  ibn_buf  adc_en  vref_adc
+xloads vcore  ibn_buf  vout  vadc  0  vref_loads
 cadc   vout     0  0.2p
+xen    vdd  adc_en  adc_pin  level=0
+xadcin vadc  0  vdd  adc_input
 
 lbreak        ibn_buf      ibn_bias  1e18
 cinject_bias  inject_bias  ibn_bias  1

@@ -12,11 +12,13 @@ vin    input   0    0.175
 rin    input   inp  10k
 
 * ------------------------------------------------------------------------------
-* Bias on its buffer, unity gain on the 2 pF load
+* Bias on both buffers, unity gain on the 2 pF load
 * ------------------------------------------------------------------------------
 xbias  vdd  0  ibn  vref_bias
 xbuf   vdd  0  inp  out  out  ibn  vref_buf
+xadc   vdd  0  out  fb  fb  vadc  ibn  adc_low  vref_adc
 xload  out  0  cap_cmim  w=36.5u  l=36.5u
+radc   adc_low  0  10k
 
 .control
 save v(out) @n.xbias.xout.nsg13_lv_nmos[ids]

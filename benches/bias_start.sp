@@ -21,11 +21,16 @@ rslow   supply_slow  vdd_slow   10
 * Units under test
 * ------------------------------------------------------------------------------
 xpins_fast  vdd_fast  tf3 tf2 tf1 tf0 bf3 bf2 bf1 bf0  trim_pins  code={nominal}
-xfast       vdd_fast  0  vout_fast  tf3 tf2 tf1 tf0 bf3 bf2 bf1 bf0  vref_top
+xfast  vdd_fast  0  vout_fast  vadc_fast  adc_low  tf3 tf2 tf1 tf0 bf3 bf2 bf1 bf0  vref_top
 xpins_slow  vdd_slow  ts3 ts2 ts1 ts0 bs3 bs2 bs1 bs0  trim_pins  code={nominal}
-xslow       vdd_slow  0  vout_slow  ts3 ts2 ts1 ts0 bs3 bs2 bs1 bs0  vref_top
+xslow  vdd_slow  0  vout_slow  vadc_slow  adc_low  ts3 ts2 ts1 ts0 bs3 bs2 bs1 bs0  vref_top
 cadc_fast   vout_fast  0  0.2p
+xadcin_fast  vadc_fast  0  vdd_fast  adc_input
 cadc_slow   vout_slow  0  0.2p
+xadcin_slow  vadc_slow  0  vdd_slow  adc_input
+
+* adc_en low from the ADC controller, shared by every copy
+radc_low  adc_low  0  10k
 
 .control
 save @n.xfast.xbias.xout.nsg13_lv_nmos[ids] @n.xslow.xbias.xout.nsg13_lv_nmos[ids]

@@ -3,6 +3,7 @@ codestep: settling of vout after a trim code change on a powered part
 * codestep.sp  vout settling after trim code steps while powered
 * ==============================================================================
 .include ../cells/vref_top.spice
+.include fixture.inc
 
 * ------------------------------------------------------------------------------
 * Code-stepping trim pins
@@ -65,29 +66,40 @@ vedge  edge    0    dc 0  pwl(0 0 1m 0 1.001m 1)
 * steps of design review finding R17 (0 to 15, and 7 to 8 for a small final
 * change).
 xpins_0to255   vdd  edge  t3_0to255 t2_0to255 t1_0to255 t0_0to255 b3_0to255 b2_0to255 b1_0to255 b0_0to255  code_pins  before=0 after=255
-x0to255        vdd  0  vout_0to255   t3_0to255 t2_0to255 t1_0to255 t0_0to255 b3_0to255 b2_0to255 b1_0to255 b0_0to255  vref_top
+x0to255  vdd  0  vout_0to255  vadc_0to255  adc_low  t3_0to255 t2_0to255 t1_0to255 t0_0to255 b3_0to255 b2_0to255 b1_0to255 b0_0to255  vref_top
 cadc_0to255    vout_0to255   0  0.2p
+xadcin_0to255  vadc_0to255  0  vdd  adc_input
 xpins_255to0   vdd  edge  t3_255to0 t2_255to0 t1_255to0 t0_255to0 b3_255to0 b2_255to0 b1_255to0 b0_255to0  code_pins  before=255 after=0
-x255to0        vdd  0  vout_255to0   t3_255to0 t2_255to0 t1_255to0 t0_255to0 b3_255to0 b2_255to0 b1_255to0 b0_255to0  vref_top
+x255to0  vdd  0  vout_255to0  vadc_255to0  adc_low  t3_255to0 t2_255to0 t1_255to0 t0_255to0 b3_255to0 b2_255to0 b1_255to0 b0_255to0  vref_top
 cadc_255to0    vout_255to0   0  0.2p
+xadcin_255to0  vadc_255to0  0  vdd  adc_input
 xpins_15to240  vdd  edge  t3_15to240 t2_15to240 t1_15to240 t0_15to240 b3_15to240 b2_15to240 b1_15to240 b0_15to240  code_pins  before=15 after=240
-x15to240       vdd  0  vout_15to240  t3_15to240 t2_15to240 t1_15to240 t0_15to240 b3_15to240 b2_15to240 b1_15to240 b0_15to240  vref_top
+x15to240  vdd  0  vout_15to240  vadc_15to240  adc_low  t3_15to240 t2_15to240 t1_15to240 t0_15to240 b3_15to240 b2_15to240 b1_15to240 b0_15to240  vref_top
 cadc_15to240   vout_15to240  0  0.2p
+xadcin_15to240  vadc_15to240  0  vdd  adc_input
 xpins_240to15  vdd  edge  t3_240to15 t2_240to15 t1_240to15 t0_240to15 b3_240to15 b2_240to15 b1_240to15 b0_240to15  code_pins  before=240 after=15
-x240to15       vdd  0  vout_240to15  t3_240to15 t2_240to15 t1_240to15 t0_240to15 b3_240to15 b2_240to15 b1_240to15 b0_240to15  vref_top
+x240to15  vdd  0  vout_240to15  vadc_240to15  adc_low  t3_240to15 t2_240to15 t1_240to15 t0_240to15 b3_240to15 b2_240to15 b1_240to15 b0_240to15  vref_top
 cadc_240to15   vout_240to15  0  0.2p
+xadcin_240to15  vadc_240to15  0  vdd  adc_input
 xpins_0to8     vdd  edge  t3_0to8 t2_0to8 t1_0to8 t0_0to8 b3_0to8 b2_0to8 b1_0to8 b0_0to8  code_pins  before=0 after=8
-x0to8          vdd  0  vout_0to8     t3_0to8 t2_0to8 t1_0to8 t0_0to8 b3_0to8 b2_0to8 b1_0to8 b0_0to8  vref_top
+x0to8  vdd  0  vout_0to8  vadc_0to8  adc_low  t3_0to8 t2_0to8 t1_0to8 t0_0to8 b3_0to8 b2_0to8 b1_0to8 b0_0to8  vref_top
 cadc_0to8      vout_0to8     0  0.2p
+xadcin_0to8  vadc_0to8  0  vdd  adc_input
 xpins_0to128   vdd  edge  t3_0to128 t2_0to128 t1_0to128 t0_0to128 b3_0to128 b2_0to128 b1_0to128 b0_0to128  code_pins  before=0 after=128
-x0to128        vdd  0  vout_0to128   t3_0to128 t2_0to128 t1_0to128 t0_0to128 b3_0to128 b2_0to128 b1_0to128 b0_0to128  vref_top
+x0to128  vdd  0  vout_0to128  vadc_0to128  adc_low  t3_0to128 t2_0to128 t1_0to128 t0_0to128 b3_0to128 b2_0to128 b1_0to128 b0_0to128  vref_top
 cadc_0to128    vout_0to128   0  0.2p
+xadcin_0to128  vadc_0to128  0  vdd  adc_input
 xpins_0to15    vdd  edge  t3_0to15 t2_0to15 t1_0to15 t0_0to15 b3_0to15 b2_0to15 b1_0to15 b0_0to15  code_pins  before=0 after=15
-x0to15         vdd  0  vout_0to15    t3_0to15 t2_0to15 t1_0to15 t0_0to15 b3_0to15 b2_0to15 b1_0to15 b0_0to15  vref_top
+x0to15  vdd  0  vout_0to15  vadc_0to15  adc_low  t3_0to15 t2_0to15 t1_0to15 t0_0to15 b3_0to15 b2_0to15 b1_0to15 b0_0to15  vref_top
 cadc_0to15     vout_0to15    0  0.2p
+xadcin_0to15  vadc_0to15  0  vdd  adc_input
 xpins_7to8     vdd  edge  t3_7to8 t2_7to8 t1_7to8 t0_7to8 b3_7to8 b2_7to8 b1_7to8 b0_7to8  code_pins  before=7 after=8
-x7to8          vdd  0  vout_7to8     t3_7to8 t2_7to8 t1_7to8 t0_7to8 b3_7to8 b2_7to8 b1_7to8 b0_7to8  vref_top
+x7to8  vdd  0  vout_7to8  vadc_7to8  adc_low  t3_7to8 t2_7to8 t1_7to8 t0_7to8 b3_7to8 b2_7to8 b1_7to8 b0_7to8  vref_top
 cadc_7to8      vout_7to8     0  0.2p
+xadcin_7to8  vadc_7to8  0  vdd  adc_input
+
+* adc_en low from the ADC controller, shared by every copy
+radc_low  adc_low  0  10k
 
 .control
 save v(vout_0to255) v(vout_255to0) v(vout_15to240) v(vout_240to15) v(vout_0to8) v(vout_0to128) v(vout_0to15) v(vout_7to8)

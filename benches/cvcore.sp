@@ -20,7 +20,9 @@ xcore_low  vdd  vc_low  0  vref_core
 xtrim_low  vdd  vc_low  0  tl3 tl2 tl1 tl0 bl3 bl2 bl1 bl0  vref_trim
 xbias_low  vdd  0  ibn_low  vref_bias
 xbuf_low   vdd  0  vc_low  vout_low  vout_low  ibn_low  vref_buf
-xloads_low  vc_low  ibn_low  vout_low  0  vref_loads
+xadc_low   vdd  0  vout_low  fb_low  fb_low  vadc_low  ibn_low  adc_low  vref_adc
+xloads_low  vc_low  ibn_low  vout_low  vadc_low  0  vref_loads
+xadcin_low  vadc_low  0  vdd  adc_input
 iac_low    0  vc_low  dc 0  ac 1
 
 xpins_nom  vdd  tn3 tn2 tn1 tn0 bn3 bn2 bn1 bn0  trim_pins  code={nominal}
@@ -28,7 +30,9 @@ xcore_nom  vdd  vc_nom  0  vref_core
 xtrim_nom  vdd  vc_nom  0  tn3 tn2 tn1 tn0 bn3 bn2 bn1 bn0  vref_trim
 xbias_nom  vdd  0  ibn_nom  vref_bias
 xbuf_nom   vdd  0  vc_nom  vout_nom  vout_nom  ibn_nom  vref_buf
-xloads_nom  vc_nom  ibn_nom  vout_nom  0  vref_loads
+xadc_nom   vdd  0  vout_nom  fb_nom  fb_nom  vadc_nom  ibn_nom  adc_low  vref_adc
+xloads_nom  vc_nom  ibn_nom  vout_nom  vadc_nom  0  vref_loads
+xadcin_nom  vadc_nom  0  vdd  adc_input
 iac_nom    0  vc_nom  dc 0  ac 1
 
 xpins_high  vdd  th3 th2 th1 th0 bh3 bh2 bh1 bh0  trim_pins  code=255
@@ -36,8 +40,13 @@ xcore_high  vdd  vc_high  0  vref_core
 xtrim_high  vdd  vc_high  0  th3 th2 th1 th0 bh3 bh2 bh1 bh0  vref_trim
 xbias_high  vdd  0  ibn_high  vref_bias
 xbuf_high   vdd  0  vc_high  vout_high  vout_high  ibn_high  vref_buf
-xloads_high  vc_high  ibn_high  vout_high  0  vref_loads
+xadc_high   vdd  0  vout_high  fb_high  fb_high  vadc_high  ibn_high  adc_low  vref_adc
+xloads_high  vc_high  ibn_high  vout_high  vadc_high  0  vref_loads
+xadcin_high  vadc_high  0  vdd  adc_input
 iac_high    0  vc_high  dc 0  ac 1
+
+* adc_en low from the ADC controller, shared by every copy
+radc_low  adc_low  0  10k
 
 .control
 save v(vc_low) v(vc_nom) v(vc_high)

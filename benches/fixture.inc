@@ -26,3 +26,22 @@ rbmod2  drive2  bmod2  10k
 rbmod1  drive1  bmod1  10k
 rbmod0  drive0  bmod0  10k
 .ends trim_pins
+
+* ------------------------------------------------------------------------------
+* ADC enable pin and ADC sampling input
+* ------------------------------------------------------------------------------
+* adc_en comes from the ADC controller as a CMOS level through 10 kOhm. level
+* is 1 for high.
+.subckt adc_pin vdd adc_en level=0
+eadc_en  drive  0  vdd  0  {level}
+radc_en  drive  adc_en  10k
+.ends adc_pin
+
+* The ADC's sampling input: thick-oxide track and reset switches and a 0.2 pF
+* cap_cmim. track high joins the capacitor to vin, reset high empties it. A
+* static bench holds track low and reset high, the state between conversions.
+.subckt adc_input vin track reset
+xtrack   vin     track  sample  0  sg13_hv_nmos  w=1u  l=0.45u  ng=1
+xreset   sample  reset  0       0  sg13_hv_nmos  w=1u  l=0.45u  ng=1
+xsample  sample  0      cap_cmim  w=11.5u  l=11.5u
+.ends adc_input

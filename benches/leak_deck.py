@@ -229,8 +229,10 @@ def deck(cells, includes):
     for copy, code in COPIES:
         pins = " ".join(f"{copy}_{side}{bit}" for side in "tb" for bit in (3, 2, 1, 0))
         text.append(f"xpins_{copy}  vdd  {pins}  trim_pins  code={code}\n")
-        text.append(f"x{copy}  vdd  0  vout_{copy}  {pins}  vref_top\n")
+        text.append(f"x{copy}  vdd  0  vout_{copy}  vadc_{copy}  adc_low  {pins}  vref_top\n")
         text.append(f"cadc_{copy}  vout_{copy}  0  0.2p\n")
+        text.append(f"xadcin_{copy}  vadc_{copy}  0  vdd  adc_input\n")
+    text.append("radc_low  adc_low  0  10k\n")
     text.append(METHOD)
     text.append(".control\nop\n")
     for copy, _ in COPIES:
@@ -255,7 +257,7 @@ def deck(cells, includes):
 
 def schematic_includes():
     return [CELLS / "vref_top.spice", CELLS / "vref_core.spice", CELLS / "vref_trim.spice",
-            CELLS / "vref_bias.spice", CELLS / "vref_buf.spice",
+            CELLS / "vref_bias.spice", CELLS / "vref_buf.spice", CELLS / "vref_adc.spice",
             ROOT / "benches" / "fixture.inc", ROOT / "benches" / "nominal.inc"]
 
 

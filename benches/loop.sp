@@ -22,8 +22,11 @@ xcore  vdd  vcore  0  vref_core
 xtrim  vdd  vcore  0  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_trim
 xbias  vdd  0  ibn  vref_bias
 xbuf   vdd  0  vcore  inn  vout  ibn  vref_buf
-xloads vcore  ibn  vout  0  vref_loads
+xadc   vdd  0  vout  fb  fb  vadc  ibn  adc_en  vref_adc
+xloads vcore  ibn  vout  vadc  0  vref_loads
 cadc   vout  0  0.2p
+xen    vdd  adc_en  adc_pin  level=0
+xadcin vadc  0  vdd  adc_input
 
 lbreak  vout   inn  1e18
 cinject inject inn  1

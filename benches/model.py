@@ -3,9 +3,10 @@
 # model.py  model from block runs, against the transistors
 # ==============================================================================
 """Run as a sign-off command bench at one corner and 1.2 V: the block runs
-feed the model, the production procedure trims the whole reference on
-transistors with the model's help, and the model's trimmed curve, mismatch
-sigma and noise are printed beside the transistors' curve."""
+feed this corner's model, the production procedure trims the whole reference
+on transistors with the committed typ model's help, exactly as the trim bench
+does, and this corner's model curve at that code, its mismatch sigma and its
+noise are printed beside the transistors' curve."""
 
 import os
 import pathlib
@@ -15,13 +16,13 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from benches.trim import TESTER_SEED, read_at, write_deck
+from benches.trim import (TEST_ADC_EN, TrimSession, check_operating_points, print_choice, production_curves,
+                          production_trim, read_at, readout_load, set_readout, write_deck)
 from model.blocks import mismatch_runs
 from model.mismatch import trimmed_sigma, unit_spreads
 from model.noise import buffer_noise, core_noise, integrate_rms, known_answer, output_density
 from model.post import check_bias
-from model.production import ACCURACY, NOMINAL_TEMP, reader_with_error, summary, trim
-from model.spice import Session
+from model.production import NOMINAL_TEMP
 from model.trim import box_tc_ppm
 from model.vref import SWEEP_TEMPS, Model
 
@@ -45,23 +46,37 @@ def main():
     if not netlist.is_file():
         raise OSError(f"no netlist {netlist}")
 
-    # block runs and model
+    # block runs and this corner's model
     model = Model.characterise(folder, header, netlist)
     check_bias([model.lowest_ib * 1e9], corner)
     curves = model.curves(supply=supply)
+    typ_curves = production_curves(supply)
 
-    # production procedure and sweep on transistors
+    # production procedure on transistors, as in the trim bench, then vout unloaded
     deck = write_deck(folder / "model_chip.sp", header, netlist)
-    session = Session(deck, folder)
+    load = readout_load()
+    session = TrimSession(deck, folder)
+    exact = {}
     try:
-        read = reader_with_error(lambda code, temp: read_at(session, temp, [code], supply)[0][0], ACCURACY,
-                                 [TESTER_SEED, seed])
-        choice = trim(read, curves, SWEEP_TEMPS)
+        set_readout(session, supply, TEST_ADC_EN, load)
+
+        def read(code, temp):
+            if (code, temp) not in exact:
+                exact[code, temp] = read_at(session, temp, [code], supply, node="vadc")[0][0]
+            return exact[code, temp]
+        choice = production_trim(read, typ_curves, seed)
+
+        # a refused part is compared at the code found, or else at this model's flattest
         code = choice["code"]
+        if code is None:
+            code = choice["found"] if choice["found"] is not None else int(np.argmin(
+                [box_tc_ppm(list(SWEEP_TEMPS), list(curve)) for curve in curves]))
+        set_readout(session, supply, False)
         sweep = {temp: read_at(session, temp, [code], supply, with_bias=True)[0]
                  for temp in SWEEP_TEMPS + (corner_temp,)}
     finally:
         session.close()
+    check_operating_points(session)
     check_bias([sweep[corner_temp][1] * 1e9], corner)
     transistors = np.array([sweep[temp][0] for temp in SWEEP_TEMPS])
     predicted = curves[code]
@@ -74,7 +89,7 @@ def main():
         raise RuntimeError(f"a mismatch follower is {np.max(np.abs(offsets)) * 1e3:.1f} mV off, "
                            f"so it sits at a false operating point")
     spreads = unit_spreads(currents)
-    core_sigma = trimmed_sigma(model, spreads, curves)
+    core_sigma, refused_draws = trimmed_sigma(model, spreads, typ_curves)
     follower_sigma = float(np.std(offsets, ddof=1))
 
     # noise
@@ -88,6 +103,10 @@ def main():
     check = known_answer(folder, header, f"{bottom_model} {bottom_parameters}", current=unit_current)
 
     # records
+    with open(folder / "model_readings.csv", "w") as table:
+        table.write("code,temp_c,read_v\n")
+        for (read_code, temp), value in sorted(exact.items()):
+            table.write(f"{read_code},{temp:g},{value:.9e}\n")
     with open(folder / "model_curve.csv", "w") as table:
         table.write("temp_c,model_v,transistor_v\n")
         for temp, model_v, chip_v in zip(SWEEP_TEMPS, predicted, transistors):
@@ -117,8 +136,9 @@ def main():
     for side in ("top", "bottom"):
         print(f"{side}_factor_sigma_pct = {np.sqrt(spreads[side][0, 0]) * 100:.4g}")
         print(f"{side}_threshold_sigma_mv = {np.sqrt(spreads[side][1, 1]) * 1e3:.4g}")
-    for name, value in summary(choice).items():
-        print(f"{name} = {value}")
+    print(f"model_refused_draws = {refused_draws}")
+    print_choice(choice)
+    print(f"agree_code = {code}")
     print(f"model_tc_ppm_per_c = {box_tc_ppm(list(SWEEP_TEMPS), list(predicted)):.6g}")
     print(f"transistor_tc_ppm_per_c = {box_tc_ppm(list(SWEEP_TEMPS), list(transistors)):.6g}")
     print(f"vout_mv = {transistors[SWEEP_TEMPS.index(NOMINAL_TEMP)] * 1e3:.6f}")
@@ -127,7 +147,7 @@ def main():
     for name in ("m_top", "n_bottom"):
         print(f"{name} = {float(model.parameter(name, NOMINAL_TEMP)):.6g}")
     print(f"ib_na = {sweep[corner_temp][1] * 1e9:.6g}")
-    print(f"fallback_ops = {session.fallbacks}")
+    print(f"fallback_ops = {session.retried}")
 
 
 if __name__ == "__main__":

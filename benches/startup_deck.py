@@ -39,8 +39,10 @@ def deck(ramps=RAMPS, codes=CODES):
             name = f"{label}_{ramp}"
             pins = " ".join(f"{label[0]}{ramp[0]}{side}{bit}" for side in "tb" for bit in (3, 2, 1, 0))
             out.append(f"xpins_{name:<13} vdd_{ramp:<5} {pins}  trim_pins  code={code}")
-            out.append(f"x{name:<18} vdd_{ramp:<5} 0  vout_{name:<13} {pins}  vref_top")
+            out.append(f"x{name:<18} vdd_{ramp:<5} 0  vout_{name:<13} vadc_{name:<13} adc_low  {pins}  vref_top")
             out.append(f"cadc_{name:<14} vout_{name:<13} 0  0.2p")
+            out.append(f"xadcin_{name:<12} vadc_{name:<13} 0  vdd_{ramp:<5} adc_input")
+    out.append("\n* adc_en low from the ADC controller, shared by every copy\nradc_low  adc_low  0  10k")
     copies = [f"{label}_{ramp}" for ramp, _ in ramps for label, _ in codes]
     out.append("\n.control\nsave" + "".join(f" v(vout_{name})" for name in copies))
     for name in copies:

@@ -22,17 +22,24 @@ rsup   supply  vdd  10
 * nominal, and every switch on (255). The coupling through the buffer pair is
 * a fixed voltage, so it is largest in percent where V_R is lowest.
 xpins_low      vdd  tl3 tl2 tl1 tl0 bl3 bl2 bl1 bl0  trim_pins  code=0
-xlow           vdd  0  vout_low      tl3 tl2 tl1 tl0 bl3 bl2 bl1 bl0  vref_top
+xlow  vdd  0  vout_low  vadc_low  adc_low  tl3 tl2 tl1 tl0 bl3 bl2 bl1 bl0  vref_top
 xpins_lowvr    vdd  tv3 tv2 tv1 tv0 bv3 bv2 bv1 bv0  trim_pins  code=31
-xlowvr         vdd  0  vout_lowvr    tv3 tv2 tv1 tv0 bv3 bv2 bv1 bv0  vref_top
+xlowvr  vdd  0  vout_lowvr  vadc_lowvr  adc_low  tv3 tv2 tv1 tv0 bv3 bv2 bv1 bv0  vref_top
 xpins_nominal  vdd  tn3 tn2 tn1 tn0 bn3 bn2 bn1 bn0  trim_pins  code={nominal}
-xnominal       vdd  0  vout_nominal  tn3 tn2 tn1 tn0 bn3 bn2 bn1 bn0  vref_top
+xnominal  vdd  0  vout_nominal  vadc_nominal  adc_low  tn3 tn2 tn1 tn0 bn3 bn2 bn1 bn0  vref_top
 xpins_high     vdd  th3 th2 th1 th0 bh3 bh2 bh1 bh0  trim_pins  code=255
-xhigh          vdd  0  vout_high     th3 th2 th1 th0 bh3 bh2 bh1 bh0  vref_top
+xhigh  vdd  0  vout_high  vadc_high  adc_low  th3 th2 th1 th0 bh3 bh2 bh1 bh0  vref_top
 cadc_low       vout_low      0  0.2p
+xadcin_low  vadc_low  0  vdd  adc_input
 cadc_lowvr     vout_lowvr    0  0.2p
+xadcin_lowvr  vadc_lowvr  0  vdd  adc_input
 cadc_nominal   vout_nominal  0  0.2p
+xadcin_nominal  vadc_nominal  0  vdd  adc_input
 cadc_high      vout_high     0  0.2p
+xadcin_high  vadc_high  0  vdd  adc_input
+
+* adc_en low from the ADC controller, shared by every copy
+radc_low  adc_low  0  10k
 
 .control
 save v(vout_low) v(vout_lowvr) v(vout_nominal) v(vout_high)

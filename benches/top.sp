@@ -12,10 +12,12 @@ top: whole reference at the nominal code, idle transient
 vsup   supply  0    {vdd}
 rsup   supply  vdd  10
 xpins  vdd  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  trim_pins  code={nominal}
-xdut   vdd  0  vout  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_top
+xen    vdd  adc_en  adc_pin  level=0
+xdut   vdd  0  vout  vadc  adc_en  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_top
 
-* ADC sampling input as the next stage
+* Sensor front-end input on vout, the idle ADC input on vadc
 cadc   vout  0  0.2p
+xadcin vadc  0  vdd  adc_input
 
 .control
 save v(vout) v(xdut.vcore) v(xdut.xbuf.mir) i(vsup) @n.xdut.xbias.xout.nsg13_lv_nmos[ids]

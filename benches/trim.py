@@ -2,10 +2,15 @@
 # ==============================================================================
 # trim.py  production trim search and trimmed temperature sweep
 # ==============================================================================
-"""Run as a sign-off command bench: all 256 codes are read at vout at two test
-temperatures, the production procedure picks its code from a few of them with
-the model's help, the all-codes search picks the code whose two readings differ
-least, and the output is swept over 0 to 70 C at both codes."""
+"""Run as a sign-off command bench: all 256 codes are read at two test
+temperatures at vadc while the tester draws its readout current from it, the
+production procedure picks its code from a few of them with the committed typ
+model's help, the all-codes search picks the code whose two readings differ
+least, and vout is swept over 0 to 70 C at both codes, unloaded and with
+adc_en low.
+
+TRIM_TESTER_LOAD (A) in the environment replaces the 100 pA readout current,
+to find the current that the readout path allows."""
 
 import os
 import pathlib
@@ -15,15 +20,23 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from model.post import check_bias
 from model.spice import SpiceError, Session
-from model.production import ACCURACY, NOMINAL_TEMP, TEST_TEMPS, reader_with_error, summary, trim
-from model.trim import CODES, PINS, box_tc_ppm, pick_code, pin_levels
+from model.production import ACCURACY, NOMINAL_TEMP, TEST_TEMPS, load_slope, reader_with_error, summary, trim
+from model.trim import CODES, PINS, box_tc_ppm, pick_code, pin_levels, split_code
 from model.vref import SWEEP_TEMPS, Model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+TOP = ROOT / "cells" / "vref_top.spice"
+TYP_MODEL = ROOT / "model" / "typ_model.toml"
 IB_PROBE = "@n.xdut.xbias.xout.nsg13_lv_nmos[ids]"
 TESTER_SEED = 7             # tester noise, combined with the sample's seed
+TESTER_LOAD = 100e-12       # A drawn from vadc by the tester during the test readings
 
-DECK = """trim: whole reference with its trim pins on DC sources
+# The test readings hold adc_en low, where vref_adc keeps vadc inside its loop.
+# With adc_en high its open-loop output followers turn 100 pA into a false
+# slope of up to 22 uV/K, seven trim steps.
+TEST_ADC_EN = False
+
+DECK = """trim: whole reference with its trim pins and adc_en on DC sources
 .include "{header}"
 .include "{netlist}"
 .include "{top}"
@@ -31,18 +44,64 @@ DECK = """trim: whole reference with its trim pins on DC sources
 vsup   supply  0    {{vdd}}
 rsup   supply  vdd  10
 {pins}
-xdut   vdd  0  vout  {pin_nodes}  vref_top
+iload  vadc  0  dc 0
+xdut   vdd  0  vout  vadc  adc_en  {pin_nodes}  vref_top
 .end
 """
+DEFAULT_LIMITS = "option itl1=100 itl2=50"
+RAISED_LIMITS = "option itl1=500 itl2=500"
+
+
+# ------------------------------------------------------------------------------
+# Deck and readings
+# ------------------------------------------------------------------------------
+
+class TrimSession(Session):
+    """An ngspice session that solves an operating point again when it fell back to a transient one.
+
+    A transient operating point can leave the bias or vref_adc in a false
+    state, so such a point is solved again with raised Newton iteration
+    limits, and one that falls back again counts as unresolved. Raising the
+    limits for every point instead doubles the bench's time.
+    """
+
+    def __init__(self, deck, folder):
+        super().__init__(deck, folder)
+        self.retried = 0
+        self.unresolved = 0
+
+    def solve(self, commands):
+        """Values printed by commands that end in op and one print line."""
+        before = self.fallbacks
+        values = self.run(commands)
+        if self.fallbacks > before:
+            self.retried += 1
+            before = self.fallbacks
+            values = self.run([RAISED_LIMITS, *commands[-2:], DEFAULT_LIMITS])
+            if self.fallbacks > before:
+                self.unresolved += 1
+        return values
+
 
 def write_deck(path, header, netlist):
-    """The whole reference with every trim pin on its own DC source through 10 k."""
+    """The whole reference with every trim pin and adc_en on its own DC source through 10 k."""
     if not pathlib.Path(netlist).is_file():
         raise OSError(f"no netlist {netlist}")
-    pins = "\n".join(f"v{pin}  {pin}_drive  0  dc 0\nr{pin}  {pin}_drive  {pin}  10k" for pin in PINS)
-    path.write_text(DECK.format(header=header, netlist=netlist, top=ROOT / "cells" / "vref_top.spice",
-                                pins=pins, pin_nodes=" ".join(PINS)))
+    pins = "\n".join(f"v{pin}  {pin}_drive  0  dc 0\nr{pin}  {pin}_drive  {pin}  10k" for pin in PINS + ["adc_en"])
+    path.write_text(DECK.format(header=header, netlist=netlist, top=TOP, pins=pins, pin_nodes=" ".join(PINS)))
     return path
+
+
+def set_readout(session, supply, enabled, load=0.0):
+    """adc_en high or low, and the tester's current from vadc."""
+    session.run([f"alter vadc_en dc={supply if enabled else 0:g}", f"alter iload dc={load:g}"])
+
+
+def readout_load():
+    value = float(os.environ.get("TRIM_TESTER_LOAD", TESTER_LOAD))
+    if not 0 <= value < 1e-6:
+        raise ValueError(f"tester load {value!r} A is not a current from 0 to 1 uA")
+    return value
 
 
 def set_code(code, current, supply):
@@ -52,25 +111,53 @@ def set_code(code, current, supply):
     return [f"alter v{pin} dc={levels[pin] * supply:g}" for pin in PINS if old.get(pin) != levels[pin]]
 
 
-def read_at(session, temp, codes, supply, with_bias=False):
-    """vout (and I_B) at each code, at one temperature."""
-    commands, current = [f"option temp={temp:g}"], None
+def read_at(session, temp, codes, supply, with_bias=False, node="vout"):
+    """v(node) (and I_B) at each code, at one temperature, one operating point each."""
+    session.run([f"option temp={temp:g}"])
+    rows, current, width = [], None, 2 if with_bias else 1
     for code in codes:
-        commands += set_code(code, current, supply) + ["op", "print v(vout)" + (f" {IB_PROBE}" if with_bias else "")]
+        values = session.solve(set_code(code, current, supply)
+                               + ["op", f"print v({node})" + (f" {IB_PROBE}" if with_bias else "")])
+        if len(values) != width:
+            raise SpiceError(f"{len(values)} values at {temp:g} C for code {code}, not {width}")
+        rows.append(values)
         current = code
-    values = session.run(commands)
-    width = 2 if with_bias else 1
-    if len(values) != width * len(codes):
-        raise SpiceError(f"{len(values)} readings at {temp:g} C for {len(codes)} codes")
-    return [values[index * width:(index + 1) * width] for index in range(len(codes))]
+    return rows
+
+
+def production_curves(supply):
+    """Curves of the committed typ model, which the procedure uses at every corner and seed."""
+    model = Model.from_file(TYP_MODEL)
+    if model.record.get("corner") != "typ" or model.record.get("seed") != 0:
+        raise ValueError(f"{TYP_MODEL} was not characterised at typ with no mismatch sample")
+    return model.curves(supply=supply)
+
+
+def production_trim(read, curves, seed):
+    """The production procedure on readings with the tester's error of this sample."""
+    return trim(reader_with_error(read, ACCURACY, [TESTER_SEED, seed]), curves, SWEEP_TEMPS)
+
+
+def check_operating_points(session):
+    """Fails when an operating point fell back to a transient one twice, so its state may be false."""
+    if session.unresolved:
+        raise SpiceError(f"{session.unresolved} operating points fell back to a transient one with raised "
+                         f"iteration limits too, so a reading may come from a false state (see {session.log.name})")
+
+
+def print_choice(choice):
+    for name, value in summary(choice).items():
+        print(f"{name} = {value}")
+    if choice["refused"]:
+        print(f"part refused: {choice['reason']}", file=sys.stderr)
 
 
 # ------------------------------------------------------------------------------
 # Production procedure, all-codes search and sweeps
 # ------------------------------------------------------------------------------
 # Every code is read at both test temperatures with the tester's error added
-# (seeded). The procedure asks for its few codes from those readings, and the
-# all-codes search uses all of them.
+# (seeded by sample, code and temperature). The procedure asks for its few
+# codes from those readings, and the all-codes search uses all of them.
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -81,51 +168,83 @@ def main():
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     deck = write_deck(folder / "trim.sp", header, netlist)
+    curves = production_curves(supply)
+    load = readout_load()
 
-    # model of this corner and sample
-    model = Model.characterise(folder, header, netlist)
-    curves = model.curves(supply=supply)
-
-    session = Session(deck, folder)
+    session = TrimSession(deck, folder)
     try:
         codes = list(range(CODES))
-        exact = {temp: {code: row[0] for code, row in zip(codes, read_at(session, temp, codes, supply))}
+        set_readout(session, supply, TEST_ADC_EN, load)
+        exact = {temp: {code: row[0] for code, row in zip(codes, read_at(session, temp, codes, supply, node="vadc"))}
                  for temp in TEST_TEMPS}
         noisy = reader_with_error(lambda code, temp: exact[temp][code], ACCURACY, [TESTER_SEED, seed])
         readings = {temp: {code: noisy(code, temp) for code in codes} for temp in TEST_TEMPS}
-        choice = trim(lambda code, temp: readings[temp][code], curves, SWEEP_TEMPS)
+        choice = production_trim(lambda code, temp: exact[temp][code], curves, seed)
         code = choice["code"]
         search = pick_code(readings[TEST_TEMPS[0]], readings[TEST_TEMPS[1]], *TEST_TEMPS)
+
+        # unloaded sweeps at vout, adc_en low
+        set_readout(session, supply, False)
+        swept = [chosen for chosen in (code, search) if chosen is not None]
         sweeps = {chosen: {temp: read_at(session, temp, [chosen], supply, with_bias=True)[0]
-                           for temp in SWEEP_TEMPS + (corner_temp,)} for chosen in {code, search}}
+                           for temp in SWEEP_TEMPS + (corner_temp,)} for chosen in set(swept)}
+
+        # the same code at vadc, swept as the ADC sees it, then read in both modes with and without the load
+        if code is not None:
+            set_readout(session, supply, True)
+            at_adc = {temp: read_at(session, temp, [code], supply, node="vadc")[0][0] for temp in SWEEP_TEMPS}
+            at_test = {}
+            for enabled in (False, True):
+                for current in (0.0, load):
+                    set_readout(session, supply, enabled, current)
+                    at_test[enabled, current] = {temp: read_at(session, temp, [code], supply, node="vadc")[0][0]
+                                                 for temp in TEST_TEMPS}
     finally:
         session.close()
+    check_operating_points(session)
 
     with open(folder / "trim_readings.csv", "w") as table:
-        table.write(f"code,vout_{TEST_TEMPS[0]:g}c_v,vout_{TEST_TEMPS[1]:g}c_v,"
+        table.write(f"code,vadc_{TEST_TEMPS[0]:g}c_v,vadc_{TEST_TEMPS[1]:g}c_v,"
                     f"read_{TEST_TEMPS[0]:g}c_v,read_{TEST_TEMPS[1]:g}c_v,read_by_procedure\n")
         for index in range(CODES):
             table.write(f"{index},{exact[TEST_TEMPS[0]][index]:.9e},{exact[TEST_TEMPS[1]][index]:.9e},"
                         f"{readings[TEST_TEMPS[0]][index]:.9e},{readings[TEST_TEMPS[1]][index]:.9e},"
                         f"{int(index in choice['read'])}\n")
     for chosen, name in ((code, "trim_sweep.csv"), (search, "trim_search_sweep.csv")):
+        if chosen is None:
+            continue
         with open(folder / name, "w") as table:
             table.write("temp_c,vout_v,ib_a\n")
             for temp in SWEEP_TEMPS:
                 table.write(f"{temp:g},{sweeps[chosen][temp][0]:.9e},{sweeps[chosen][temp][1]:.9e}\n")
 
-    tc, tc_search = (box_tc_ppm(SWEEP_TEMPS, [sweeps[chosen][temp][0] for temp in SWEEP_TEMPS], NOMINAL_TEMP)
-                     for chosen in (code, search))
-    ib_na = sweeps[code][corner_temp][1] * 1e9
-    check_bias([ib_na, model.lowest_ib * 1e9], corner)
-    for name, value in summary(choice).items():
-        print(f"{name} = {value}")
-    print(f"tc_ppm_per_c = {tc:.6g}")
-    print(f"vref_mv = {sweeps[code][NOMINAL_TEMP][0] * 1000:.6f}")
+    tcs = {chosen: box_tc_ppm(SWEEP_TEMPS, [sweeps[chosen][temp][0] for temp in SWEEP_TEMPS], NOMINAL_TEMP)
+           for chosen in sweeps}
+    ib_na = sweeps[swept[0]][corner_temp][1] * 1e9
+    check_bias([ib_na], corner)
+
+    # A refused part prints no code, TC or vout, so the rows that read them fail.
+    print_choice(choice)
+    if choice["refused"] and choice["found"] is not None:
+        print(f"refused_code = {choice['found']}")
+    if code is not None:
+        print(f"tc_ppm_per_c = {tcs[code]:.6g}")
+        print(f"vref_mv = {sweeps[code][NOMINAL_TEMP][0] * 1000:.6f}")
     print(f"search_code = {search}")
-    print(f"tc_search_ppm_per_c = {tc_search:.6g}")
+    print(f"search_tcode = {split_code(search)[0]}")
+    print(f"search_bcode = {split_code(search)[1]}")
+    print(f"tc_search_ppm_per_c = {tcs[search]:.6g}")
+    print(f"tester_load_pa = {load * 1e12:.6g}")
+    if code is not None:
+        print(f"tc_vadc_ppm_per_c = {box_tc_ppm(SWEEP_TEMPS, [at_adc[temp] for temp in SWEEP_TEMPS], NOMINAL_TEMP):.6g}")
+        print(f"vadc_minus_vout_mv = {(at_adc[NOMINAL_TEMP] - sweeps[code][NOMINAL_TEMP][0]) * 1e3:.6g}")
+        for enabled, suffix in ((TEST_ADC_EN, ""), (not TEST_ADC_EN, f"_adc_en_{int(not TEST_ADC_EN)}")):
+            unloaded, loaded = at_test[enabled, 0.0], at_test[enabled, load]
+            for temp in TEST_TEMPS:
+                print(f"load_drop_{temp:g}c{suffix}_uv = {(unloaded[temp] - loaded[temp]) * 1e6:.6g}")
+            print(f"load_slope{suffix}_uv_per_k = {load_slope(unloaded, loaded) * 1e6:.6g}")
     print(f"ib_na = {ib_na:.6g}")
-    print(f"fallback_ops = {session.fallbacks}")
+    print(f"fallback_ops = {session.retried}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 * ==============================================================================
-* vref_top.spice  trimmed 2T reference with bias and output buffer
+* vref_top.spice  trimmed 2T reference with bias and output buffers
 * ==============================================================================
-.subckt vref_top vdd vss vout tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0
+.subckt vref_top vdd vss vout vadc adc_en tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0
 
 * ------------------------------------------------------------------------------
 * Core and trim array
@@ -10,15 +10,18 @@ xcore  vdd  vcore  vss  vref_core
 xtrim  vdd  vcore  vss  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_trim
 
 * ------------------------------------------------------------------------------
-* Bias and buffer
+* Bias and buffers
 * ------------------------------------------------------------------------------
+* vout serves the sensor front end. The ADC follower copies vout onto vadc, so
+* the sampling input never loads vout or vcore.
 xbias  vdd  vss  ibn  vref_bias
 xbuf   vdd  vss  vcore  vout  vout  ibn  vref_buf
+xadc   vdd  vss  vout  fb  fb  vadc  ibn  adc_en  vref_adc
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-xloads  vcore  ibn  vout  vss  vref_loads
+xloads  vcore  ibn  vout  vadc  vss  vref_loads
 
 .ends vref_top
 
@@ -27,7 +30,7 @@ xloads  vcore  ibn  vout  vss  vref_loads
 * ==============================================================================
 * Benches that open a loop place the blocks of vref_top themselves and take
 * their loads from here, so every bench sees the same estimates.
-.subckt vref_loads vcore ibn vout vss
+.subckt vref_loads vcore ibn vout vadc vss
 
 * 36.5 um square of MIM gives the 2 pF load at 1.5 fF/um2
 xload  vout  vss  cap_cmim  w=36.5u  l=36.5u
@@ -40,5 +43,7 @@ xwwell  vcore  vss  cparasitic  c=122f  $ 27 bottom-unit wells
 xwcore  vcore  vss  cparasitic  c=10f   $ core to trim array and buffer input
 xwibn   ibn    vss  cparasitic  c=5f    $ bias to buffer tail mirror
 xwout   vout   vss  cparasitic  c=10f   $ buffer to load and pin
+xwvout  vout   vss  cparasitic  c=5f    $ ADC follower input
+xwvadc  vadc   vss  cparasitic  c=10f   $ ADC follower to pin
 
 .ends vref_loads

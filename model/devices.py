@@ -5,6 +5,7 @@
 import math
 
 import numpy as np
+from scipy import stats
 
 K_OVER_Q = 8.617333e-5
 KELVIN = 273.15
@@ -76,7 +77,8 @@ def exponential_fit(voltage, current, squares, temp, window, i_ref=1e-9):
     if np.any(current[inside] <= 0):
         raise ValueError(f"a current within {low:g} to {high:g} V is not positive")
     log_density = np.log(current[inside] / squares)
-    slope, intercept = np.polyfit(voltage[inside], log_density, 1)
+    fit = stats.linregress(voltage[inside], log_density)
+    slope, intercept = float(fit.slope), float(fit.intercept)
     if slope == 0:
         raise ValueError("the current does not change with voltage")
     residual = float(np.max(np.abs(np.polyval((slope, intercept), voltage[inside]) - log_density)))

@@ -52,17 +52,18 @@ def unit_masks():
 
 
 def trimmed_sigma(model, spreads, curves):
-    """Sigma (V) at 27 C of the trimmed output over DRAWS draws of the array's units.
+    """Sigma (V) at 27 C of the trimmed output over DRAWS draws of the array's units, and the refused draws.
 
-    curves are the model's own curves, from which the procedure takes its
-    candidates, and every draw is read with the tester's error.
+    curves are the production model's curves, from which the procedure takes
+    its candidates, and every draw is read with the tester's error. A refused
+    draw is counted and left out of the sigma.
     """
     generator = np.random.default_rng(SEED)
     masks, count = unit_masks()
     temps = np.array(SWEEP_TEMPS, dtype=float)
     inverse = 1 / thermal_voltage(temps)
     codes = candidates(curves, SWEEP_TEMPS, model_slopes(curves, SWEEP_TEMPS), sum(TEST_TEMPS) / 2)
-    results = []
+    results, refused = [], 0
     for _ in range(DRAWS):
         weights = {}
         for side in ("top", "bottom"):
@@ -73,5 +74,10 @@ def trimmed_sigma(model, spreads, curves):
         at = {temp: sample[:, SWEEP_TEMPS.index(temp)] for temp in TEST_TEMPS}
         read = lambda code, temp: float(at[temp][code]) + float(generator.normal(0.0, ACCURACY))
         choice = trim(read, curves, SWEEP_TEMPS, codes=codes)
-        results.append(sample[choice["code"], SWEEP_TEMPS.index(NOMINAL_TEMP)])
-    return float(np.std(results, ddof=1))
+        if choice["refused"]:
+            refused += 1
+        else:
+            results.append(sample[choice["code"], SWEEP_TEMPS.index(NOMINAL_TEMP)])
+    if len(results) < 2:
+        raise ValueError(f"{refused} of {DRAWS} draws were refused, so no sigma can be taken")
+    return float(np.std(results, ddof=1)), refused

@@ -7,6 +7,7 @@ import pathlib
 import re
 
 import numpy as np
+from scipy import integrate
 
 from model.spice import SpiceError, read_table, run_deck
 from model.trim import PINS, pin_levels
@@ -22,6 +23,7 @@ FLAT_SLOPE = 0.05
 RATIO_RANGE = (0.8, 1.25)
 SUM_TOLERANCE = 0.02
 EDGE_TOLERANCE = 1e-9
+QUAD_TOLERANCE = 1e-11
 
 DEVICE = re.compile(r"^\w*pmos$", re.I)
 PARAMETER = re.compile(r"^\w+=\S+$")
@@ -64,19 +66,17 @@ def integrate_rms(freqs, density, low=0.1, high=10.0):
     if low < freqs[0] or high > freqs[-1]:
         raise ValueError(f"band {low:g} to {high:g} Hz lies outside the data, {freqs[0]:g} to {freqs[-1]:g} Hz")
 
-    inside = (freqs > low) & (freqs < high)
-    points = np.concatenate(([low], freqs[inside], [high]))
-    power = _at(freqs, density, points) ** 2
+    # power density per unit of ln f, exponential on each segment in log-log
+    log_freqs, log_density = np.log(freqs), np.log(density)
 
-    # power law on each segment, S = S1 (f/f1)^slope
-    total = 0.0
-    for start, stop, first, second in zip(points[:-1], points[1:], power[:-1], power[1:]):
-        ratio = stop / start
-        slope = math.log(second / first) / math.log(ratio)
-        if abs(slope + 1) < 1e-9:
-            total += first * start * math.log(ratio)
-        else:
-            total += first * start * (ratio ** (slope + 1) - 1) / (slope + 1)
+    def power(log_freq):
+        return math.exp(2 * np.interp(log_freq, log_freqs, log_density) + log_freq)
+
+    inside = log_freqs[(freqs > low) & (freqs < high)]
+    total = integrate.quad(power, math.log(low), math.log(high), points=inside if len(inside) else None,
+                           limit=2 * len(inside) + 50, epsabs=0.0, epsrel=QUAD_TOLERANCE)[0]
+    if not (math.isfinite(total) and total > 0):
+        raise ValueError(f"the band integral {total!r} is not a positive number")
     return math.sqrt(total)
 
 
@@ -139,7 +139,7 @@ def core_noise(folder, header, netlist, code, vdd):
 {_includes(header, netlist)}
 
 vsup  vdd  0  dc {vdd:g}  ac 1
-xdut  vdd  0  vout  {pins}  vref_top
+xdut  vdd  0  vout  vadc  0  {pins}  vref_top
 
 .control
 set wr_singlescale
@@ -187,7 +187,7 @@ vsup    vdd  0  dc {vdd:g}
 vin     inp  0  dc {vin:.9g}  ac 1
 xbias   vdd  0  ibn  vref_bias
 xbuf    vdd  0  inp  out  out  ibn  vref_buf
-xloads  inp  ibn  out  0  vref_loads
+xloads  inp  ibn  out  0  0  vref_loads  $ no ADC follower here, so its pin load is grounded
 
 .control
 set wr_singlescale

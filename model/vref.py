@@ -3,8 +3,11 @@
 # ==============================================================================
 
 import math
+import pathlib
+import tomllib
 
 import numpy as np
+from scipy import interpolate, optimize, stats
 
 from model.blocks import NOMINAL_SUPPLY, SUPPLIES, array_runs, unit_runs
 from model.netlist import core_units
@@ -17,7 +20,8 @@ TRIM_BITS = 8
 WINDOW = 0.03               # V either side of the balance, for the fits
 DEGREE = 3                  # of every parameter in temperature
 CENTRE_TEMP = 35.0
-NEWTON_STEPS = 8
+ROOT_TOLERANCE = 1e-12       # V, last Newton step of the core balance
+ROOT_STEPS = 50
 SWEEP_TEMPS = tuple(sorted({*range(0, 71, 5), 27}))
 
 # Parameters of one temperature, each later fitted as a cubic in T. Names:
@@ -41,8 +45,8 @@ def _line(voltage, values, centre):
     inside = np.abs(voltage - centre) <= WINDOW
     if inside.sum() < 3:
         raise ValueError(f"fewer than three points within {WINDOW * 1e3:g} mV of {centre:.4f} V")
-    slope, value = np.polyfit(voltage[inside] - centre, values[inside], 1)
-    return float(value), float(slope)
+    fit = stats.linregress(voltage[inside] - centre, values[inside])
+    return float(fit.intercept), float(fit.slope)
 
 
 def _balance(voltage, top, bottom):
@@ -98,14 +102,25 @@ def _supply_terms(log_currents):
 
 def _lagrange(supply, values):
     """Quadratic through the values at the three block supplies."""
-    total = 0.0
-    for index, (node, value) in enumerate(zip(SUPPLIES, values)):
-        weight = 1.0
-        for other, node_other in enumerate(SUPPLIES):
-            if other != index:
-                weight = weight * (supply - node_other) / (node - node_other)
-        total = total + weight * value
-    return total
+    basis = interpolate.BarycentricInterpolator(SUPPLIES, np.eye(len(SUPPLIES)))
+    weights = basis(np.asarray(supply, dtype=float))
+    return sum(weights[..., index] * value for index, value in enumerate(values))
+
+
+def _toml_value(value):
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, (bool, np.bool_)):
+        return "true" if value else "false"
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return repr(float(value))
+
+
+def _number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{what} {value!r} is not a finite number")
+    return float(value)
 
 
 # ------------------------------------------------------------------------------
@@ -147,6 +162,63 @@ class Model:
                               for index in range(len(SUPPLIES)))
         return model
 
+    # --------------------------------------------------------------------------
+    # Parameter file
+    # --------------------------------------------------------------------------
+    # The parameters of every block temperature are written with full float
+    # precision, so a loaded model refits the same cubics and gives the same
+    # curves as the characterised one.
+
+    def save(self, path, header="", **record):
+        """Write the block parameters, unit squares and lowest I_B as TOML, record fields first."""
+        fields = dict(record, squares_top=self.squares_top, squares_bottom=self.squares_bottom)
+        if hasattr(self, "lowest_ib"):
+            fields["lowest_ib"] = self.lowest_ib
+        width = max(len(name) for name in [*fields, *next(iter(self.points.values()))])
+        lines = [header.rstrip("\n"), ""] if header else []
+        lines += [f"{name:<{width}} = {_toml_value(value)}" for name, value in fields.items()]
+        for temp in sorted(self.points):
+            lines += ["", f'[points."{float(temp)!r}"]']
+            lines += [f"{name:<{width}} = {_toml_value(value)}" for name, value in self.points[temp].items()]
+        pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+    @classmethod
+    def from_file(cls, path):
+        """The model saved in path, with its record fields as model.record."""
+        path = pathlib.Path(path)
+        if not path.is_file():
+            raise FileNotFoundError(f"no model file {path}")
+        try:
+            data = tomllib.loads(path.read_text())
+        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+            raise ValueError(f"{path} is not a readable parameter file: {error}") from None
+        try:
+            squares = [_number(data.pop(name), name) for name in ("squares_top", "squares_bottom")]
+            table = data.pop("points")
+            if not isinstance(table, dict) or not table:
+                raise ValueError("points holds no block temperature")
+            points = {}
+            for temp, values in table.items():
+                if not isinstance(values, dict):
+                    raise ValueError(f"points at {temp} is not a table")
+                try:
+                    key = float(temp)
+                except ValueError:
+                    raise ValueError(f"block temperature {temp!r} is not a number") from None
+                points[_number(key, "block temperature")] = {
+                    name: _number(value, f"{name} at {temp} C") for name, value in values.items()}
+            if min(squares) <= 0:
+                raise ValueError("unit squares must be positive")
+            model = cls(points, *squares)
+            if "lowest_ib" in data:
+                model.lowest_ib = _number(data.pop("lowest_ib"), "lowest_ib")
+        except KeyError as error:
+            raise ValueError(f"{path} has no {error.args[0]}") from None
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
+        model.record = data
+        return model
+
     def parameter(self, name, temp):
         return np.polyval(self.fits[name], np.asarray(temp, dtype=float) - CENTRE_TEMP)
 
@@ -185,19 +257,23 @@ class Model:
         def linear(name, voltage):
             return parameter(f"{name}_0") + parameter(f"{name}_1") * (voltage - centre)
 
+        def balance(voltage):
+            return (top_units * (top_channel(voltage) - linear("gate", voltage)) - bottom_units * bottom_diode(voltage)
+                    - off_units / TRIM_BITS * linear("off", voltage) - linear("input", voltage))
+
+        def slope(voltage):
+            return (-top_units * (top_channel(voltage) / (m_top * thermal) + parameter("gate_1"))
+                    - bottom_units * bottom_diode(voltage) / (n_bottom * thermal)
+                    - off_units / TRIM_BITS * parameter("off_1") - parameter("input_1"))
+
         ratio = np.log(top_units * self.squares_top / (bottom_units * self.squares_bottom))
-        voltage = n_bottom * m_top / (n_bottom + m_top) * (
+        guess = n_bottom * m_top / (n_bottom + m_top) * (
             vt_bottom / n_bottom - vt_top / m_top + thermal * (ratio + supply_gain))
-        for _ in range(NEWTON_STEPS):
-            channel, diode = top_channel(voltage), bottom_diode(voltage)
-            balance = (top_units * (channel - linear("gate", voltage)) - bottom_units * diode
-                       - off_units / TRIM_BITS * linear("off", voltage) - linear("input", voltage))
-            slope = (-top_units * (channel / (m_top * thermal) + parameter("gate_1"))
-                     - bottom_units * diode / (n_bottom * thermal)
-                     - off_units / TRIM_BITS * parameter("off_1") - parameter("input_1"))
-            step = balance / slope
-            voltage = voltage - step
-        if np.any(np.abs(step) > 1e-9):
+        guess = np.broadcast_arrays(guess, top_units, bottom_units, off_units, centre)[0].astype(float)
+        result = optimize.newton(balance, guess, fprime=slope, tol=ROOT_TOLERANCE, maxiter=ROOT_STEPS,
+                                 full_output=True, disp=False)
+        voltage, state = result[0], result[1]
+        if not np.all(getattr(state, "converged", state)) or not np.all(np.isfinite(voltage)):
             raise ValueError("the core balance did not converge")
         return voltage
 

@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -249,3 +250,65 @@ def test_bottom_unit_current_at_the_balance(ideal):
     _, bottom = ideal_thresholds(27.0)
     expected = exponential(voltage, bottom, BOTTOM_SLOPE, 27.0, SQUARES_BOTTOM)
     assert ideal.bottom_unit_current(27.0, 1.2, 16 * 3 + 2) == pytest.approx(expected, rel=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+@pytest.fixture()
+def saved(tmp_path):
+    model = Model.from_blocks(*ideal_tables(gate=1e-13, off=8e-14, offset=1.5e-3), SQUARES_TOP, SQUARES_BOTTOM)
+    model.lowest_ib = 4.9e-10
+    path = tmp_path / "typ_model.toml"
+    model.save(path, "# generated for the test", corner="typ", seed=0)
+    return model, path
+
+
+def test_loaded_model_gives_the_same_curves(saved):
+    model, path = saved
+    loaded = Model.from_file(path)
+    for supply in (1.08, 1.2, 1.32):
+        assert np.array_equal(loaded.curves(supply=supply), model.curves(supply=supply))
+    assert loaded.record == {"corner": "typ", "seed": 0}
+    assert loaded.lowest_ib == 4.9e-10
+
+
+def test_loaded_model_follows_the_file(saved):
+    # a bottom slope factor doubled at one block temperature must reach the curves
+    model, path = saved
+    text = path.read_text()
+    start = text.index('[points."30.0"]')
+    found = re.search(r"(?m)^n_bottom\s*=\s*(\S+)$", text[start:])
+    changed = text[start:].replace(found[0], f"n_bottom = {2 * float(found[1])!r}", 1)
+    path.write_text(text[:start] + changed)
+    assert np.max(np.abs(Model.from_file(path).curves() - model.curves())) > 1e-3
+
+
+def test_missing_model_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no model file"):
+        Model.from_file(tmp_path / "typ_model.toml")
+
+
+def field(name, replacement):
+    return lambda text: re.sub(rf"(?m)^{name}\s*=.*$", replacement, text, count=1)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("[points.", "[points", 1), "readable"),
+    (field("squares_top", "squares_upper = 44.0"), "squares_top"),
+    (field("squares_bottom", 'squares_bottom = "12.5"'), "squares_bottom"),
+    (field("squares_bottom", "squares_bottom = -12.5"), "positive"),
+    (field("n_bottom", "n_bottom = nan"), "n_bottom"),
+    (field("vt_top", "vt_upper = 0.04"), "differ in name"),
+    (lambda text: text.replace('[points."70.0"]', '[points."hot"]'), "temperature"),
+    (lambda text: text[:text.index('[points."30.0"]')], "temperatures"),
+    (lambda text: text[:text.index("[points.")], "points"),
+])
+def test_garbled_model_file_fails(saved, damage, message):
+    _, path = saved
+    text = path.read_text()
+    path.write_text(damage(text))
+    assert path.read_text() != text
+    with pytest.raises(ValueError, match=message):
+        Model.from_file(path)

@@ -286,6 +286,20 @@ def test_mn_f_limits(tmp_path, space, expected):
     assert finding(path, "M4.e").violations == []
 
 
+@pytest.mark.parametrize("layer, rule", [
+    ("Metal2", "M2.f"), ("Metal3", "M3.f"), ("Metal5", "M5.f")])
+@pytest.mark.parametrize("space, expected", [(0.55, 1), (0.65, 0)])
+def test_mn_f_two_wide_lines(tmp_path, layer, rule, space, expected):
+    # two 11 um lines facing over 12 um
+    path = draw(tmp_path, *lines(layer, 11.0, space, 11.0, 12.0))
+    _, findings = measure(path)
+    counts = {item.rule: len(item.violations) for item in findings}
+    assert counts.pop(rule) == expected
+    assert set(counts.values()) == {0}
+    if expected:
+        assert f"space {space:.3f} um over 12.000 um" in finding(path, rule).violations[0].note
+
+
 @pytest.mark.parametrize("width, space, run, expected", [
     (5.1, 4.9, 50.1, 1),
     (5.0, 4.9, 50.1, 0),

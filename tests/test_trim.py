@@ -6,6 +6,8 @@ import math
 
 import pytest
 
+from benches.trim import TrimSession, check_operating_points, readout_load, write_deck
+
 from model.nominal import nominal_include
 from model.trim import CODES, box_tc_ppm, join_code, pick_code, pin_levels, split_code
 
@@ -135,3 +137,63 @@ def test_nominal_include_from_trim_run():
 def test_nominal_include_garbled_fails(text):
     with pytest.raises(ValueError):
         nominal_include(text)
+
+
+# ------------------------------------------------------------------------------
+# Trim bench deck and session
+# ------------------------------------------------------------------------------
+
+def test_deck_drives_every_pin_and_adc_en_through_10k(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    text = write_deck(tmp_path / "trim.sp", "header.spice", netlist).read_text()
+    assert "vadc_en  adc_en_drive  0  dc 0" in text and "radc_en  adc_en_drive  adc_en  10k" in text
+    assert "iload  vadc  0  dc 0" in text and text.count("10k") == 9
+    with pytest.raises(OSError, match="netlist"):
+        write_deck(tmp_path / "none.sp", "header.spice", tmp_path / "missing.spice")
+
+
+def test_readout_load_from_the_environment(monkeypatch):
+    monkeypatch.delenv("TRIM_TESTER_LOAD", raising=False)
+    assert readout_load() == 100e-12
+    monkeypatch.setenv("TRIM_TESTER_LOAD", "1e-9")
+    assert readout_load() == 1e-9
+    for bad in ("-1e-12", "2e-6", "nan", "many"):
+        monkeypatch.setenv("TRIM_TESTER_LOAD", bad)
+        with pytest.raises(ValueError):
+            readout_load()
+
+
+class ScriptedSession(TrimSession):
+    """A session whose operating points fall back as scripted, one entry for each run."""
+
+    def __init__(self, falls, tmp_path):
+        self.fallbacks, self.retried, self.unresolved = 0, 0, 0
+        self.falls, self.sent = list(falls), []
+        self.log = tmp_path / "ngspice.log"
+
+    def run(self, commands):
+        self.sent.append(list(commands))
+        self.fallbacks += self.falls.pop(0)
+        return [0.18]
+
+
+def test_a_point_that_falls_back_is_solved_again_with_raised_limits(tmp_path):
+    commands = ["alter vtmod0 dc=1.2", "op", "print v(vadc)"]
+    clean = ScriptedSession([0], tmp_path)
+    clean.solve(commands)
+    assert clean.sent == [commands] and clean.retried == 0
+    check_operating_points(clean)
+
+    once = ScriptedSession([1, 0], tmp_path)
+    once.solve(commands)
+    assert once.sent[1] == ["option itl1=500 itl2=500", "op", "print v(vadc)", "option itl1=100 itl2=50"]
+    assert (once.retried, once.unresolved) == (1, 0)
+    check_operating_points(once)
+
+    twice = ScriptedSession([1, 1, 0, 1, 1], tmp_path)
+    for _ in range(3):
+        twice.solve(commands)
+    assert (twice.retried, twice.unresolved) == (2, 2)
+    with pytest.raises(RuntimeError, match="2 operating points"):
+        check_operating_points(twice)

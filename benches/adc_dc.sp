@@ -10,7 +10,9 @@ adc_dc: ADC output against vout, and the output impedances, at the nominal code
 * Supply, pins and unit under test
 * ------------------------------------------------------------------------------
 * adc_en follows the supply through the gain of een, so one run holds both
-* modes. iadc and iout are the DC loads of a readout, swept from 0.
+* modes. iadc and iout are the DC loads of a readout, swept from 0. Past the
+* load that moves an output by 0.1% it collapses, and those sweep points may
+* need ngspice's transient fallback; only the first crossing is read.
 vsup   supply  0    {vdd}
 rsup   supply  vdd  10
 xpins  vdd  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  trim_pins  code={nominal}
@@ -29,7 +31,7 @@ let ib_na = @n.xdut.xbias.xout.nsg13_lv_nmos[ids] * 1e9
 print ib_na
 
 * adc_en high, load on vadc
-dc iadc 0 40n 20p
+dc iadc 0 2n 2p
 meas dc vadc_on find v(vadc) at=0
 meas dc vout_on find v(vout) at=0
 meas dc drop_on find v(vadc) at=100p
@@ -55,7 +57,7 @@ let load_off_pa = load_off * 1e12
 print off_follow_mv zout_off_mohm load_off_pa
 
 * adc_en low, current into vadc
-dc iadc 0 -40n -20p
+dc iadc 0 -10n -10p
 meas dc vadc_in find v(vadc) at=0
 let edge_in = 1.001 * vadc_in
 meas dc load_in when v(vadc)=edge_in rise=1

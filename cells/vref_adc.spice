@@ -35,23 +35,16 @@ xr1    nref   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1  $ copy of 
 xnd    nref   nref   vss    vss    sg13_hv_nmos  w=2.5u  l=10u  ng=1  $ W/L 0.25, so a 10/10 sink is 4 I_B
 xnl    pdl    nref   vss    vss    sg13_hv_nmos  w=2.5u  l=10u  ng=1  $ I_B for the enable limiters
 xpl    pdl    pdl    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
-xcb    vcas   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1  $ I_B into the cascode bias
-xcd1   vcas   vcas   cmid   vss    sg13_hv_nmos  w=1u    l=4u   ng=1  $ vcas near 0.7 V, from vss
-xcd2   cmid   cmid   vss    vss    sg13_lv_nmos  w=1u    l=4u   ng=1
-xccas  vcas   vss    cap_cmim  w=18u  l=18u                          $ 0.5 pF
 
 * ------------------------------------------------------------------------------
 * Replica followers
 * ------------------------------------------------------------------------------
 * Two units inside the loop hold fb at inp. The output units below run at the
-* same current per unit from the same gate, so they give fb again at fo. The
-* cascodes keep the followers' drains off vdd, whose steps would otherwise
-* reach o1 through the followers' gate-drain capacitance.
-xfr1   dr     o1     fb     vss    sg13_hv_nmos  w=24u   l=3u   ng=1  $ wide, so o1 leaves xm2 headroom
-xfr2   dr     o1     fb     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
+* same current per unit from the same gate, so they give fb again at fo.
+xfr1   vdd    o1     fb     vss    sg13_hv_nmos  w=24u   l=3u   ng=1  $ wide, so o1 leaves xm2 headroom
+xfr2   vdd    o1     fb     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
 xsr1   fb     nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1  $ 100 um2 against current mismatch
 xsr2   fb     nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1
-xcr    dr     vcas   vdd    vss    sg13_lv_nmos  w=4u    l=1u   ng=1
 
 * ------------------------------------------------------------------------------
 * Output followers
@@ -60,19 +53,18 @@ xcr    dr     vcas   vdd    vss    sg13_lv_nmos  w=4u    l=1u   ng=1
 * by the followers' exponential current alone and the loop never sees it.
 * xso1 stays on with adc_en low and holds fo near out, so that fo steps by
 * n phi_T ln 6 and not by a few hundred millivolts when adc_en rises.
-xfo1   do     o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1  $ six units, 4 I_B each
-xfo2   do     o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
-xfo3   do     o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
-xfo4   do     o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
-xfo5   do     o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
-xfo6   do     o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
+xfo1   vdd    o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1  $ six units, 4 I_B each
+xfo2   vdd    o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
+xfo3   vdd    o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
+xfo4   vdd    o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
+xfo5   vdd    o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
+xfo6   vdd    o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
 xso1   fo     nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1
 xso2   sink   nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1
 xso3   sink   nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1
 xso4   sink   nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1
 xso5   sink   nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1
 xso6   sink   nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1
-xco    do     vcas   vdd    vss    sg13_lv_nmos  w=12u   l=1u   ng=1  $ three times xcr, as the current
 
 * ------------------------------------------------------------------------------
 * Slow enable

@@ -73,13 +73,16 @@ layout:
 
 # Offline: 30 mismatch samples of the trim bench at three corners, then the
 # spread of the chosen code and the TC and the refused samples. The results
-# are recorded in doc/. MISMATCH_JOBS samples run at once.
+# are recorded in doc/. MISMATCH_JOBS samples run at once. A refused sample
+# prints no vout, so signoff sim exits non-zero on its unmeasured vref_sigma
+# row, and model.spread, which fails on a sample that did not finish, judges
+# the runs instead.
 MISMATCH_JOBS ?= 2
 mismatch: layout
 	mkdir -p build/mismatch
-	@set -e; for corner in slow_cold sf_hot fs_hot; do \
+	@for corner in slow_cold sf_hot fs_hot; do \
 	  signoff sim -j $(MISMATCH_JOBS) $(CONFIG) trim --corner $$corner --samples 30 --out build/mismatch/$$corner \
-	    > build/mismatch/$$corner.log; \
+	    > build/mismatch/$$corner.log || echo "signoff sim at $$corner exited non-zero, see build/mismatch/$$corner.log"; \
 	done
 	$(PYTHON) -m model.spread build/mismatch/slow_cold build/mismatch/sf_hot build/mismatch/fs_hot
 

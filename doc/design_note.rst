@@ -399,7 +399,133 @@ estimates were. The extracted devices carry Magic's source and drain areas and p
 the top units then conduct slightly differently, which moves the untrimmed TC by up to 42 ppm/C and
 the production code with it. The trimmed figures of both netlists are well inside their rows.
 
-13. Simulator tolerance
+13. Output for the ADC
+======================
+
+vout is held by a follower that runs on 1.3 to 3 nA, so its output impedance is 15 to 112 MOhm
+(datasheet, section 6.1). The converter of section 11 tracks its input for 20 us onto 0.2 pF and
+empties that capacitor between conversions, so each conversion takes C_s V_R = 35 fC from the
+reference. Shared with the 2.2 pF on vout, that charge alone moves vout by 9%, and the follower's
+g_m / C of about 1/50 us can't restore it within the track time. Held by a capacitor alone, 0.1%
+would need 200 pF. The ADC therefore gets its own output, vadc, from the cell vref_adc, and vout
+keeps serving the sensor front end. The new output must give a sample within 0.1% (1 LSB) of the
+settled vadc, must not move vout by more than 0.1% while the converter runs, and must keep the
+average supply current at typ within the specification's 40 nA with the converter running at
+1 kS/s. These are project rows in signoff/vref.toml.
+
+13.1 What the gate on vout may do
+---------------------------------
+
+Whatever senses vout holds gate charge on it, and vout absorbs charge only through its 2.2 pF.
+0.1% of 177 mV on 2.2 pF is 0.39 fC. A follower whose tail current is raised by adc_en moves its
+common source by n phi_T ln(I_on / I_off), about 0.16 V for a 1 nA to 90 nA step, and through
+the tens of femtofarads between the pair's gate and its well and channel it moves several
+femtocoulombs onto vout. A scratch run of that follower (adc_en raised for each conversion,
+typ) moved vout by 1.7% with the pair's wells at its tail and by 0.5% with them at vdd. The
+charge is fixed by the step, so a slower step moves it no less, and vout's own follower answers
+it only through its 28 MOhm. The input stage of vref_adc therefore runs at a constant 8 I_B
+(4 nA at typ) in both modes.
+
+The pair's wells sit at its tail, which follows vout. With the wells at vdd, a 10 us supply step
+of 0.24 V reached vout through the gate-to-well capacitance of about 0.1 pF and moved it by 7.4
+to 8.3% (step bench, three corners). The tail itself still moves when fb leaves vout or when the
+tail current changes, and the pair's gate then couples about 5% of that movement onto vout. A
+0.6 pF cap_cmim from ibn to vdd, beside the one in vref_buf, holds the tail current through a
+supply step, so the step bench gives 0.80% at typ and 1.01% at slow_cold (failure note 30).
+
+13.2 The sampling dip
+---------------------
+
+When the track switch closes, the empty capacitor pulls the output down by up to
+C_s / (C_s + C_p), about 80% with no capacitor of its own on vadc. A loop that senses the output
+integrates that dip onto its dominant node, by g_m1 times the integral of the dip over C_o1, and
+the integral is about C_s V_R / g_mF whatever the output capacitor is. After the dip the output
+follower restores vadc to a level that the loop has just moved, and the error decays only with
+the loop's time constant. A two-stage follower of that kind (constant input stage, a source
+follower inside the loop) left 0.12 to 0.28% at the end of the track time at typ in scratch runs.
+
+vref_adc therefore keeps the output outside the loop. The loop holds two replica source followers
+at vout (node fb). Six output followers of the same unit, on the same gate o1 and at the same
+current per unit from the same sink reference, copy fb onto vadc. A sample pulls vadc down, the
+output followers' current rises exponentially with the dip (50 times for 160 mV), and the final
+approach runs with tau = (C_s + C_p) / g_mF, where g_mF = 24 I_B / (n phi_T). With
+C_s + C_p = 0.25 pF and g_mF = 0.33 uS at typ (12 nA) and about 0.08 uS at fs_hot (3.2 nA), tau
+is 0.8 to 3 us against the 20 us track time. The loop sees the dip only through the output
+followers' gate-source capacitance on o1, which gives the charge back as vadc recovers.
+
+13.3 Modes
+----------
+
+adc_en high turns on the output followers' switched sinks and joins the followers to vadc. adc_en
+low turns those sinks off, saving 20 I_B, and joins vadc to fb through a thick-oxide switch, so
+vadc stays valid and inside the loop. One sink unit stays on with adc_en low and holds the
+followers' source node within n phi_T ln 6 of vadc, so that it does not step by a few hundred
+millivolts onto vadc when adc_en rises. Two current-starved inverters (2 I_B into 0.12 pF) turn
+adc_en into enb and en, which ramp over tens to hundreds of microseconds, so the switches move
+their charge into fb and o1 slowly enough for the loop to follow. With plain inverters the same
+cell moved vout by 0.08 to 0.14% (adc bench, typ, fs_hot and fast_hot). The remaining disturbance
+of o1 is removed by the loop with tau = C_o1 / g_m1, up to about 0.3 ms at fs_hot, so the
+controller must raise adc_en 2 ms ahead of the first conversion and keep it high while it
+converts. With 1 ms ahead, the first sample at fs_hot was off by 0.12%, and every later one met
+0.1%. The starved stages have their limiters on the output side, because with the limiters on
+the rail side the start-up and bias start-up transients stopped with a timestep too small at
+slow_cold.
+
+With adc_en high the DC output impedance of vadc is 1/g_mF, 0.8 to 6 MOhm over the corners, and
+with adc_en low it is 7 to 23 kOhm, because the loop takes up the load (adc_dc bench). A tester
+that reads vadc with adc_en low therefore sees no error from its readout current. The loop's
+phase margin holds with up to about 1 pF on vadc in that mode, so a tester must reach vadc with
+adc_en low through a path of at most that capacitance, or read it with adc_en high, where any
+capacitance is harmless and the readout current counts against the impedance above.
+
+13.4 Sizes
+----------
+
+The units and their currents are listed below. I_B is the bias current (0.49 nA at typ), and a
+sink unit of W/L 1 mirrors a reference diode of W/L 0.25 that carries I_B.
+
+===================  ===========================  ============  =========================
+Part                 Devices                      Current       Reason
+===================  ===========================  ============  =========================
+Input stage          hv PMOS 2/25, hv NMOS 20/20  8 I_B         offset, constant current
+                     mirror, 1 pF on o1
+Replica followers    2 x hv NMOS 24/3             8 I_B         loop, 0.58 mV mismatch
+Output followers     6 x hv NMOS 24/3             4 to 24 I_B   speed, 0.34 mV mismatch
+Sinks                2 + 6 x hv NMOS 10/10        as above      0.57 mV current mismatch
+Enable               2 starved inverters          2 I_B         slow switching
+Mode switches        3 x hv NMOS 1/0.45           none          femtoamps off
+===================  ===========================  ============  =========================
+
+The offset of vadc against vout adds the input stage (pair 0.64 mV and mirror 0.35 mV per device,
+1.03 mV), the replica against the output followers (0.67 mV) and their sinks (0.57 mV), which
+gives 1.35 mV. The followers are wide (W/L 8) so that o1 stays low enough to leave the input
+pair's output device in saturation with its wells at the tail. Every follower and sink is thick
+oxide, so o1 and fb carry no gate current. With adc_en low the IP draws about 8 nA more than
+before at typ, and about 14 nA more again while the converter runs.
+
+13.5 Figures
+------------
+
+The figures below come from the sign-off run of this revision (adc, adc_loop
+and adc_dc benches, extracted core and trim with the schematic bias and
+buffers). Minimum and maximum are taken over the five corners.
+
+=======================================  =====================  ========
+Figure                                   Value                  Limit
+=======================================  =====================  ========
+Sample against settled vadc, 3 codes     0.0007 to 0.028%       0.1%
+vout movement, 3 codes                   0.016 to 0.038%        0.1%
+Supply current, converting at 1 kS/s     29.6 nA at typ         40 nA
+Phase margin, both modes                 78.5 to 79.4 deg       50 deg
+Offset sigma, 30 seeds, typ              1.24 mV                2 mV
+=======================================  =====================  ========
+
+The sampling bench draws the converter's switches as thick-oxide sg13_hv_nmos. A thin-oxide
+switch with its gate at 1.32 V tunnels about 30 pA into vadc, which at fs_hot moved the sample by
+0.18% in a scratch run of an earlier cut. A DC load on vadc with adc_en high must stay within the
+figures of the datasheet (section 6.1).
+
+14. Simulator tolerance
 =======================
 
 The sign-off runs use abstol = 1e-15 A and gmin = 1e-15 S. With both set to 1e-16 (a copy of
@@ -416,7 +542,7 @@ settle_ms           slow_cold  4.3976 ms       4.3977 ms       15.6 ms
 tc_ppm_per_c        typ        18.4804 ppm/C   18.479 ppm/C    131.5 ppm/C
 ==================  =========  ==============  ==============  ============
 
-14. Reproduction
+15. Reproduction
 ================
 
 The figures of sections 1 to 6 and the cells' table are printed by ``python3 benches/pair_sweep.py

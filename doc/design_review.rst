@@ -20,8 +20,13 @@ specification, the plan and the cells, with runs on a copy of the schematic. R19
 come from a fourth review, of the model and the production procedure, by a
 reviewer who had no part in them, working from the specification, the model
 document and its code, with synthetic parts and the readings of the sign-off
-run. Runs of R12 onwards are on the extracted vref_core and vref_trim with the
-schematic bias and buffer unless stated.
+run. R28 to R31 come from a review of the as-built IP at bcb0ada, read as a
+user's designer would, whose failing cases were run on a copy. R32 to R38 come
+from a review of the new ADC output (vref_adc, in an earlier cut with the input
+pair's wells at vdd and eight output followers) by a reviewer who had no part
+in it, working from the specification, the design note and the cells, with
+runs on a copy. Runs of R12 onwards are on the extracted vref_core and
+vref_trim with the schematic bias and buffers unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +333,165 @@ schematic bias and buffer unless stated.
      - model at every corner; tests/test_noise.py
      - 1.04 to 1.05 at the five corners, at 0.41 pA (slow_cold) to 966 pA
        (fast_hot) a unit.
+   * - R28
+     - An ADC input at 1 kS/s that tracks vout for 20 us onto 0.2 pF and
+       empties it between conversions read -7.26% at typ and -7.42% at
+       slow_cold, and 1 nA of DC load moved vout by -29 and -73 mV: the
+       buffer's 1.3 to 3 nA give vout 28 to 56 MOhm.
+     - blocks the ADC's use of the reference
+     - A new output vadc for the ADC from vref_adc: a constant-current input
+       stage on vout holds two replica source followers at vout inside its
+       loop, and eight identical followers outside the loop copy them onto
+       vadc while adc_en is high. adc_en low turns them off and joins vadc
+       to the loop, which then carries a tester's DC load. The converter
+       raises adc_en 2 ms ahead (design note, section 13). Project rows
+       adc_sample, adc_quiet, adc_supply_current, adc_phase_margin,
+       adc_offset_sigma and adc_follow, a planted fault (an output sink unit
+       left out, caught by adc_follow), and the impedance of each output at
+       each corner in the datasheet.
+     - adc, adc_loop and adc_dc at the five corners, adc_dc over 30 seeds at
+       typ, and the fault (sign-off run)
+     - Sample within 0.0007 to 0.028% of the settled vadc and vout moved by
+       at most 0.038%, codes 0, nominal and 255; 29.6 nA at typ while
+       converting; phase margin 78.5 to 79.4 deg; offset sigma 1.24 mV;
+       the fault is caught (faults 3 of 3). vadc carries 25 to 166 pA for
+       0.1% with adc_en high, and 8.7 to 26 nA out and 1.2 to 9.5 nA in
+       with adc_en low, against 1.8 to 11.5 pA on vout.
+   * - R32
+     - A 10 us supply step between 1.32 and 1.08 V moved vout by 7.77% at
+       slow_cold, 8.32% at typ and 7.41% at fs_hot, against 1.13% with the
+       follower removed: the input pair's wells at vdd couple the step into
+       vout.
+     - major
+     - Wells at the tail, and a second 0.6 pF from ibn to vdd keeps the
+       tail current through the step (failure note 30).
+     - step, startup and bias_start at the five corners (sign-off run)
+     - 0.80% and 0.18 ms at typ, 1.01% and 2.28 ms at slow_cold, against
+       0.92% and 2.34 ms at bcb0ada. Start-up 5.64 ms and bias start-up
+       1.69 ms at slow_cold.
+   * - R33
+     - The datasheet's supply current (7.0 nA), step figures and
+       description predate the follower: 13.9 nA at typ and 64 nA at
+       fast_hot with adc_en low.
+     - moderate
+     - Datasheet and README rewritten from this revision's sign-off run,
+       with the supply current in both modes.
+     - sign-off run
+     - See the README results.
+   * - R34
+     - With adc_en high at fast_hot the IP drew 101.85 nA static and
+       101.88 nA converting, over the product's sub-100 nA class, which the
+       every-corner row did not see because idd holds adc_en low.
+     - moderate
+     - Six output followers instead of eight, and a stretch row
+       adc_supply_current_every_corner on the adc bench.
+     - adc at the five corners
+     - 99.2 nA at fast_hot while converting; the samples stay within
+       0.032% at every corner.
+   * - R35
+     - With adc_en low, extra capacitance on vadc (a tester's probe) cut the
+       loop's phase margin to 57 deg at +1 pF, 42 deg at +3 pF and 4.3 deg
+       at +100 pF (slow_cold).
+     - moderate, production
+     - 1 pF on o1 makes that node more dominant. The datasheet limits vadc
+       to 3 pF with adc_en low and names adc_en high, where any capacitance
+       is harmless, as the readout for a tester whose path is larger.
+     - scratch copies of adc_loop with 1, 3 and 10 pF more on vadc, at
+       slow_cold and fs_hot
+     - 72 to 74 deg at +1 pF, 62 to 63 deg at +3 pF, 41 to 43 deg at
+       +10 pF.
+   * - R36
+     - With adc_en low the loop sinks little: 4.42, 2.20 and 1.22 nA into
+       vadc moved it by 0.1% at typ, slow_cold and fs_hot, while the
+       datasheet gave only the current drawn out.
+     - minor
+     - adc_dc measures both directions, and the datasheet gives both.
+     - adc_dc at the five corners
+     - See the datasheet, section 6.1.
+   * - R37
+     - A thin-oxide track switch (sg13_lv_nmos 1/0.13 um) leaked enough at
+       fs_hot to pull the idle vadc down 0.45% and put the samples 0.61%
+       off.
+     - minor
+     - The datasheet counts the converter's input leakage and gate current
+       against vadc's DC load with adc_en high, and the sampling bench draws
+       thick-oxide switches.
+     - adc at the five corners
+     - Samples within 0.0046 to 0.032% of the settled vadc.
+   * - R38
+     - With adc_en high from power-up, vadc came within 0.1% only 12.2 ms
+       after a 10 us ramp at slow_cold (code 240).
+     - minor
+     - The datasheet gives the wait after power-up before the first
+       conversion.
+     - scratch copy of startup at slow_cold with adc_en on the fast ramp's
+       supply
+     - With the final cell, vadc within 1% after 4.2 to 5.8 ms and within
+       0.1% after 9.3 to 12.3 ms over codes 0, 240, nominal and 255; it
+       follows vout, whose core sets the time. The datasheet asks for a
+       13 ms wait.
+   * - R29
+     - A constant 100 pA readout current on vout during the two test
+       readings gave trimmed TCs of 235.6, 292.3 and 297.1 ppm/C at typ,
+       slow_cold and fs_hot, with model_trusted = 1 and the code at the end
+       of the range, because vout's 28 to 56 MOhm rise with temperature.
+     - blocks production
+     - The tester reads vadc with adc_en low, where the ADC follower's loop
+       takes up the load (7 to 21 kOhm). The procedure refuses a part whose
+       fitted slope shift lies outside its span or whose code lands within
+       one trim step of either end of the slope range, and prints the
+       refusal instead of a code (doc/model.rst, section 6.3). The datasheet
+       gives the readout path's current and capacitance.
+     - trim at the five corners with 100 pA on vadc (sign-off run);
+       tests/test_production.py (refused parts)
+     - 16.5, 24.0, 16.6, 7.2 and 45.9 ppm/C, no part refused. The load moved
+       the measured slope by -0.004 to -0.036 uV/K with adc_en low, against
+       -0.79 to -22.4 uV/K with adc_en high.
+   * - R30
+     - benches/trim.py characterised its model from the very corner and
+       sample that it trimmed, and the trim and model benches chose 7/6 and
+       11/10 at typ.
+     - major, production realism
+     - One model, characterised at typ on the nominal sample by `make
+       typmodel` and committed as model/typ_model.toml, trims every corner
+       and seed. The tester's error is seeded by sample, code and
+       temperature, so the model bench reads what the trim bench reads and
+       chooses the same code. Each corner's own model still answers
+       model_agreement.
+     - trim and model at the five corners (sign-off run); `make mismatch`,
+       30 seeds at slow_cold, sf_hot and fs_hot (doc/mismatch.rst)
+     - The same code in both benches at every corner (7/6, 8/10, 14/15, 6/8,
+       7/8); agree_mv 0.033 to 0.176 mV. Over the seeds 22.1 to 32.0, 6.6
+       to 39.0 and 41.0 to 59.7 ppm/C, and one sf_hot sample refused (shift
+       +12.1 uV/K against a span of 12 uV/K).
+   * - R31
+     - The datasheet gave the pin positions in raw cell coordinates, though
+       the cells' boxes start at (0.97, 0.36) and (0.97, 0), and device
+       counts without the six dummies of each cell. It labelled the offset,
+       phase margin and UGF figures schematic, as did benches/nominal.inc,
+       although those runs held the extracted core and trim. The README gave
+       the CI time as 19 minutes against 25 measured. .ci/run installed with
+       pip, which Debian's own python3 refuses (PEP 668). The rule tests
+       passed with the Metal2, Metal3 or Metal5 wide spacing at 0.3 um in
+       place of 0.6 um. The model imported no scipy, which the
+       specification names.
+     - minor, and the set-up blocks CI on a fresh Debian machine
+     - Pins measured from each cell's lower left corner, device counts from
+       the extracted netlists, and the labels and the generator's header
+       say extracted core and trim. The Makefile builds build/venv from the
+       pinned requirements.txt and puts it first on PATH, and .ci/run
+       installs python3-venv and runs no pip. Known answers for M2.f, M3.f
+       and M5.f (two 11 um lines over 12 um at 0.55 and 0.65 um). The model
+       fits, interpolates and integrates with scipy.
+     - signoff run of vref_core.toml and vref_trim.toml; build/gds read by
+       KLayout; top, loop, offset and trim at typ; make venv from scratch,
+       make unit with an empty HOME and from Debian's Python 3.13;
+       tests/test_rules.py on a copy with each of the three rules at 0.3 um
+     - 42 and 91 extracted devices. Every bench run holds both cells
+       extracted by Magic, and the trim bench chose code 118 again, from
+       which model/nominal.py reprints benches/nominal.inc unchanged. The
+       post script ran under build/venv/bin/python3, and the unit tests pass
+       on Python 3.11 and 3.13. Each new 0.55 um case fails on the copy.
 
 2. Found sound
 ==============

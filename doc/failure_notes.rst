@@ -379,3 +379,94 @@ from the model (0.41 pA at slow_cold to 966 pA at fast_hot), where it reads
 
 Run: scratch runs of model/noise.py known_answer at 20 pA, 200 pA and 1 nA at
 the five corners, then model at every corner (`make test`).
+
+26. A raised tail on vout kicks vout
+====================================
+
+The first ADC follower was a five-transistor follower from vout whose tail
+adc_en raised from 1 nA to 90 nA for each conversion. The tail step moved the
+pair's common source by about 0.3 V, and through the gate-to-well and
+gate-to-source capacitance of the pair it put 6 fC onto vout, 1.7% on 2.2 pF.
+With the pair's wells at vdd, and a pair of 10/1 um, vout still moved by 0.5%.
+The charge is fixed by the step, so a slower step moves it no less, and vout's
+own follower answers it only through 28 MOhm. The input stage of vref_adc now
+runs at a constant current in both modes (design note, section 13.1).
+
+Run: scratch decks of vref_top with the first cuts of the follower and the
+ADC input, typ, extracted core and trim.
+
+27. A loop that senses vadc integrates every sample
+===================================================
+
+The second cut kept the input stage at a constant 2 nA and drove vadc with
+source followers inside the loop, switched in units by adc_en. Each sample
+pulled vadc down, the loop integrated that dip onto its dominant node, and
+after the followers had recharged the sampling capacitor vadc overshot by the
+amount the loop had moved. The sample at the end of the 20 us track was off by
+0.12 to 0.28% at typ. A thin-oxide sg13_lv_nmos follower of 2/2 um also ran at
+a gate-source voltage below zero at fs_hot, which left the input stage's
+output at 0.19 V and its gain low (6.4 mV offset), and followers of 2 um and
+15 um width drew 3.5 times different currents at the same gate voltage. The
+output followers are now thick oxide, identical units, and outside the loop,
+copying a replica that the loop holds at vout (design note, section 13.2).
+
+Run: scratch decks of vref_top with those cuts at typ, slow_cold and fs_hot,
+extracted core and trim.
+
+28. A flipped follower could not source the sample
+==================================================
+
+A flipped voltage follower for vadc gave a low DC output impedance, but it
+sources no more than its bias current, and at fs_hot its 4.3 nA needed 9 us to
+recharge the sampling capacitor, after which its local loop rang. The sample
+was off by 2.15% at fs_hot and 0.14% at typ. The plain source followers of
+vref_adc source a current that grows exponentially with the dip, and vadc is
+held inside the loop when a DC load must be carried (adc_en low).
+
+Run: scratch decks of vref_top with the flipped follower at typ, slow_cold and
+fs_hot, extracted core and trim.
+
+29. The converter's thin-oxide switch loaded vadc
+=================================================
+
+With the replica-biased follower, the first sampling bench used sg13_lv_nmos
+track and reset switches. The track switch's gate at 1.32 V tunnelled about
+30 pA into vadc, which the output followers' 10 MOhm at fs_hot turned into a
+0.36 mV shift, 0.18% of the sample. The bench now draws the converter's
+switches as thick oxide, and the datasheet gives the DC load that vadc may
+carry with adc_en high (33 pA at fs_hot for 0.1%).
+
+Run: scratch sampling deck at fs_hot with both switch types, extracted core
+and trim.
+
+30. The ADC follower's wells at vdd carried supply steps onto vout
+==================================================================
+
+The replica-biased follower first had its input pair's wells at vdd, so that
+no tail movement reached vout. A 10 us supply step of 0.24 V then reached vout
+through the pair's gate-to-well capacitance of about 0.1 pF and moved it by
+7.4 to 8.3% at three corners, against 0.92% without the follower. With the
+wells at the tail the step gave 1.23% at typ, because the tail current dipped
+while ibn trailed the supply and the followers' drains at vdd coupled the step
+into o1. A second 0.6 pF cap_cmim from ibn to vdd brings the step to 0.80% at
+typ and 1.01% at slow_cold in the sign-off run, below the 0.92% and 1.14% of
+the revision before the follower. lv NMOS cascodes biased from vss on the
+followers' drains took another 0.05% off at typ, but their bias left the
+start-up operating point at fs_hot to the transient fallback, with vout at
+zero in every copy, and they were taken out again.
+
+Run: step bench at typ, slow_cold and fs_hot (`signoff sim signoff/vref.toml
+step`), and scratch copies of its deck with the cell's variants.
+
+31. Starved inverters with their limiters at the rails stopped the start-up runs
+================================================================================
+
+The slow enable first had each starved inverter's current limiter between the
+rail and its switch. The start-up and bias start-up benches at slow_cold then
+stopped with a timestep too small on the ramped supply, at 0.6 ms and 5.3 ms,
+while plain inverters ran through. With the switch at the rail and the limiter
+at the output both benches run, and the adc bench gives the same vout
+movement at typ (0.033%).
+
+Run: startup and bias_start at slow_cold, and scratch copies of their decks
+with each variant of the enable.

@@ -8,7 +8,8 @@ the design note (section 2) with the terms that the drawn cells add, and its
 parameters are fitted to block runs that the model bench makes at the same
 corner on the netlist that sign-off simulates (the extracted vref_core and
 vref_trim beside the schematic vref_bias and vref_buf). The production
-procedure uses the model to pick the trim code from vout read at two test
+procedure uses one such model, characterised at typ and committed as a
+parameter file, to pick the trim code from vadc read at two test
 temperatures. The code is in model/ (vref.py for the equations, blocks.py
 for the block runs, production.py for the procedure, mismatch.py for the
 mismatch propagation, noise.py for the noise estimate) and the bench in benches/model.py.
@@ -96,29 +97,34 @@ temperature.
 ============
 
 The model bench trims the whole reference on transistors with the production
-procedure (section 6), sweeps it over 0 to 70 C at 1.2 V at the chosen code, and
-prints agree_mv, the largest difference between the model's curve and the
-transistors' curve at that code. The figures of the model bench in the sign-off
-run of this revision (`make test`, extracted core and trim) are listed below.
+procedure and the committed typ model (section 6), exactly as the trim bench
+does, sweeps vout over 0 to 70 C at 1.2 V at the chosen code, and prints
+agree_mv, the largest difference between the curve of the corner's own model
+and the transistors' curve at that code. The tester's error of a reading is
+drawn from a generator seeded by the sample, the code and the temperature, so
+the model bench, which reads only the candidates, gets the readings of the
+trim bench and chooses the same code. Both benches print code, tcode and
+bcode. The figures of the model bench run alone at each corner (`signoff sim
+signoff/vref.toml model --corner CORNER --samples 0`, extracted core and trim
+with the schematic bias, buffer and ADC follower) are listed below.
 
 ==========  =========  ==========  ============  ==============  ==========
 Corner      Code       agree_mv    Model TC      Transistor TC   vout 27 C
             t/b        (mV)        (ppm/C)       (ppm/C)         (mV)
 ==========  =========  ==========  ============  ==============  ==========
-typ         11/10      0.067       18.8          17.9            176.82
-slow_cold   5/7        0.061       24.7          23.3            172.33
+typ         7/6        0.067       20.1          16.5            176.98
+slow_cold   8/10       0.062       26.9          24.0            172.59
 fast_hot    14/15      0.066       15.1          16.6            171.50
-sf_hot      6/8        0.033       8.3           7.2             146.91
-fs_hot      10/12      0.173       48.1          43.1            199.65
+sf_hot      5/7        0.041       7.4           9.5             146.81
+fs_hot      7/8        0.176       53.5          45.9            200.22
 ==========  =========  ==========  ============  ==============  ==========
 
-The largest difference is 0.17 mV at fs_hot, at 0 C, against the row's 1 mV.
-The box TCs differ by up to 5 ppm/C because a box TC of a flat curve is a
+The largest difference is 0.18 mV at fs_hot, at 0 C, against the row's 1 mV.
+The box TCs differ by up to 7.6 ppm/C because a box TC of a flat curve is a
 difference of a few tenths of a millivolt, which the 0.1 mV residuals move.
-The model's slope sits 0.4 to 1.8 uV/K above the transistors', and the
-procedure takes that out with the slope shift that it fits (section 6). The
-model bench reads its own candidates with its own tester error, so at typ it
-chose 11/10 where the trim bench chose 7/6.
+The corner's own model has a slope 0.8 to 2.0 uV/K above the transistors'
+between the test temperatures. The trim bench chose the same code at every
+corner from the same readings (section 6).
 
 .. figure:: datasheet_vout_temp.png
 
@@ -133,10 +139,11 @@ Each sampled unit's current is split into a factor that holds over temperature
 and a threshold term that scales with 1/phi_T, from its currents at 0 and
 70 C. The model then draws the 27 top and 27 bottom units of the array afresh
 from those spreads 400 times (seed 1), trims every draw with the production
-procedure on its own curves read with the tester's error, and keeps its output
-at 27 C. The follower's offset is added in quadrature. A sigma from 100
-copies is known to about 7%. The figures of the model bench in the sign-off
-run of this revision are listed below.
+procedure and the committed typ model on its curves read with the tester's
+error, and keeps its output at 27 C. A refused draw would be counted
+(model_refused_draws) and left out, and none was refused. The follower's
+offset is added in quadrature. A sigma from 100 copies is known to about 7%.
+The figures of the model bench runs of section 3 are listed below.
 
 ==========  ===========  ===========  ===========  ==============  ==============  ==============  ==============
 Corner      Trimmed      Core,        Follower     Top unit        Top unit        Bottom unit     Bottom unit
@@ -144,16 +151,17 @@ Corner      Trimmed      Core,        Follower     Top unit        Top unit     
             (mV)         (mV)         (mV)         (%)             sigma (mV)      (%)             sigma (mV)
 ==========  ===========  ===========  ===========  ==============  ==============  ==============  ==============
 typ         1.10         0.29         1.06         0.59            1.08            1.14            2.42
-slow_cold   1.09         0.29         1.05         0.78            1.17            1.14            2.31
-fast_hot    1.14         0.36         1.08         0.52            1.04            1.15            2.56
-sf_hot      1.12         0.35         1.06         0.36            1.02            1.15            2.47
-fs_hot      1.10         0.31         1.06         1.44            1.32            1.13            2.37
+slow_cold   1.11         0.34         1.05         0.78            1.17            1.14            2.31
+fast_hot    1.14         0.37         1.08         0.52            1.04            1.15            2.56
+sf_hot      1.12         0.36         1.06         0.36            1.02            1.15            2.47
+fs_hot      1.10         0.29         1.06         1.44            1.32            1.13            2.37
 ==========  ===========  ===========  ===========  ==============  ==============  ==============  ==============
 
 The threshold sigma is that of the term in the exponent (V_T/m_t for a top
-unit, V_T/n_b for a bottom unit). On transistors the vref_sigma row gives
-0.90 mV over 30 seeds at typ (trim bench) and the buffer_offset_sigma row
-0.85 mV (offset bench), against the model's 1.10 mV and 1.06 mV. The follower's
+unit, V_T/n_b for a bottom unit). On transistors the vref_sigma row gave
+0.90 mV over 30 seeds at typ (trim bench, sign-off run before the committed
+typ model and the readings at vadc) and the buffer_offset_sigma row 0.85 mV
+(offset bench), against the model's 1.10 mV and 1.06 mV. The follower's
 offset sets the output's spread, and the trim removes most of the core's. The
 model's follower sigma lies 25% above the offset bench's, about twice the
 statistical uncertainty of the two estimates together, so it is the
@@ -171,19 +179,20 @@ and S_out is integrated from 0.1 to 10 Hz in log-log. A known-answer check
 precedes it: one bottom unit fed with its operating current at the corner (from
 the model) must show the shot-noise density sqrt(2 q I)/g at the frequencies
 where its spectrum is flat, within 0.8 to 1.25 times, with g from an .ac of the
-same run. The band catches a slip of 4 q I for 2 q I. The figures of the model bench in
-the sign-off run of this revision are listed below (model, estimated from
-.noise on the extracted core and trim with the schematic bias and buffer).
+same run. The band catches a slip of 4 q I for 2 q I. The figures of the
+model bench runs of section 3, at each corner's production code, are listed
+below (model, estimated from .noise on the extracted core and trim with the
+schematic bias and buffer).
 
 ==========  ===========  ===========  ===========  =============  =============
 Corner      Core         Buffer       Total        Known-answer   Unit current
             (uVrms)      (uVrms)      (uVrms)      ratio          (pA)
 ==========  ===========  ===========  ===========  =============  =============
-typ         4.0          10.1         10.9         1.04           19.8
-slow_cold   13.7         10.5         17.3         1.04           0.41
+typ         4.4          10.1         11.0         1.04           19.8
+slow_cold   12.7         10.5         16.5         1.03           0.41
 fast_hot    3.3          10.2         10.7         1.04           966
-sf_hot      3.9          10.8         11.4         1.05           268
-fs_hot      3.7          13.2         13.7         1.04           206
+sf_hot      4.0          10.8         11.5         1.05           267
+fs_hot      4.0          13.2         13.8         1.04           209
 ==========  ===========  ===========  ===========  =============  =============
 
 Every corner meets the stretch row (50 uVrms). The buffer's flicker noise
@@ -200,58 +209,144 @@ of the input pair.
 6. Production trim
 ==================
 
-The model that production uses is characterised once, at typ, by the block
-runs of the model bench. The benches pair each corner with its own model,
-which stands for a model characterised again on the process split of a lot.
+6.1 Production model
+--------------------
+
+Production uses one model for every part. It is characterised once at typ on
+the nominal sample (no mismatch) by the block runs of section 2, and its
+parameters at each block temperature are committed at full precision in
+model/typ_model.toml. The file is written by `make typmodel`, which runs the
+typmodel bench of signoff/vref.toml (benches/typ_model.py) and copies its
+output. signoff run skips that bench, because no row reads it, so the file
+must be written again whenever a drawn cell, the block runs or the PDK
+change. A model loaded from the file gives exactly the curves of the
+characterised one, and a missing or garbled file stops the bench with its
+name and fault. The trim and model benches take the procedure's candidates
+and slopes from this file at every corner and seed. Each corner's own model,
+characterised by the model bench, serves the agreement row only (section 3).
+
+6.2 Readings
+------------
 
 At the first test temperature (5 C) the tester sets each candidate code,
-waits 20 ms and reads vout. It then reads the same codes at the second test
-temperature (65 C). The candidates (34 to 38 codes) are the codes that
-minimise the model's box TC over 0 to 70 C when a slope shift of up to
-10 uV/K either way is added to every code. That covers mismatch and model
-error, and the shift of a part at another process corner against the typ
-model (7.9 uV/K at slow_cold, from the readings of the sign-off run). The
-measured slopes are then fitted as shift + scale x the model's slopes, every
-candidate's model curve is turned to that fitted slope, keeping the model's
-curvature, and the code with the least box TC is chosen. This replaces the
-search for the least two-point difference, which leaves the curvature
-unbalanced. Each code's own measured slope is not used for the choice,
-because it carries the tester's error (design review, R19).
+waits 20 ms and reads vadc with adc_en low while it draws its readout current
+from vadc. It then reads the same codes at the second test temperature
+(65 C). With adc_en low vref_adc keeps vadc inside its loop, so the loop gain
+takes up the readout current. With adc_en high its output followers work
+open loop and 100 pA writes a false slope of up to seven trim steps. The trim
+sets the TC of vout, which the rows judge unloaded with adc_en low.
+
+The candidates (44 codes for the typ model) are the codes that minimise the
+model's box TC over 0 to 70 C when a slope shift of up to 12 uV/K either way
+is added to every code. That covers mismatch, model error and the process
+corners against the typ model. The nominal parts at slow_cold and sf_hot
+shift by +7.7 uV/K against it, and a first mismatch run at slow_cold, stopped
+after nine samples, reached +9.6 uV/K, so the span was widened from 10 to
+12 uV/K at the cost of eight more candidates. The measured slopes are then fitted as
+shift + scale x the model's slopes, every candidate's model curve is turned
+to that fitted slope, keeping the model's curvature, and the code with the
+least box TC is chosen. Each code's own measured slope is not used for the
+choice, because it carries the tester's error (design review, R19).
 
 The tester's accuracy (default 50 uV a reading, one sigma) sets the slope
 uncertainty of a code, and the procedure refuses test temperatures that read
-a slope to worse than 1.5 uV/K. When the measured slopes leave the fit by more
-than four times that uncertainty plus 1 uV/K (model_trusted = 0), or the
-fitted shift lies outside the span (model_covered = 0), the part is read at
-every code at both temperatures and trimmed by the least two-point difference
-(fallback = 1). The wait of 20 ms is held by the codestep bench, whose worst
-settling to 0.1 mV is 8.6 ms (slow_cold, code 0 to 128).
+a slope to worse than 1.5 uV/K. When the measured slopes leave the fit by
+more than four times that uncertainty plus 1 uV/K (model_trusted = 0), the
+part is read at every code at both temperatures and trimmed by the least
+two-point difference (fallback = 1). The wait of 20 ms is held by the
+codestep bench, whose worst settling to 0.1 mV is 8.6 ms (slow_cold, code 0
+to 128).
 
-The trim bench reads every code at both test temperatures and adds the
-tester's error to every reading (seeded normal noise of 50 uV). The procedure
-asks for its candidates from those readings, the all-codes search uses all of
-them, and both chosen codes are swept over 0 to 70 C without tester error. The
-figures of the trim bench in the sign-off run of this revision (extracted core
-and trim) are listed below.
+6.3 Refused parts
+-----------------
 
-==========  ============  ==========  ===========  ==============  ===========
-Corner      Procedure     Codes       TC           All-codes       TC
-            code (t/b)    read        (ppm/C)      search (t/b)    (ppm/C)
-==========  ============  ==========  ===========  ==============  ===========
-typ         7/6           36          16.5         5/4             17.4
-slow_cold   5/7           37          23.3         10/12           25.2
-fast_hot    15/15         36          16.7         13/13           16.7
-sf_hot      6/8           37          7.2          12/15           11.9
-fs_hot      10/12         34          43.1         2/3             43.3
-==========  ============  ==========  ===========  ==============  ===========
+A part is refused, and no code is fused, in either of two cases:
 
-The procedure reads 34 to 37 codes at each temperature instead of 256. Its
-TC lies under that of the all-codes search at four corners and equals it at
-fast_hot (16.746 against 16.743 ppm/C). It is 4.7 ppm/C lower at sf_hot, where
-the tester's error moved the search to 12/15. The slope
-shifts that it fitted are -0.5 to -1.8 uV/K, inside the span. Every corner
-meets the stretch row of 60 ppm/C. The nominal code of the benches
-(benches/nominal.inc) is the procedure's choice at typ, 7/6.
+* the fitted slope shift lies outside the 12 uV/K either way that the
+  candidates cover (model_covered = 0), so the best code may not be among
+  them and the model can't check the readings;
+* the code found, by the candidates or by the all-codes fallback, has a model
+  slope within one trim step of the largest or the smallest slope of any
+  code.
+
+One trim step is the spread of the model's slopes between the test
+temperatures divided by the 30 one-LSB moves from code 0/15 to code 15/0,
+3.08 uV/K for the typ model, which is the step of about 3 uV/K that a code
+change makes near the middle of the range. A code that close to the end of
+the array's reach leaves the part less than one step of correction in reserve,
+so the part may need more than the array has, and a false slope from a tester
+load or a fault drives the choice exactly there (design review, R29). For the
+typ model the rule refuses codes 0/14, 0/15, 14/0 and 15/0. A rule on tcode or
+bcode at 0 or 15 would refuse good parts, because codes such as 0/1 or 14/15
+give ratios near the middle of the range.
+
+A refused part prints refused = 1, its reason on standard error, and no code,
+tc_ppm_per_c or vref_mv, so the rows that read those figures find no value
+and fail at that corner. The bench still exits 0 with its other figures,
+among them the all-codes search and, for a code refused at the end of the
+range, refused_code. A refused part at a corner is a failure of that corner.
+
+6.4 Results
+-----------
+
+The trim bench reads every code at both test temperatures at vadc with 100 pA
+drawn from it and adds the tester's error to every reading (seeded normal
+noise of 50 uV). The procedure asks for its candidates from those readings,
+the all-codes search uses all of them, and both chosen codes are swept over
+0 to 70 C at vout without tester error. The figures of the trim bench run
+alone at each corner (`signoff sim signoff/vref.toml trim --corner CORNER
+--samples 0`, extracted core and trim with the schematic bias, buffer and ADC
+follower) are listed below. No part was refused, and the model bench chose
+the same code at every corner (section 3).
+
+==========  ============  ===========  ==========  ==============  ==========  ==========
+Corner      Procedure     Slope        TC          All-codes       TC          vout 27 C
+            code (t/b)    shift        (ppm/C)     search (t/b)    (ppm/C)     (mV)
+                          (uV/K)
+==========  ============  ===========  ==========  ==============  ==========  ==========
+typ         7/6           -0.99        16.5        12/10           21.1        176.98
+slow_cold   8/10          +7.72        24.0        9/10            31.6        172.59
+fast_hot    14/15         +3.71        16.6        14/15           16.6        171.50
+sf_hot      5/7           +7.72        9.5         12/14           10.0        146.81
+fs_hot      7/8           +5.81        45.9        0/0             54.0        200.22
+==========  ============  ===========  ==========  ==============  ==========  ==========
+
+The procedure reads 44 codes at each temperature instead of 256. Its TC lies
+under that of the all-codes search at four corners and equals it at
+fast_hot, where both chose 14/15. Every corner meets the TC row (150 ppm/C)
+and its stretch (60 ppm/C). The slope shifts against the typ model reach
++7.7 uV/K at slow_cold and sf_hot, inside the span of 12 uV/K.
+
+The same runs read the chosen code at vadc unloaded and with 100 pA in both
+modes of adc_en, as listed below. The false slope is the change of the
+measured slope that the load makes.
+
+==========  ==============  ==============  ==============  ===========  ===========
+Corner      Load drop       False slope,    False slope,    vadc TC,     vadc - vout
+            5 / 65 C,       adc_en low      adc_en high     adc_en high  at 27 C
+            adc_en low      (uV/K)          (uV/K)          (ppm/C)      (mV)
+            (uV)
+==========  ==============  ==============  ==============  ===========  ===========
+typ         0.92 / 1.57     -0.011          -4.02           16.8         -0.045
+slow_cold   1.47 / 3.91     -0.041          -22.3           24.2         -0.033
+fast_hot    0.65 / 0.89     -0.004          -0.78           14.4         -0.064
+sf_hot      0.90 / 1.29     -0.006          -1.82           8.4          -0.045
+fs_hot      0.98 / 1.86     -0.015          -8.36           46.8         -0.033
+==========  ==============  ==============  ==============  ===========  ===========
+
+With adc_en low 100 pA moves the measured slope by at most 0.041 uV/K, under
+a seventieth of a trim step. ALLOWED_CURRENT_PLACEHOLDER
+
+An operating point that fails gmin and source stepping falls back to a
+transient one, which can leave the bias in a false state. A first mismatch
+run at slow_cold, on an earlier vref_adc and stopped after 27 samples, had 47
+of 15,665 operating points in five samples fall back, one of them with vout
+at 271 mV and I_B at 25 nA at a sweep temperature. The trim and model benches
+therefore solve such a point again with raised Newton iteration limits (itl1
+and itl2 of 500), and fail when it falls back again. With those limits the
+256 readings at 5 C of the worst sample converged without a fallback. Raised
+limits on every point would double the bench's time, so they are used on
+the retry only, and fallback_ops counts the points solved again.
 
 The procedure was also run over 30 mismatch seeds at slow_cold, sf_hot and
 fs_hot (`make mismatch`, doc/mismatch.rst).

@@ -116,3 +116,10 @@ crossings. bias_op is listed in the configuration but is not run by
 `signoff run`, because no row reads it. An earlier run of the same
 configuration on the schematic cells, before the buffer's ibn cap, gave the same
 verdict.
+
+The ADC follower's two shortest benches run at the same six crossings. Its
+loop's phase margin, the lower of adc_en low with 0.2 pF on vadc and adc_en
+high, is 78.6 to 79.9 deg (adc_loop), and vadc - vout with adc_en high is
+0.059 to 0.084 mV (adc_dc), against 50 deg and 2 mV (CI run of this revision
+on a clean clone, extracted core and trim, schematic bias and buffers). The
+adc sampling bench was not run at the crossings.

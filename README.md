@@ -99,7 +99,7 @@ vref_core and vref_trim are drawn by layout/vref_cells.py, which places the kit'
 
 ## 4. Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help`). It is not part of this repository, and the project writes no check that it makes. Only a run that ends in SIGNOFF PASS is signed off. This revision ends in SIGNOFF OPEN for signoff/vref.toml, because the two supply-step rows stand unmet and recorded as out of reach, so it is not signed off for release. Every failing item stands in signoff/pending with its figure and reason, and CI prints that list. No `--release` run was made of this revision.
+The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help`). It is not part of this repository, and the project writes no check that it makes. Only a run that ends in SIGNOFF PASS is signed off. This revision ends in SIGNOFF OPEN for signoff/vref.toml, because the two supply-step rows stand unmet and recorded as out of reach, so it is not signed off for release. vref_core.toml, vref_trim.toml and crossings.toml end in SIGNOFF PASS. Every failing item stands in signoff/pending with its figure and reason, and CI prints that list. No `--release` run was made of this revision.
 
 The sign-off run of vref.toml in CI on a clean clone of this revision's code printed the lines below.
 
@@ -185,7 +185,7 @@ The commands below are run from the repository root. They need ngspice 45, KLayo
 | `make note` | the device-pair sweeps and plots of the design note, into build/note |
 | `bash .ci/run` | CI: installs make, patch and python3-venv, runs `make -k test`, checks that every run simulated the extracted cells, prints signoff/pending and the four verdicts |
 
-A whole `make test` took 52 minutes on eight cores in the CI run of this revision, which shared the machine with a `make mismatch` run of three samples at a time; the vref.toml spec alone took 40 minutes. That is over the 30 minutes that CI aims at, mostly because of the adc bench and the start-up bench at slow_cold. The Python packages that the code imports (numpy, scipy, matplotlib, pytest and klayout) are pinned in requirements.txt and installed from PyPI into build/venv, because Debian's own python3 refuses pip (PEP 668). The Makefile puts the venv's bin first on PATH, so its recipes and the benches and post scripts that signoff starts as plain `python3` all use the venv. The layouts are drawn by the klayout binary with its own Python.
+A whole `bash .ci/run` took 49 minutes on eight cores in the CI run of this revision, which shared the machine with a `make mismatch` run of three samples at a time; the vref.toml spec alone took 40 minutes. That is over the 30 minutes that CI aims at, mostly because of the adc bench and the start-up bench at slow_cold. The Python packages that the code imports (numpy, scipy, matplotlib, pytest and klayout) are pinned in requirements.txt and installed from PyPI into build/venv, because Debian's own python3 refuses pip (PEP 668). The Makefile puts the venv's bin first on PATH, so its recipes and the benches and post scripts that signoff starts as plain `python3` all use the venv. The layouts are drawn by the klayout binary with its own Python.
 
 ## 6. Contents
 

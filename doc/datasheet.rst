@@ -200,9 +200,12 @@ The readout path may carry a tester's current. With adc_en low, 100 pA drawn
 from vadc moves the readings by 0.7 to 3.6 uV and their slope by at most
 0.036 uV/K, about 0.2 ppm/C, at the five corners. With adc_en high the same
 load moves the slope by 0.8 to 22 uV/K (4 to 130 ppm/C), so the tester must not
-read with adc_en high. The readout current may be up to the DC loads of
-section 6.1 for adc_en low, and the path from the tester to vadc may add at
-most 3 pF (section 6.5).
+read with adc_en high. The readout current should stay within about 2 nA with
+adc_en low: 2 nA gave a false slope of at most 0.44 uV/K and moved the chosen
+code by one step at slow_cold and fs_hot, which raised the trimmed TC by 1.2
+and 1.3 ppm/C (single-corner trim runs with TRIM_TESTER_LOAD=2e-9, extracted
+core and trim). The path from the tester to vadc may add at most 3 pF
+(section 6.5).
 
 The codes chosen at the five corners are listed below, beside those of a
 search over all 256 codes for the least two-point difference on the same

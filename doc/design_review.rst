@@ -440,8 +440,9 @@ vref_trim with the schematic bias and buffers unless stated.
        takes up the load (7 to 21 kOhm). The procedure refuses a part whose
        fitted slope shift lies outside its span or whose code lands within
        one trim step of either end of the slope range, and prints the
-       refusal instead of a code (doc/model.rst, section 6.3). The datasheet
-       gives the readout path's current and capacitance.
+       refusal instead of a code (doc/model.rst, section 6.3), in place of
+       the all-codes fallback that R20 and R21 gave such a part. The
+       datasheet gives the readout path's current and capacitance.
      - trim at the five corners with 100 pA on vadc (sign-off run);
        tests/test_production.py (refused parts)
      - 16.5, 24.0, 16.6, 7.2 and 45.9 ppm/C, no part refused. The load moved

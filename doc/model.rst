@@ -115,14 +115,14 @@ Corner      Code       agree_mv    Model TC      Transistor TC   vout 27 C
 typ         7/6        0.067       20.1          16.5            176.98
 slow_cold   8/10       0.062       26.9          24.0            172.59
 fast_hot    14/15      0.066       15.1          16.6            171.50
-sf_hot      5/7        0.041       7.4           9.5             146.81
+sf_hot      6/8        0.033       8.3           7.2             146.91
 fs_hot      7/8        0.176       53.5          45.9            200.22
 ==========  =========  ==========  ============  ==============  ==========
 
 The largest difference is 0.18 mV at fs_hot, at 0 C, against the row's 1 mV.
 The box TCs differ by up to 7.6 ppm/C because a box TC of a flat curve is a
 difference of a few tenths of a millivolt, which the 0.1 mV residuals move.
-The corner's own model has a slope 0.8 to 2.0 uV/K above the transistors'
+The corner's own model has a slope 0.7 to 2.0 uV/K above the transistors'
 between the test temperatures. The trim bench chose the same code at every
 corner from the same readings (section 6).
 
@@ -150,9 +150,9 @@ Corner      Trimmed      Core,        Follower     Top unit        Top unit     
             vout sigma   trimmed      offset       factor sigma    threshold       factor sigma    threshold
             (mV)         (mV)         (mV)         (%)             sigma (mV)      (%)             sigma (mV)
 ==========  ===========  ===========  ===========  ==============  ==============  ==============  ==============
-typ         1.10         0.29         1.06         0.59            1.08            1.14            2.42
+typ         1.10         0.30         1.06         0.59            1.08            1.14            2.42
 slow_cold   1.11         0.34         1.05         0.78            1.17            1.14            2.31
-fast_hot    1.14         0.37         1.08         0.52            1.04            1.15            2.56
+fast_hot    1.14         0.38         1.08         0.52            1.04            1.15            2.56
 sf_hot      1.12         0.36         1.06         0.36            1.02            1.15            2.47
 fs_hot      1.10         0.29         1.06         1.44            1.32            1.13            2.37
 ==========  ===========  ===========  ===========  ==============  ==============  ==============  ==============
@@ -191,7 +191,7 @@ Corner      Core         Buffer       Total        Known-answer   Unit current
 typ         4.4          10.1         11.0         1.04           19.8
 slow_cold   12.7         10.5         16.5         1.03           0.41
 fast_hot    3.3          10.2         10.7         1.04           966
-sf_hot      4.0          10.8         11.5         1.05           267
+sf_hot      3.9          10.8         11.4         1.05           268
 fs_hot      4.0          13.2         13.8         1.04           209
 ==========  ===========  ===========  ===========  =============  =============
 
@@ -296,26 +296,26 @@ the all-codes search uses all of them, and both chosen codes are swept over
 0 to 70 C at vout without tester error. The figures of the trim bench run
 alone at each corner (`signoff sim signoff/vref.toml trim --corner CORNER
 --samples 0`, extracted core and trim with the schematic bias, buffer and ADC
-follower) are listed below. No part was refused, and the model bench chose
-the same code at every corner (section 3).
+follower) are listed below. No part was refused.
 
 ==========  ============  ===========  ==========  ==============  ==========  ==========
 Corner      Procedure     Slope        TC          All-codes       TC          vout 27 C
             code (t/b)    shift        (ppm/C)     search (t/b)    (ppm/C)     (mV)
                           (uV/K)
 ==========  ============  ===========  ==========  ==============  ==========  ==========
-typ         7/6           -0.99        16.5        12/10           21.1        176.98
-slow_cold   8/10          +7.72        24.0        9/10            31.6        172.59
-fast_hot    14/15         +3.71        16.6        14/15           16.6        171.50
-sf_hot      5/7           +7.72        9.5         12/14           10.0        146.81
-fs_hot      7/8           +5.81        45.9        0/0             54.0        200.22
+typ         7/6           -1.03        16.5        12/10           21.1        176.98
+slow_cold   8/10          +7.68        24.0        9/10            31.6        172.59
+fast_hot    14/15         +3.66        16.6        14/15           16.6        171.50
+sf_hot      6/8           +7.67        7.2         12/14           10.0        146.91
+fs_hot      7/8           +5.78        45.9        0/0             54.0        200.22
 ==========  ============  ===========  ==========  ==============  ==========  ==========
 
 The procedure reads 44 codes at each temperature instead of 256. Its TC lies
 under that of the all-codes search at four corners and equals it at
 fast_hot, where both chose 14/15. Every corner meets the TC row (150 ppm/C)
 and its stretch (60 ppm/C). The slope shifts against the typ model reach
-+7.7 uV/K at slow_cold and sf_hot, inside the span of 12 uV/K.
++7.7 uV/K at slow_cold and sf_hot, inside the span of 12 uV/K. The model bench
+read the same 88 values and chose the same code at every corner.
 
 The same runs read the chosen code at vadc unloaded and with 100 pA in both
 modes of adc_en, as listed below. The false slope is the change of the
@@ -327,15 +327,22 @@ Corner      Load drop       False slope,    False slope,    vadc TC,     vadc - 
             adc_en low      (uV/K)          (uV/K)          (ppm/C)      (mV)
             (uV)
 ==========  ==============  ==============  ==============  ===========  ===========
-typ         0.92 / 1.57     -0.011          -4.02           16.8         -0.045
-slow_cold   1.47 / 3.91     -0.041          -22.3           24.2         -0.033
-fast_hot    0.65 / 0.89     -0.004          -0.78           14.4         -0.064
-sf_hot      0.90 / 1.29     -0.006          -1.82           8.4          -0.045
-fs_hot      0.98 / 1.86     -0.015          -8.36           46.8         -0.033
+typ         0.91 / 1.44     -0.009          -4.02           16.7         -0.068
+slow_cold   1.46 / 3.64     -0.036          -22.4           24.0         -0.058
+fast_hot    0.65 / 0.91     -0.004          -0.79           15.9         -0.087
+sf_hot      0.86 / 1.32     -0.008          -1.82           6.7          -0.067
+fs_hot      0.94 / 2.01     -0.018          -8.38           46.0         -0.068
 ==========  ==============  ==============  ==============  ===========  ===========
 
-With adc_en low 100 pA moves the measured slope by at most 0.041 uV/K, under
-a seventieth of a trim step. ALLOWED_CURRENT_PLACEHOLDER
+With adc_en low 100 pA moves the measured slope by at most 0.036 uV/K, under
+an eightieth of a trim step. The trim bench was also run with 2 nA
+(TRIM_TESTER_LOAD=2e-9) at typ, slow_cold and fs_hot. The false slope grew
+to -0.16, -0.44 and -0.20 uV/K, the code moved by one step at slow_cold (8/10
+to 10/12) and at fs_hot (7/8 to 11/12), and the trimmed TC rose by 1.2 and
+1.3 ppm/C, while typ kept 7/6 at 16.5 ppm/C. The readout path therefore
+allows 2 nA with adc_en low, where the false slope stays under a sixth of a
+trim step. With adc_en high 100 pA writes 0.79 to 22.4 uV/K, so that mode
+would allow about 2 pA at slow_cold.
 
 An operating point that fails gmin and source stepping falls back to a
 transient one, which can leave the bias in a false state. A first mismatch
@@ -349,7 +356,9 @@ limits on every point would double the bench's time, so they are used on
 the retry only, and fallback_ops counts the points solved again.
 
 The procedure was also run over 30 mismatch seeds at slow_cold, sf_hot and
-fs_hot (`make mismatch`, doc/mismatch.rst).
+fs_hot (`make mismatch`, doc/mismatch.rst). One of the 90 samples was refused
+(sf_hot, shift +12.1 uV/K), and the trimmed TC of the others reached 59.7 ppm/C
+at fs_hot.
 
 7. Planted fault
 ================

@@ -42,7 +42,7 @@ The block diagram is shown below.
                                                   ┌──────────┴──┐
                                         adc_en ──►│  vref_adc   │── vadc
                                                   │ replica and │
-                                                  │ 8 output    │
+                                                  │ 6 output    │
                                                   │ followers   │
                                                   └─────────────┘
 

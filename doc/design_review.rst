@@ -341,7 +341,7 @@ vref_trim with the schematic bias and buffers unless stated.
      - blocks the ADC's use of the reference
      - A new output vadc for the ADC from vref_adc: a constant-current input
        stage on vout holds two replica source followers at vout inside its
-       loop, and eight identical followers outside the loop copy them onto
+       loop, and six identical followers outside the loop copy them onto
        vadc while adc_en is high. adc_en low turns them off and joins vadc
        to the loop, which then carries a tester's DC load. The converter
        raises adc_en 2 ms ahead (design note, section 13). Project rows

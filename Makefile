@@ -13,16 +13,18 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 PYTHON  ?= python3
 CONFIG  := signoff/vref.toml
-CONFIGS := signoff/vref_core.toml signoff/vref_trim.toml signoff/vref.toml signoff/crossings.toml
-BENCHES := top idd line loop offset startup bias_start bias_loop leak step codestep trim model
+DRAWN   := vref_core vref_trim vref_bias vref_buf vref_adc
+CONFIGS := $(DRAWN:%=signoff/%.toml) signoff/vref.toml signoff/crossings.toml
+BENCHES  = $(shell awk '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name/ {gsub(/^name *= *"|"$$/, ""); print; bench = 0}' $(CONFIG))
 CORNER  ?= typ
 
-.PHONY: all test unit rules signoff nominal note layout mismatch datasheet venv clean
+.PHONY: all test unit rules signoff nominal note layout mismatch readout datasheet venv clean
 
 # ------------------------------------------------------------------------------
 # Whole reference at one corner
 # ------------------------------------------------------------------------------
-# Every bench at typ, nominal sample, figures printed as the benches give them.
+# Every bench of vref.toml at typ, nominal sample, figures printed as the
+# benches give them.
 all: layout
 	@set -e; for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0; \
@@ -36,9 +38,9 @@ test: layout unit rules signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# LU.b and the wide-metal spacing on both drawn cells, measured by the project.
+# LU.b and the wide-metal spacing on every drawn cell, measured by the project.
 rules: layout
-	$(PYTHON) layout/rules.py build/gds/vref_core.gds build/gds/vref_trim.gds
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)
 
 # Every configuration runs even when one fails. Each prints its verdict last,
 # and FAIL and ERROR exit non-zero while OPEN lists pending rows.
@@ -67,9 +69,14 @@ typmodel: layout $(VENV_OK)
 note:
 	$(PYTHON) benches/pair_sweep.py build/note
 
-# GDS of vref_core and vref_trim into build/gds, their pictures into doc.
+# GDS of every drawn cell into build/gds, their pictures into doc. Each script
+# draws its own cells with the kit helpers of layout/kit.py.
+LAYOUT_SCRIPTS := $(filter-out layout/kit.py layout/rules.py,$(wildcard layout/*.py))
+
 layout:
-	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vref_cells.py
+	@set -e; for script in $(LAYOUT_SCRIPTS); do \
+	  KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r $$script; \
+	done
 
 # Offline: 30 mismatch samples of the trim bench at three corners, then the
 # spread of the chosen code and the TC and the refused samples. The results
@@ -81,10 +88,23 @@ MISMATCH_JOBS ?= 2
 mismatch: layout
 	mkdir -p build/mismatch
 	@for corner in slow_cold sf_hot fs_hot; do \
-	  signoff sim -j $(MISMATCH_JOBS) $(CONFIG) trim --corner $$corner --samples 30 --out build/mismatch/$$corner \
+	  TRIM_SEARCH_EVERY_SAMPLE=1 signoff sim -j $(MISMATCH_JOBS) $(CONFIG) trim --corner $$corner --samples 30 --out build/mismatch/$$corner \
 	    > build/mismatch/$$corner.log || echo "signoff sim at $$corner exited non-zero, see build/mismatch/$$corner.log"; \
 	done
 	$(PYTHON) -m model.spread build/mismatch/slow_cold build/mismatch/sf_hot build/mismatch/fs_hot
+
+# Offline: the trim bench at the five corners with the tester's readout
+# current at the datasheet's limits, 2 nA drawn from vadc and 0.5 nA sourced
+# into it. The results are recorded in the datasheet, section 5.
+READOUT_CORNERS := typ slow_cold fast_hot sf_hot fs_hot
+READOUT_LOADS   := 2e-9 -0.5e-9
+readout: layout
+	mkdir -p build/readout
+	@for load in $(READOUT_LOADS); do for corner in $(READOUT_CORNERS); do \
+	  TRIM_TESTER_LOAD=$$load signoff sim $(CONFIG) trim --corner $$corner --samples 0 \
+	    --out build/readout/$$corner$$load > build/readout/$$corner$$load.log 2>&1 & \
+	done; done; wait
+	@grep -h "^trim " build/readout/*.log
 
 # Datasheet plots from the records of the last sign-off run, into doc.
 datasheet:
@@ -106,7 +126,7 @@ $(VENV_OK): requirements.txt
 	touch $@
 
 # Every target that runs Python, or lets signoff start it
-all test unit rules signoff nominal note mismatch datasheet: $(VENV_OK)
+all test unit rules signoff nominal note mismatch readout datasheet: $(VENV_OK)
 
 clean:
 	rm -rf build

@@ -43,10 +43,13 @@ ren     en_drive     adc_en  10k
 * Lowest current (0), nominal, and every trim unit on (255).
 xpins_low      vdd_low      tl3 tl2 tl1 tl0 bl3 bl2 bl1 bl0  trim_pins  code=0
 xlow           vdd_low      0  vout_low      vadc_low      adc_en  tl3 tl2 tl1 tl0 bl3 bl2 bl1 bl0  vref_top
+xlow_ib  vdd_low  xlow.ibn  ib_sense
 xpins_nominal  vdd_nominal  tn3 tn2 tn1 tn0 bn3 bn2 bn1 bn0  trim_pins  code={nominal}
 xnominal       vdd_nominal  0  vout_nominal  vadc_nominal  adc_en  tn3 tn2 tn1 tn0 bn3 bn2 bn1 bn0  vref_top
+xnominal_ib  vdd_nominal  xnominal.ibn  ib_sense
 xpins_high     vdd_high     th3 th2 th1 th0 bh3 bh2 bh1 bh0  trim_pins  code=255
 xhigh          vdd_high     0  vout_high     vadc_high     adc_en  th3 th2 th1 th0 bh3 bh2 bh1 bh0  vref_top
+xhigh_ib  vdd_high  xhigh.ibn  ib_sense
 
 * sensor front end on vout, ADC on vadc
 cfront_low      vout_low      0  0.2p
@@ -60,14 +63,14 @@ xadc_high       vadc_high     track  reset  adc_input
 save v(vout_low) v(vout_nominal) v(vout_high) v(vadc_low) v(vadc_nominal) v(vadc_high)
 + v(xadc_low.sample) v(xadc_nominal.sample) v(xadc_high.sample)
 + i(vsup_low) i(vsup_nominal) i(vsup_high)
-+ @n.xlow.xbias.xout.nsg13_lv_nmos[ids] @n.xnominal.xbias.xout.nsg13_lv_nmos[ids]
-+ @n.xhigh.xbias.xout.nsg13_lv_nmos[ids]
++ @n.xlow_ib.xrep.nsg13_lv_pmos[ids] @n.xnominal_ib.xrep.nsg13_lv_pmos[ids]
++ @n.xhigh_ib.xrep.nsg13_lv_pmos[ids]
 op
-let ib_na = @n.xlow.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.xlow_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.xnominal.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.xnominal_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.xhigh.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.xhigh_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
 
 tran 0.5u 11m
@@ -137,8 +140,11 @@ let quiet_pct = quiet_pct + (high_quiet_pct gt quiet_pct) * (high_quiet_pct - qu
 let idd_na = -nominal_idd * 1e9
 let idd_low_na = -low_idd * 1e9
 let idd_high_na = -high_idd * 1e9
+let idd_worst_na = idd_na
+let idd_worst_na = idd_worst_na + (idd_low_na gt idd_worst_na) * (idd_low_na - idd_worst_na)
+let idd_worst_na = idd_worst_na + (idd_high_na gt idd_worst_na) * (idd_high_na - idd_worst_na)
 print low_sample_pct nominal_sample_pct high_sample_pct sample_pct
 print low_quiet_pct nominal_quiet_pct high_quiet_pct quiet_pct
-print idd_na idd_low_na idd_high_na
+print idd_na idd_low_na idd_high_na idd_worst_na
 .endc
 .end

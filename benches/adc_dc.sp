@@ -19,15 +19,16 @@ xpins  vdd  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  trim_pins  code={no
 een    en_drive  0  vdd  0  1
 ren    en_drive  adc_en  10k
 xdut   vdd  0  vout  vadc  adc_en  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_top
+xdut_ib  vdd  xdut.ibn  ib_sense
 cadc   vout  0  0.2p
 xadcin vadc  0  vdd  adc_input
 iadc   vadc  0  dc 0
 iout   vout  0  dc 0
 
 .control
-save v(vout) v(vadc) @n.xdut.xbias.xout.nsg13_lv_nmos[ids]
+save v(vout) v(vadc) @n.xdut_ib.xrep.nsg13_lv_pmos[ids]
 op
-let ib_na = @n.xdut.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.xdut_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
 
 * adc_en high, load on vadc

@@ -23,6 +23,7 @@ xpins  vdd  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  trim_pins  code={no
 xcore_hold   vdd  vc_hold  0  vref_core
 xtrim_hold   vdd  vc_hold  0  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_trim
 xbias_hold   vdd  0  ibn_hold  vref_bias
+xbias_hold_ib  vdd  ibn_hold  ib_sense
 xbuf_hold    vdd  0  vc_hold  vout_hold  vout_hold  ibn_hold  vref_buf
 xadc_hold    vdd  0  vout_hold  inn_hold  fb_hold  vadc_hold  ibn_hold  adc_low  vref_adc
 xloads_hold  vc_hold  ibn_hold  vout_hold  vadc_hold  0  vref_loads
@@ -35,6 +36,7 @@ vinject_hold  inject_hold  0         dc 0 ac 1
 xcore_drive   vdd  vc_drive  0  vref_core
 xtrim_drive   vdd  vc_drive  0  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_trim
 xbias_drive   vdd  0  ibn_drive  vref_bias
+xbias_drive_ib  vdd  ibn_drive  ib_sense
 xbuf_drive    vdd  0  vc_drive  vout_drive  vout_drive  ibn_drive  vref_buf
 xadc_drive    vdd  0  vout_drive  inn_drive  fb_drive  vadc_drive  ibn_drive  adc_high  vref_adc
 xloads_drive  vc_drive  ibn_drive  vout_drive  vadc_drive  0  vref_loads
@@ -50,11 +52,11 @@ radc_high  adc_high  vdd  10k
 
 .control
 save v(fb_hold) v(inn_hold) v(fb_drive) v(inn_drive)
-+ @n.xbias_hold.xout.nsg13_lv_nmos[ids] @n.xbias_drive.xout.nsg13_lv_nmos[ids]
++ @n.xbias_hold_ib.xrep.nsg13_lv_pmos[ids] @n.xbias_drive_ib.xrep.nsg13_lv_pmos[ids]
 op
-let ib_na = @n.xbias_hold.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.xbias_hold_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.xbias_drive.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.xbias_drive_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
 
 ac dec 40 1 100meg

@@ -22,8 +22,10 @@ rslow   supply_slow  vdd_slow   10
 * ------------------------------------------------------------------------------
 xpins_fast  vdd_fast  tf3 tf2 tf1 tf0 bf3 bf2 bf1 bf0  trim_pins  code={nominal}
 xfast  vdd_fast  0  vout_fast  vadc_fast  adc_low  tf3 tf2 tf1 tf0 bf3 bf2 bf1 bf0  vref_top
+xfast_ib  vdd_fast  xfast.ibn  ib_sense
 xpins_slow  vdd_slow  ts3 ts2 ts1 ts0 bs3 bs2 bs1 bs0  trim_pins  code={nominal}
 xslow  vdd_slow  0  vout_slow  vadc_slow  adc_low  ts3 ts2 ts1 ts0 bs3 bs2 bs1 bs0  vref_top
+xslow_ib  vdd_slow  xslow.ibn  ib_sense
 cadc_fast   vout_fast  0  0.2p
 xadcin_fast  vadc_fast  0  vdd_fast  adc_input
 cadc_slow   vout_slow  0  0.2p
@@ -33,12 +35,12 @@ xadcin_slow  vadc_slow  0  vdd_slow  adc_input
 radc_low  adc_low  0  10k
 
 .control
-save @n.xfast.xbias.xout.nsg13_lv_nmos[ids] @n.xslow.xbias.xout.nsg13_lv_nmos[ids]
+save @n.xfast_ib.xrep.nsg13_lv_pmos[ids] @n.xslow_ib.xrep.nsg13_lv_pmos[ids]
 
 * settled bias current
 op
-let ib_fast_na = @n.xfast.xbias.xout.nsg13_lv_nmos[ids] * 1e9
-let ib_slow_na = @n.xslow.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_fast_na = @n.xfast_ib.xrep.nsg13_lv_pmos[ids] * 1e9
+let ib_slow_na = @n.xslow_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_fast_na ib_slow_na
 let ib_na = ib_fast_na
 print ib_na
@@ -47,8 +49,8 @@ print ib_na
 
 * ramps
 tran 10u 25m
-let ib_fast = @n.xfast.xbias.xout.nsg13_lv_nmos[ids]
-let ib_slow = @n.xslow.xbias.xout.nsg13_lv_nmos[ids]
+let ib_fast = @n.xfast_ib.xrep.nsg13_lv_pmos[ids]
+let ib_slow = @n.xslow_ib.xrep.nsg13_lv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
 wrdata bias_fast.dat ib_fast

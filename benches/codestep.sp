@@ -67,34 +67,42 @@ vedge  edge    0    dc 0  pwl(0 0 1m 0 1.001m 1)
 * change).
 xpins_0to255   vdd  edge  t3_0to255 t2_0to255 t1_0to255 t0_0to255 b3_0to255 b2_0to255 b1_0to255 b0_0to255  code_pins  before=0 after=255
 x0to255  vdd  0  vout_0to255  vadc_0to255  adc_low  t3_0to255 t2_0to255 t1_0to255 t0_0to255 b3_0to255 b2_0to255 b1_0to255 b0_0to255  vref_top
+x0to255_ib  vdd  x0to255.ibn  ib_sense
 cadc_0to255    vout_0to255   0  0.2p
 xadcin_0to255  vadc_0to255  0  vdd  adc_input
 xpins_255to0   vdd  edge  t3_255to0 t2_255to0 t1_255to0 t0_255to0 b3_255to0 b2_255to0 b1_255to0 b0_255to0  code_pins  before=255 after=0
 x255to0  vdd  0  vout_255to0  vadc_255to0  adc_low  t3_255to0 t2_255to0 t1_255to0 t0_255to0 b3_255to0 b2_255to0 b1_255to0 b0_255to0  vref_top
+x255to0_ib  vdd  x255to0.ibn  ib_sense
 cadc_255to0    vout_255to0   0  0.2p
 xadcin_255to0  vadc_255to0  0  vdd  adc_input
 xpins_15to240  vdd  edge  t3_15to240 t2_15to240 t1_15to240 t0_15to240 b3_15to240 b2_15to240 b1_15to240 b0_15to240  code_pins  before=15 after=240
 x15to240  vdd  0  vout_15to240  vadc_15to240  adc_low  t3_15to240 t2_15to240 t1_15to240 t0_15to240 b3_15to240 b2_15to240 b1_15to240 b0_15to240  vref_top
+x15to240_ib  vdd  x15to240.ibn  ib_sense
 cadc_15to240   vout_15to240  0  0.2p
 xadcin_15to240  vadc_15to240  0  vdd  adc_input
 xpins_240to15  vdd  edge  t3_240to15 t2_240to15 t1_240to15 t0_240to15 b3_240to15 b2_240to15 b1_240to15 b0_240to15  code_pins  before=240 after=15
 x240to15  vdd  0  vout_240to15  vadc_240to15  adc_low  t3_240to15 t2_240to15 t1_240to15 t0_240to15 b3_240to15 b2_240to15 b1_240to15 b0_240to15  vref_top
+x240to15_ib  vdd  x240to15.ibn  ib_sense
 cadc_240to15   vout_240to15  0  0.2p
 xadcin_240to15  vadc_240to15  0  vdd  adc_input
 xpins_0to8     vdd  edge  t3_0to8 t2_0to8 t1_0to8 t0_0to8 b3_0to8 b2_0to8 b1_0to8 b0_0to8  code_pins  before=0 after=8
 x0to8  vdd  0  vout_0to8  vadc_0to8  adc_low  t3_0to8 t2_0to8 t1_0to8 t0_0to8 b3_0to8 b2_0to8 b1_0to8 b0_0to8  vref_top
+x0to8_ib  vdd  x0to8.ibn  ib_sense
 cadc_0to8      vout_0to8     0  0.2p
 xadcin_0to8  vadc_0to8  0  vdd  adc_input
 xpins_0to128   vdd  edge  t3_0to128 t2_0to128 t1_0to128 t0_0to128 b3_0to128 b2_0to128 b1_0to128 b0_0to128  code_pins  before=0 after=128
 x0to128  vdd  0  vout_0to128  vadc_0to128  adc_low  t3_0to128 t2_0to128 t1_0to128 t0_0to128 b3_0to128 b2_0to128 b1_0to128 b0_0to128  vref_top
+x0to128_ib  vdd  x0to128.ibn  ib_sense
 cadc_0to128    vout_0to128   0  0.2p
 xadcin_0to128  vadc_0to128  0  vdd  adc_input
 xpins_0to15    vdd  edge  t3_0to15 t2_0to15 t1_0to15 t0_0to15 b3_0to15 b2_0to15 b1_0to15 b0_0to15  code_pins  before=0 after=15
 x0to15  vdd  0  vout_0to15  vadc_0to15  adc_low  t3_0to15 t2_0to15 t1_0to15 t0_0to15 b3_0to15 b2_0to15 b1_0to15 b0_0to15  vref_top
+x0to15_ib  vdd  x0to15.ibn  ib_sense
 cadc_0to15     vout_0to15    0  0.2p
 xadcin_0to15  vadc_0to15  0  vdd  adc_input
 xpins_7to8     vdd  edge  t3_7to8 t2_7to8 t1_7to8 t0_7to8 b3_7to8 b2_7to8 b1_7to8 b0_7to8  code_pins  before=7 after=8
 x7to8  vdd  0  vout_7to8  vadc_7to8  adc_low  t3_7to8 t2_7to8 t1_7to8 t0_7to8 b3_7to8 b2_7to8 b1_7to8 b0_7to8  vref_top
+x7to8_ib  vdd  x7to8.ibn  ib_sense
 cadc_7to8      vout_7to8     0  0.2p
 xadcin_7to8  vadc_7to8  0  vdd  adc_input
 
@@ -117,21 +125,21 @@ let after_0to15_mv    = v(vout_0to15) * 1000
 let after_7to8_mv     = v(vout_7to8) * 1000
 print after_0to255_mv after_255to0_mv after_15to240_mv after_240to15_mv
 print after_0to8_mv after_0to128_mv after_0to15_mv after_7to8_mv
-let ib_na = @n.x0to255.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.x0to255_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.x255to0.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.x255to0_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.x15to240.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.x15to240_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.x240to15.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.x240to15_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.x0to8.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.x0to8_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.x0to128.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.x0to128_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.x0to15.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.x0to15_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.x7to8.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.x7to8_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
 
 * settled outputs at the first code
@@ -162,21 +170,21 @@ wrdata codestep_0to15.dat    v(vout_0to15)
 wrdata codestep_7to8.dat     v(vout_7to8)
 
 * bias at the last time point
-let ib_na = @n.x0to255.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.x0to255_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.x255to0.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.x255to0_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.x15to240.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.x15to240_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.x240to15.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.x240to15_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.x0to8.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.x0to8_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.x0to128.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.x0to128_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.x0to15.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.x0to15_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
-let ib_na = @n.x7to8.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.x7to8_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
 .endc
 .end

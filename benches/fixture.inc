@@ -45,3 +45,18 @@ xtrack   vin     track  sample  0  sg13_hv_nmos  w=1u  l=0.45u  ng=1
 xreset   sample  reset  0       0  sg13_hv_nmos  w=1u  l=0.45u  ng=1
 xsample  sample  0      cap_cmim  w=11.5u  l=11.5u
 .ends adc_input
+
+* ------------------------------------------------------------------------------
+* Bias current sense
+* ------------------------------------------------------------------------------
+* A copy of the bias diode at the voltages of vdd and ibn, which it follows
+* through ideal buffers, so it reads I_B while it loads neither node and adds
+* nothing to the supply current. The bias cell is extracted, and its devices
+* carry no names to probe. The copy's own mismatch draw moves the reading by a
+* few percent. Read @n.XNAME.xrep.nsg13_lv_pmos[ids].
+.subckt ib_sense vdd ibn
+erail   rail   0     vdd   0   1
+ecopy   node   0     ibn   0   1
+vmeter  node   drain 0
+xrep    drain  node  rail  rail  sg13_lv_pmos  w=1u  l=10u  ng=1
+.ends ib_sense

@@ -230,6 +230,7 @@ def deck(cells, includes):
         pins = " ".join(f"{copy}_{side}{bit}" for side in "tb" for bit in (3, 2, 1, 0))
         text.append(f"xpins_{copy}  vdd  {pins}  trim_pins  code={code}\n")
         text.append(f"x{copy}  vdd  0  vout_{copy}  vadc_{copy}  adc_low  {pins}  vref_top\n")
+        text.append(f"x{copy}_ib  vdd  x{copy}.ibn  ib_sense\n")
         text.append(f"cadc_{copy}  vout_{copy}  0  0.2p\n")
         text.append(f"xadcin_{copy}  vadc_{copy}  0  vdd  adc_input\n")
     text.append("radc_low  adc_low  0  10k\n")
@@ -243,7 +244,7 @@ def deck(cells, includes):
         text.append(f"let leak_{copy}_pct = 100 * {copy}_leak / {copy}_core\n")
         text.append(f"let gate_{copy}_pct = 100 * {copy}_gate / {copy}_core\n")
         text.append(f"let core_{copy}_na = {copy}_core * 1e9\n")
-        text.append(f"let ib_na = @n.x{copy}.xbias.xout.nsg13_lv_nmos[ids] * 1e9\n")
+        text.append(f"let ib_na = @n.x{copy}_ib.xrep.nsg13_lv_pmos[ids] * 1e9\n")
         text.append(f"print leak_{copy}_pct gate_{copy}_pct core_{copy}_na ib_na\n")
     text.append("\n* worst code\n")
     for figure in ("leak", "gate"):

@@ -14,13 +14,14 @@ rsup   supply  vdd  10
 xpins  vdd  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  trim_pins  code={nominal}
 xen    vdd  adc_en  adc_pin  level=0
 xdut   vdd  0  vout  vadc  adc_en  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_top
+xdut_ib  vdd  xdut.ibn  ib_sense
 cadc   vout  0  0.2p
 xadcin vadc  0  vdd  adc_input
 
 .control
-save v(vout) @n.xdut.xbias.xout.nsg13_lv_nmos[ids]
+save v(vout) @n.xdut_ib.xrep.nsg13_lv_pmos[ids]
 dc vsup 1.08 1.32 0.01
-let ib = @n.xdut.xbias.xout.nsg13_lv_nmos[ids]
+let ib = @n.xdut_ib.xrep.nsg13_lv_pmos[ids]
 meas dc vout_low   find v(vout) at=1.08
 meas dc vout_mid   find v(vout) at=1.2
 meas dc vout_high  find v(vout) at=1.32

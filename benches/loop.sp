@@ -21,6 +21,7 @@ xpins  vdd  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  trim_pins  code={no
 xcore  vdd  vcore  0  vref_core
 xtrim  vdd  vcore  0  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_trim
 xbias  vdd  0  ibn  vref_bias
+xbias_ib  vdd  ibn  ib_sense
 xbuf   vdd  0  vcore  inn  vout  ibn  vref_buf
 xadc   vdd  0  vout  fb  fb  vadc  ibn  adc_en  vref_adc
 xloads vcore  ibn  vout  vadc  0  vref_loads
@@ -33,9 +34,9 @@ cinject inject inn  1
 vinject inject 0    dc 0 ac 1
 
 .control
-save v(vout) v(inn) @n.xbias.xout.nsg13_lv_nmos[ids]
+save v(vout) v(inn) @n.xbias_ib.xrep.nsg13_lv_pmos[ids]
 op
-let ib_na = @n.xbias.xout.nsg13_lv_nmos[ids] * 1e9
+let ib_na = @n.xbias_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
 ac dec 40 1 10meg
 let loop = -v(vout) / v(inn)

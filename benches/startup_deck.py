@@ -10,6 +10,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 RAMPS = [("fast", "10u"), ("mid", "1m"), ("slow", "10m")]
 CODES = [("low", "0"), ("toponly", "240"), ("nominal", "{nominal}"), ("high", "255")]
 
+# With twelve copies of the drawn cells an operating point at the full supply
+# failed gmin and source stepping at slow_cold and fell back to a state with
+# every bias off. The deck therefore solves no operating point there: each
+# transient starts from the unpowered circuit, and each code's settled value
+# is read 40 ms after its fast ramp.
+
 
 def deck(ramps=RAMPS, codes=CODES):
     out = ["""startup: output settling after 10 us, 1 ms and 10 ms supply ramps at four trim codes
@@ -40,25 +46,25 @@ def deck(ramps=RAMPS, codes=CODES):
             pins = " ".join(f"{label[0]}{ramp[0]}{side}{bit}" for side in "tb" for bit in (3, 2, 1, 0))
             out.append(f"xpins_{name:<13} vdd_{ramp:<5} {pins}  trim_pins  code={code}")
             out.append(f"x{name:<18} vdd_{ramp:<5} 0  vout_{name:<13} vadc_{name:<13} adc_low  {pins}  vref_top")
+            out.append(f"x{name}_ib{'':<{15 - len(name)}} vdd_{ramp:<5} x{name}.ibn  ib_sense")
             out.append(f"cadc_{name:<14} vout_{name:<13} 0  0.2p")
             out.append(f"xadcin_{name:<12} vadc_{name:<13} 0  vdd_{ramp:<5} adc_input")
     out.append("\n* adc_en low from the ADC controller, shared by every copy\nradc_low  adc_low  0  10k")
     copies = [f"{label}_{ramp}" for ramp, _ in ramps for label, _ in codes]
     out.append("\n.control\nsave" + "".join(f" v(vout_{name})" for name in copies))
     for name in copies:
-        out.append(f"+ @n.x{name}.xbias.xout.nsg13_lv_nmos[ids]")
-    out.append("\n* settled references\nop")
-    for label, _ in codes:
-        out.append(f"let vref_{label}_mv = v(vout_{label}_fast) * 1000")
-    out.append("print " + " ".join(f"vref_{label}_mv" for label, _ in codes))
-    for name in copies:
-        out.append(f"let ib_na = @n.x{name}.xbias.xout.nsg13_lv_nmos[ids] * 1e9\nprint ib_na")
+        out.append(f"+ @n.x{name}_ib.xrep.nsg13_lv_pmos[ids]")
     out.append("\n* ramps\ntran 20u 40m\nset wr_singlescale\nset wr_vecnames")
     for name in copies:
         out.append(f"wrdata startup_{name}.dat v(vout_{name})")
     for name in copies:
-        out.append(f"meas tran ib_end_{name} find @n.x{name}.xbias.xout.nsg13_lv_nmos[ids] at=40m")
+        out.append(f"meas tran ib_end_{name} find @n.x{name}_ib.xrep.nsg13_lv_pmos[ids] at=40m")
         out.append(f"let ib_na = ib_end_{name} * 1e9\nprint ib_na")
+    out.append("\n* settled references, 40 ms after the fast ramp")
+    for label, _ in codes:
+        out.append(f"meas tran vref_{label}_end find v(vout_{label}_fast) at=40m")
+        out.append(f"let vref_{label}_mv = vref_{label}_end * 1000")
+    out.append("print " + " ".join(f"vref_{label}_mv" for label, _ in codes))
     out.append(".endc\n.end")
     return "\n".join(out) + "\n"
 

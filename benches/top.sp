@@ -14,16 +14,17 @@ rsup   supply  vdd  10
 xpins  vdd  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  trim_pins  code={nominal}
 xen    vdd  adc_en  adc_pin  level=0
 xdut   vdd  0  vout  vadc  adc_en  tmod3 tmod2 tmod1 tmod0 bmod3 bmod2 bmod1 bmod0  vref_top
+xdut_ib  vdd  xdut.ibn  ib_sense
 
 * Sensor front-end input on vout, the idle ADC input on vadc
 cadc   vout  0  0.2p
 xadcin vadc  0  vdd  adc_input
 
 .control
-save v(vout) v(xdut.vcore) v(xdut.xbuf.mir) i(vsup) @n.xdut.xbias.xout.nsg13_lv_nmos[ids]
+save v(vout) v(xdut.vcore) v(xdut.xbuf.mir) i(vsup) @n.xdut_ib.xrep.nsg13_lv_pmos[ids]
 tran 10u 20m
 let vgs3 = v(xdut.xbuf.mir)
-let ib = @n.xdut.xbias.xout.nsg13_lv_nmos[ids]
+let ib = @n.xdut_ib.xrep.nsg13_lv_pmos[ids]
 meas tran vout_avg   avg v(vout)        from=15m to=20m
 meas tran vcore_avg  avg v(xdut.vcore)  from=15m to=20m
 meas tran vgs3_avg   avg vgs3           from=15m to=20m

@@ -2,15 +2,15 @@
 # ==============================================================================
 # trim.py  production trim search and trimmed temperature sweep
 # ==============================================================================
-"""Run as a sign-off command bench: all 256 codes are read at two test
-temperatures at vadc while the tester draws its readout current from it, the
-production procedure picks its code from a few of them with the committed typ
-model's help, the all-codes search picks the code whose two readings differ
-least, and vout is swept over 0 to 70 C at both codes, unloaded and with
-adc_en low.
+"""Run as a sign-off command bench: the production procedure reads its few
+codes at two test temperatures at vadc while the tester draws its readout
+current from it, and picks its code with the committed typ model's help. On
+the nominal sample all 256 codes are read as well, and the all-codes search
+picks the code whose two readings differ least. vout is swept over 0 to 70 C
+at both codes, unloaded and with adc_en low.
 
 TRIM_TESTER_LOAD (A) in the environment replaces the 100 pA readout current,
-to find the current that the readout path allows."""
+negative for a tester that sources current into vadc."""
 
 import os
 import pathlib
@@ -26,8 +26,9 @@ from model.vref import SWEEP_TEMPS, Model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "vref_top.spice"
+FIXTURE = ROOT / "benches" / "fixture.inc"
 TYP_MODEL = ROOT / "model" / "typ_model.toml"
-IB_PROBE = "@n.xdut.xbias.xout.nsg13_lv_nmos[ids]"
+IB_PROBE = "@n.xdut_ib.xrep.nsg13_lv_pmos[ids]"
 TESTER_SEED = 7             # tester noise, combined with the sample's seed
 TESTER_LOAD = 100e-12       # A drawn from vadc by the tester during the test readings
 
@@ -40,12 +41,14 @@ DECK = """trim: whole reference with its trim pins and adc_en on DC sources
 .include "{header}"
 .include "{netlist}"
 .include "{top}"
+.include "{fixture}"
 
 vsup   supply  0    {{vdd}}
 rsup   supply  vdd  10
 {pins}
 iload  vadc  0  dc 0
 xdut   vdd  0  vout  vadc  adc_en  {pin_nodes}  vref_top
+xdut_ib  vdd  xdut.ibn  ib_sense
 .end
 """
 DEFAULT_LIMITS = "option itl1=100 itl2=50"
@@ -88,7 +91,7 @@ def write_deck(path, header, netlist):
     if not pathlib.Path(netlist).is_file():
         raise OSError(f"no netlist {netlist}")
     pins = "\n".join(f"v{pin}  {pin}_drive  0  dc 0\nr{pin}  {pin}_drive  {pin}  10k" for pin in PINS + ["adc_en"])
-    path.write_text(DECK.format(header=header, netlist=netlist, top=TOP, pins=pins, pin_nodes=" ".join(PINS)))
+    path.write_text(DECK.format(header=header, netlist=netlist, top=TOP, fixture=FIXTURE, pins=pins, pin_nodes=" ".join(PINS)))
     return path
 
 
@@ -98,9 +101,10 @@ def set_readout(session, supply, enabled, load=0.0):
 
 
 def readout_load():
+    """The tester's current drawn from vadc, negative where it sources into vadc."""
     value = float(os.environ.get("TRIM_TESTER_LOAD", TESTER_LOAD))
-    if not 0 <= value < 1e-6:
-        raise ValueError(f"tester load {value!r} A is not a current from 0 to 1 uA")
+    if not -1e-6 < value < 1e-6:
+        raise ValueError(f"tester load {value!r} A is not a current within 1 uA either way")
     return value
 
 
@@ -123,6 +127,13 @@ def read_at(session, temp, codes, supply, with_bias=False, node="vout"):
         rows.append(values)
         current = code
     return rows
+
+
+def every_code(seed):
+    """The all-codes search reads all 256 codes, so it runs on the nominal sample
+    only, or on every sample where TRIM_SEARCH_EVERY_SAMPLE is 1. The other
+    samples read vout at 27 C alone, for the sigma of the trimmed output."""
+    return seed == 0 or os.environ.get("TRIM_SEARCH_EVERY_SAMPLE", "0") == "1"
 
 
 def production_curves(supply):
@@ -155,9 +166,9 @@ def print_choice(choice):
 # ------------------------------------------------------------------------------
 # Production procedure, all-codes search and sweeps
 # ------------------------------------------------------------------------------
-# Every code is read at both test temperatures with the tester's error added
-# (seeded by sample, code and temperature). The procedure asks for its few
-# codes from those readings, and the all-codes search uses all of them.
+# The tester's error is added to every reading, seeded by sample, code and
+# temperature, so the procedure and the search see the same value of a code.
+# A mismatch sample reads only the codes that the procedure asks for.
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -165,6 +176,7 @@ def main():
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     supply = float(os.environ["SIGNOFF_VDD"])
     seed = int(os.environ["SIGNOFF_SEED"] or 0)
+    full = every_code(seed)
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     deck = write_deck(folder / "trim.sp", header, netlist)
@@ -173,24 +185,36 @@ def main():
 
     session = TrimSession(deck, folder)
     try:
-        codes = list(range(CODES))
         set_readout(session, supply, TEST_ADC_EN, load)
-        exact = {temp: {code: row[0] for code, row in zip(codes, read_at(session, temp, codes, supply, node="vadc"))}
-                 for temp in TEST_TEMPS}
-        noisy = reader_with_error(lambda code, temp: exact[temp][code], ACCURACY, [TESTER_SEED, seed])
-        readings = {temp: {code: noisy(code, temp) for code in codes} for temp in TEST_TEMPS}
-        choice = production_trim(lambda code, temp: exact[temp][code], curves, seed)
-        code = choice["code"]
-        search = pick_code(readings[TEST_TEMPS[0]], readings[TEST_TEMPS[1]], *TEST_TEMPS)
+        if full:
+            codes = list(range(CODES))
+            exact = {temp: dict(zip(codes, (row[0] for row in read_at(session, temp, codes, supply, node="vadc"))))
+                     for temp in TEST_TEMPS}
+        else:
+            exact = {temp: {} for temp in TEST_TEMPS}
 
-        # unloaded sweeps at vout, adc_en low
+        def read(code, temp):
+            if code not in exact[temp]:
+                exact[temp][code] = read_at(session, temp, [code], supply, node="vadc")[0][0]
+            return exact[temp][code]
+
+        choice = production_trim(read, curves, seed)
+        code = choice["code"]
+        noisy = reader_with_error(lambda code, temp: exact[temp][code], ACCURACY, [TESTER_SEED, seed])
+        readings = {temp: {code: noisy(code, temp) for code in exact[temp]} for temp in TEST_TEMPS}
+        search = None
+        if full:
+            search = pick_code(readings[TEST_TEMPS[0]], readings[TEST_TEMPS[1]], *TEST_TEMPS)
+
+        # unloaded sweeps at vout with adc_en low, or vout at 27 C alone for a mismatch sample
         set_readout(session, supply, False)
         swept = [chosen for chosen in (code, search) if chosen is not None]
+        temps = SWEEP_TEMPS if full else (NOMINAL_TEMP,)
         sweeps = {chosen: {temp: read_at(session, temp, [chosen], supply, with_bias=True)[0]
-                           for temp in SWEEP_TEMPS + (corner_temp,)} for chosen in set(swept)}
+                           for temp in temps + (corner_temp,)} for chosen in set(swept)}
 
         # the same code at vadc, swept as the ADC sees it, then read in both modes with and without the load
-        if code is not None:
+        if code is not None and full:
             set_readout(session, supply, True)
             at_adc = {temp: read_at(session, temp, [code], supply, node="vadc")[0][0] for temp in SWEEP_TEMPS}
             at_test = {}
@@ -206,12 +230,12 @@ def main():
     with open(folder / "trim_readings.csv", "w") as table:
         table.write(f"code,vadc_{TEST_TEMPS[0]:g}c_v,vadc_{TEST_TEMPS[1]:g}c_v,"
                     f"read_{TEST_TEMPS[0]:g}c_v,read_{TEST_TEMPS[1]:g}c_v,read_by_procedure\n")
-        for index in range(CODES):
+        for index in sorted(set(exact[TEST_TEMPS[0]]) & set(exact[TEST_TEMPS[1]])):
             table.write(f"{index},{exact[TEST_TEMPS[0]][index]:.9e},{exact[TEST_TEMPS[1]][index]:.9e},"
                         f"{readings[TEST_TEMPS[0]][index]:.9e},{readings[TEST_TEMPS[1]][index]:.9e},"
                         f"{int(index in choice['read'])}\n")
     for chosen, name in ((code, "trim_sweep.csv"), (search, "trim_search_sweep.csv")):
-        if chosen is None:
+        if chosen is None or not full:
             continue
         with open(folder / name, "w") as table:
             table.write("temp_c,vout_v,ib_a\n")
@@ -219,7 +243,7 @@ def main():
                 table.write(f"{temp:g},{sweeps[chosen][temp][0]:.9e},{sweeps[chosen][temp][1]:.9e}\n")
 
     tcs = {chosen: box_tc_ppm(SWEEP_TEMPS, [sweeps[chosen][temp][0] for temp in SWEEP_TEMPS], NOMINAL_TEMP)
-           for chosen in sweeps}
+           for chosen in sweeps if full}
     ib_na = sweeps[swept[0]][corner_temp][1] * 1e9
     check_bias([ib_na], corner)
 
@@ -228,14 +252,16 @@ def main():
     if choice["refused"] and choice["found"] is not None:
         print(f"refused_code = {choice['found']}")
     if code is not None:
-        print(f"tc_ppm_per_c = {tcs[code]:.6g}")
+        if code in tcs:
+            print(f"tc_ppm_per_c = {tcs[code]:.6g}")
         print(f"vref_mv = {sweeps[code][NOMINAL_TEMP][0] * 1000:.6f}")
-    print(f"search_code = {search}")
-    print(f"search_tcode = {split_code(search)[0]}")
-    print(f"search_bcode = {split_code(search)[1]}")
-    print(f"tc_search_ppm_per_c = {tcs[search]:.6g}")
+    if search is not None:
+        print(f"search_code = {search}")
+        print(f"search_tcode = {split_code(search)[0]}")
+        print(f"search_bcode = {split_code(search)[1]}")
+        print(f"tc_search_ppm_per_c = {tcs[search]:.6g}")
     print(f"tester_load_pa = {load * 1e12:.6g}")
-    if code is not None:
+    if code is not None and full:
         print(f"tc_vadc_ppm_per_c = {box_tc_ppm(SWEEP_TEMPS, [at_adc[temp] for temp in SWEEP_TEMPS], NOMINAL_TEMP):.6g}")
         print(f"vadc_minus_vout_mv = {(at_adc[NOMINAL_TEMP] - sweeps[code][NOMINAL_TEMP][0]) * 1e3:.6g}")
         for enabled, suffix in ((TEST_ADC_EN, ""), (not TEST_ADC_EN, f"_adc_en_{int(not TEST_ADC_EN)}")):

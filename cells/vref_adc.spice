@@ -10,7 +10,7 @@
 * moves the gate charge that the pair holds on inp (vout). The wells sit at the
 * tail, which follows inp, because wells at vdd couple every supply step into
 * vout through the pair's gate-to-well capacitance.
-xt1    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1  $ eight copies of the buffer diode, 4 nA
+xt1    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1  $ eight copies of the bias diode, 4 nA
 xt2    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
 xt3    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
 xt4    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
@@ -18,20 +18,22 @@ xt5    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
 xt6    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
 xt7    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
 xt8    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
-xm1    mir    inp    tail   tail   sg13_hv_pmos  w=2u    l=25u  ng=1  $ 50 um2, 0.64 mV sigma
-xm2    o1     inn    tail   tail   sg13_hv_pmos  w=2u    l=25u  ng=1  $ long, so the tail leaves xm2 headroom
+xm1a   mir    inp    tail   tail   sg13_hv_pmos  w=1u    l=25u  ng=1  $ halves for ABBA, 50 um2 a side
+xm1b   mir    inp    tail   tail   sg13_hv_pmos  w=1u    l=25u  ng=1
+xm2a   o1     inn    tail   tail   sg13_hv_pmos  w=1u    l=25u  ng=1  $ long, so the tail leaves xm2 headroom
+xm2b   o1     inn    tail   tail   sg13_hv_pmos  w=1u    l=25u  ng=1
 xm3    mir    mir    vss    vss    sg13_hv_nmos  w=20u   l=20u  ng=1  $ 400 um2, 0.35 mV sigma
 xm4    o1     mir    vss    vss    sg13_hv_nmos  w=20u   l=20u  ng=1
 xco1   o1     vss    cap_cmim  w=26u  l=26u                          $ 1 pF, takes the switching charge
 
 * A supply step that ibn follows late changes the tail current, and the tail
 * and vout with it. This cap holds ibn to vdd beside the one in vref_buf.
-xcibn  ibn    vdd    cap_cmim  w=20u  l=20u                          $ 0.6 pF, top plate on ibn
+xcibn  ibn    vdd    cap_cmim  w=28.3u  l=28.3u                      $ 1.2 pF, top plate on ibn
 
 * ------------------------------------------------------------------------------
 * References
 * ------------------------------------------------------------------------------
-xr1    nref   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1  $ copy of the buffer diode, I_B
+xr1    nref   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1  $ copy of the bias diode, I_B
 xnd    nref   nref   vss    vss    sg13_hv_nmos  w=2.5u  l=10u  ng=1  $ W/L 0.25, so a 10/10 sink is 4 I_B
 xnl    pdl    nref   vss    vss    sg13_hv_nmos  w=2.5u  l=10u  ng=1  $ I_B for the enable limiters
 xpl    pdl    pdl    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
@@ -94,13 +96,4 @@ xsink  fo     en     sink   vss    sg13_hv_nmos  w=1u    l=0.45u ng=1 $ thick ox
 xdrive fo     en     out    vss    sg13_hv_nmos  w=1u    l=0.45u ng=1
 xhold  fb     enb    out    vss    sg13_hv_nmos  w=1u    l=0.45u ng=1
 
-* ------------------------------------------------------------------------------
-* Wire and well loads
-* ------------------------------------------------------------------------------
-* The pair's wells (about 100 um2) sit at tail, and fo holds six sources and
-* two sink drains. The pin wire of out is in vref_loads.
-xwtail tail   vss    cparasitic  c=30f
-xwo1   o1     vss    cparasitic  c=5f
-xwfb   fb     vss    cparasitic  c=5f
-xwfo   fo     vss    cparasitic  c=10f
 .ends vref_adc

@@ -4,11 +4,12 @@
 .subckt vref_bias vdd vss ibn
 
 * ------------------------------------------------------------------------------
-* Mirror from the buffer diode
+* Bias diode and mirror
 * ------------------------------------------------------------------------------
-* The loop closes through the bias diode of vref_buf on ibn, so this block has
-* no diode of its own. xmirror must stay an exact copy of that device.
-xmirror  shift   ibn     vdd     vdd     sg13_lv_pmos  w=1u     l=10u    $ copy of the buffer diode
+* The one diode on ibn. Every follower mirrors from ibn with copies of it, so
+* their number never changes I_B. xmirror must stay an exact copy of xdiode.
+xdiode   ibn     ibn     vdd     vdd     sg13_lv_pmos  w=1u     l=10u    $ holds ibn at I_B
+xmirror  shift   ibn     vdd     vdd     sg13_lv_pmos  w=1u     l=10u    $ copy of xdiode
 
 * ------------------------------------------------------------------------------
 * Tunnelling voltage
@@ -47,18 +48,8 @@ xclevel  level   vss     cap_cmim  w=26u    l=26u    $ 1 pF, stiff level at mid 
 * ------------------------------------------------------------------------------
 * The ramp couples start up and xkick pulls ibn down. xclear grounds start once
 * shift is alive. Both are thick oxide, so they leak femtoamps at V_GS = 0.
-xcstart  vdd     start   cap_cmim  w=10u    l=10u    $ 150 fF, lifts start on a 10 ms ramp
+xcstart  start   vdd     cap_cmim  w=10u    l=10u    $ 150 fF, lifts start on a 10 ms ramp, bottom plate on vdd
 xkick    ibn     start   vss     vss     sg13_hv_nmos  w=1u     l=1u     $ strong kick, off at V_GS = 0
 xclear   start   shift   vss     vss     sg13_hv_nmos  w=0.3u   l=10u    $ weak, lets shift rise first
-
-* ------------------------------------------------------------------------------
-* Wire and well loads
-* ------------------------------------------------------------------------------
-* The MOS model has no n-well junction, so the wells of xlevel (at level) and
-* of the tunnelling element (at tunnel) are added here.
-xwshift  shift   vss     cparasitic  c=3f
-xwlevel  level   vss     cparasitic  c=5f
-xwtunnel tunnel  vss     cparasitic  c=20f
-xwstart  start   vss     cparasitic  c=3f
 
 .ends vref_bias

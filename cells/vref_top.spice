@@ -26,14 +26,11 @@ xloads  vcore  ibn  vout  vadc  vss  vref_loads
 .ends vref_top
 
 * ==============================================================================
-* Output load and estimated wire and well loads of vref_top
+* Estimated wire and well loads of vref_top
 * ==============================================================================
 * Benches that open a loop place the blocks of vref_top themselves and take
 * their loads from here, so every bench sees the same estimates.
 .subckt vref_loads vcore ibn vout vadc vss
-
-* 36.5 um square of MIM gives the 2 pF load at 1.5 fF/um2
-xload  vout  vss  cap_cmim  w=36.5u  l=36.5u
 
 * vref_core and vref_trim are drawn, and their extraction holds their wiring
 * but no n-well to substrate capacitance. The wells of the 27 bottom units

@@ -11,6 +11,13 @@ and buffer (nominal code 118, tcode 7 and bcode 6). Every figure comes from the
 run of `signoff run signoff/crossings.toml` within `make test` of this
 revision, which ended in SIGNOFF PASS. CI runs the same configuration.
 
+Since the bias, buffer and ADC follower are drawn, every crossing simulates
+all five leaf cells extracted, and the ADC follower's row reads the short
+adc_offset bench instead of adc_dc. The CI run of a1a1826 on a clean clone
+ran that configuration and ended in SIGNOFF PASS, with all seven rows held at
+the six crossings. The tables below keep the figures of the earlier revision
+and were not filled again from that run.
+
 1. Crossings
 ============
 
@@ -51,7 +58,9 @@ bias_loop    bias                       loop_margin_db      ≥ 3 dB
 
 The bias loop bench opens the loop at ibn, the only net of the loop that leaves
 a cell. Each side of the net is driven through 1 F with the DC loop closed by
-1e18 H, and the loop gain is L = -Y_bias / Y_buf. The loop is positive, so the
+1e18 H. Since the bias diode sits inside vref_bias, the diode's admittance is
+read from an exact copy held at ibn's voltage and moved to the load side, and
+the loop gain is L = -(Y_bias - Y_diode) / (Y_followers + Y_diode). The loop is positive, so the
 critical point is +1. loop_margin_db is -20 log10 of the peak of abs(L) over
 1 mHz to 10 MHz, which is the distance of that peak under 1 in dB. A scratch
 copy of the project without xcshift and xclevel, in which I_B is known to relax

@@ -7,7 +7,7 @@ Molar-Trim: trimmed 2T voltage reference for IHP SG13G2, datasheet
 
 Molar-Trim is a trimmed voltage reference of about 177 mV for the sensor front
 end and ADC of a battery-powered patch chip in IHP SG13G2. It runs from 1.08 to
-1.32 V over 0 to 70 C and draws 18.6 nA at typical, or 29.6 nA while the
+1.32 V over 0 to 70 C and draws 18.2 nA at typical, or 29.1 nA while the
 ADC converts at 1 kS/s. Its core is a
 two-transistor reference: twelve cascoded sg13_lv_nmos units with their gates
 at vss feed their subthreshold current into twelve diode-connected
@@ -46,8 +46,10 @@ The block diagram is shown below.
                                                   │ followers   │
                                                   └─────────────┘
 
-vref_core and vref_trim are drawn and extracted. vref_bias, vref_buf,
-vref_adc and the top level vref_top are schematic.
+Every leaf cell (vref_core, vref_trim, vref_bias with the bias diode,
+vref_buf with its 2 pF load, and vref_adc) is drawn and extracted. The top
+level vref_top, which places them, is schematic, with estimated wiring between
+the cells.
 
 2. Pins
 =======
@@ -91,42 +93,46 @@ The characteristics over the five corners are listed below: typ (tt, 1.20 V,
 passives bcs), sf_hot (sf, 1.08 V, 70 C) and fs_hot (fs, 1.32 V, 70 C). The
 trimmed rows are taken at 1.2 V. Typical is the typ corner, and minimum and
 maximum are the extremes over the five corners. Every figure comes from the
-sign-off run of this revision (`make test`) on the extracted vref_core and
-vref_trim beside the schematic bias, buffer and ADC follower, except where the
-last column says model.
+sign-off run of this revision (`make test`) with every leaf cell extracted,
+except where the last column says model.
 
 ==================================  ===============================  ========  ========  ========  ========  ==================
 Parameter                           Condition                        Min       Typ       Max       Unit      Bench, level
 ==================================  ===============================  ========  ========  ========  ========  ==================
 Output voltage, trimmed             27 C, 1.2 V                      146.9     177.0     200.2     mV        trim, extracted
-Output voltage sigma                27 C, 1.2 V, 30 seeds, typ                 1.13                mV        trim, extracted
-Output voltage sigma, model         27 C, 1.2 V, 400 draws                     1.10      1.14      mV        model
+Output voltage sigma                27 C, 1.2 V, 30 seeds, typ                 1.44                mV        trim, extracted
+Output voltage sigma, model         27 C, 1.2 V, 400 draws                     1.02      1.06      mV        model
 Temperature coefficient, trimmed    box, 0 to 70 C, 1.2 V            7.2       16.5      45.9      ppm/C     trim, extracted
 Line sensitivity                    1.08 to 1.32 V                   0.12      0.18      0.28      %/V       line, extracted
-Supply current                      whole IP, adc_en low             7.2       18.6      74.3      nA        idd, extracted
-Supply current, converting          adc_en high, 1 kS/s              12.2      29.6      98.0      nA        adc, extracted
-Core current                        nominal code                     0.0078    0.357     18.1      nA        leak, extracted
-Bias current I_B                                                     0.132     0.493     1.04      nA        trim, extracted
-Output noise                        0.1 to 10 Hz                     10.7      11.0      16.5      uVrms     model, .noise
-Follower error, vout - vcore                                         0.017     0.075     0.140     mV        top, extracted
-Buffer offset sigma                 30 seeds, typ                              0.85                mV        offset, extracted
-Phase margin                        2 pF load, unity gain            78.5      78.6      80.9      deg       loop, extracted
-Start-up to 1%                      4 codes, 10 us to 10 ms ramps    0.42      0.90      5.64      ms        startup, extracted
-Settling after a code change        to 0.1 mV, 8 code steps          0.18      0.89      8.57      ms        codestep, extracted
-Supply step peak                    1.32 <-> 1.08 V in 10 us         0.51      0.80      1.01      %         step, extracted
-Supply step recovery                to 0.1%                          0.09      0.18      2.28      ms        step, extracted
-ADC sample error                    1 kS/s, 20 us track, 0.2 pF      0.0007    0.0009    0.028     %         adc, extracted
-vout movement, ADC converting       3 codes                          0.016     0.023     0.038     %         adc, extracted
-ADC follower phase margin           adc_en low and high              78.5      79.2      79.4      deg       adc_loop, extracted
-vadc - vout                         adc_en high                      0.059     0.068     0.084     mV        adc_dc, extracted
-ADC follower offset sigma           30 seeds, typ                              1.24                mV        adc_dc, extracted
+Supply current                      adc_en low, nominal code         7.2       18.2      72.7      nA        idd, extracted
+Supply current, worst code          adc_en low, codes 0, nom., 255   7.2       18.4      81.0      nA        idd, extracted
+Supply current, converting          1 kS/s, nominal code             12.1      29.1      95.3      nA        adc, extracted
+Supply current, converting          1 kS/s, worst code               12.1      29.2      103.6     nA        adc, extracted
+Bias current I_B                                                     0.127     0.482     1.000     nA        trim, extracted
+Output noise                        0.1 to 10 Hz                     10.8      11.1      16.5      uVrms     model, .noise
+Follower error, vout - vcore                                         0.017     0.075     0.139     mV        top, extracted
+Buffer offset sigma                 30 seeds, typ                              1.26                mV        offset, extracted
+Phase margin                        2 pF load, unity gain            77.7      77.7      80.1      deg       loop, extracted
+Start-up to 1%                      4 codes, 10 us to 10 ms ramps    0.25      0.51      5.70      ms        startup, extracted
+Settling after a code change        to 0.1 mV, 8 code steps, 3 cor.  0.19      0.89      0.89      ms        codestep, extracted
+Supply step peak                    1.32 <-> 1.08 V in 10 us         0.65      0.68      0.93      %         step, extracted
+Supply step recovery                to 0.1%                          0.10      0.20      2.39      ms        step, extracted
+ADC sample error                    1 kS/s, 20 us track, 0.2 pF      0.0003    0.0007    0.0361    %         adc, extracted
+vout movement, ADC converting       3 codes                          0.021     0.025     0.028     %         adc, extracted
+ADC follower phase margin           adc_en low and high              77.9      78.5      78.8      deg       adc_loop, extracted
+vadc - vout                         adc_en high                      0.058     0.067     0.082     mV        adc_offset, extracted
+ADC follower offset sigma           30 seeds, typ                              0.96                mV        adc_offset, extracted
+vadc movement, 2 nA drawn           adc_en low                       0.0085    0.0115    0.0232    %         adc_offset, extracted
+vadc movement, 0.5 nA sourced       adc_en low                       0.0024    0.0032    0.0062    %         adc_offset, extracted
 ==================================  ===============================  ========  ========  ========  ========  ==================
 
 The corner spread of the output (147 to 200 mV) is reported and not held, as
-the specification asks. The supply step figures miss the project's own limits
-of 1% and 1 ms at slow_cold only (section 6.3). The model agrees with the
-transistors on the trimmed output against temperature within 0.033 to 0.18 mV
-at the five corners (doc/model.rst).
+the specification asks. The supply-step recovery misses the project's own
+limit of 1 ms at slow_cold only (section 6.3). The code-step settling was not
+measured at slow_cold and fs_hot in this revision, because the operating point
+of its eight-copy bench failed there (signoff/pending), and its three corners
+are given. The model agrees with the transistors on the trimmed output against
+temperature within 0.033 to 0.18 mV at the five corners (doc/model.rst).
 
 The trimmed output against temperature at the five corners is shown below.
 
@@ -134,23 +140,22 @@ The trimmed output against temperature at the five corners is shown below.
 
    Trimmed vout against temperature at 1.2 V, at each corner's production
    code. Lines: model. Markers: transistors. Run: sign-off run, model bench,
-   extracted core and trim with the schematic bias and buffer.
+   every leaf cell extracted.
 
 The output against supply at typ is shown below.
 
 .. figure:: datasheet_vout_supply.png
 
    vout against supply at typ. Lines: model at 0, 27 and 70 C. Markers: line
-   bench at 27 C. Run: sign-off run, model and line benches, extracted core
-   and trim.
+   bench at 27 C. Run: sign-off run, model and line benches, every leaf cell
+   extracted.
 
 The output noise density is shown below.
 
 .. figure:: datasheet_noise.png
 
    Output noise density at typ, 1.2 V. Run: sign-off run, model bench, model
-   estimated from .noise of the extracted core and trim and the schematic bias
-   and buffer.
+   estimated from .noise of the extracted leaf cells.
 
 5. Trim
 =======
@@ -170,9 +175,11 @@ bcode        12 + bcode bottom units   lowers vout and its slope
 
 One step of tcode or bcode moves vout by about 0.8 mV and its slope by about
 3 uV/K near the nominal code, computed from the 2T relation with the model's
-parameters at typ (doc/model.rst, section 1). The code settles to 0.1 mV within
-8.6 ms of a change at slow_cold (codestep bench, sign-off run, extracted core
-and trim).
+parameters at typ (doc/model.rst, section 1). The code settled to 0.1 mV within
+8.6 ms of a change at slow_cold with the bias, buffer and ADC follower still
+schematic; with every leaf cell extracted the codestep bench gave 0.19 to
+0.89 ms at typ, fast_hot and sf_hot and did not run at slow_cold and fs_hot
+(signoff/pending).
 
 5.2 Production procedure
 ------------------------
@@ -196,16 +203,32 @@ step of either end of the array's slope range, is refused and gets no code
 (doc/model.rst, section 6.3). The procedure fails on a missing code, a
 non-numeric reading or equal test temperatures.
 
-The readout path may carry a tester's current. With adc_en low, 100 pA drawn
-from vadc moves the readings by 0.7 to 3.6 uV and their slope by at most
-0.036 uV/K, about 0.2 ppm/C, at the five corners. With adc_en high the same
-load moves the slope by 0.8 to 22 uV/K (4 to 130 ppm/C), so the tester must not
-read with adc_en high. The readout current should stay within about 2 nA with
-adc_en low: 2 nA gave a false slope of at most 0.44 uV/K and moved the chosen
-code by one step at slow_cold and fs_hot, which raised the trimmed TC by 1.2
-and 1.3 ppm/C (single-corner trim runs with TRIM_TESTER_LOAD=2e-9, extracted
-core and trim). The path from the tester to vadc may add at most 3 pF
-(section 6.5).
+The readout path may carry a tester's current with adc_en low, within 2 nA
+drawn from vadc or 0.5 nA sourced into it. The follower loop sources far more
+than it sinks, because its replica sinks carry 8 I_B (1 nA at fs_hot), so the
+limit is stated by direction. Two rows hold vadc within 0.1% under each
+current at every corner and crossing (adc_offset bench, section 4). With
+adc_en high the readout current moves the slope by 0.8 to 22 uV/K per 100 pA,
+so the tester must not read with adc_en high. The trim bench was run at the
+five corners with each current (`make readout`, every leaf cell extracted,
+on the cut whose ADC sinks carried 3 I_B, which sinks less than the final
+cell), as listed below. Every part was trimmed and none was refused. With
+0.5 nA sourced in at slow_cold the run did not finish within signoff's 30
+minutes, because nearly every operating point of the readings fell back to a
+transient one, and that case is not characterised.
+
+==========  ===================  ===========  ==================  ===========
+Corner      2 nA drawn, code     TC (ppm/C)   0.5 nA sourced,     TC (ppm/C)
+            (t/b)                             code (t/b)
+==========  ===================  ===========  ==================  ===========
+typ         7/6                  16.5         7/6                 16.5
+slow_cold   10/12                25.2         not finished
+fast_hot    14/15                16.6         14/15               16.6
+sf_hot      6/8                  7.2          5/7                 9.5
+fs_hot      11/12                47.2         7/8                 45.9
+==========  ===================  ===========  ==================  ===========
+
+The path from the tester to vadc may add at most 3 pF (section 6.5).
 
 The codes chosen at the five corners are listed below, beside those of a
 search over all 256 codes for the least two-point difference on the same
@@ -244,8 +267,9 @@ corners (loop bench, sign-off run, extracted core and trim with the schematic
 bias and buffers). A switched capacitor or a DC load belongs on vadc instead.
 
 The output impedances at DC and the DC load that moves each output by 0.1%
-are listed below (adc_dc bench, sign-off run, nominal sample, extracted core
-and trim with the schematic bias and buffers). With adc_en low, vadc is joined
+are listed below (adc_dc bench, `signoff sim signoff/vref.toml adc_dc --corner
+CORNER --samples 0` of this revision, every leaf cell extracted; no row reads
+the bench, so CI does not run it). With adc_en low, vadc is joined
 to the follower loop, so its load is limited by the loop's drive and not by
 its impedance, and it can source (out) more than it can sink (in).
 
@@ -253,40 +277,39 @@ its impedance, and it can source (out) more than it can sink (in).
 Corner      vout       vout        vadc, high   vadc, high  vadc, low    vadc, low   vadc, low
             (MOhm)     0.1% (pA)   (MOhm)       0.1% (pA)   (kOhm)       out (nA)    in (nA)
 ==========  =========  ==========  ===========  ==========  ===========  ==========  ==========
-typ         27.7       6.4         1.96         90          11           20.2        4.46
-slow_cold   55.9       3.1         3.96         44          21           9.9         2.13
-fast_hot    15.0       11.5        1.04         166         7            26.3        9.48
-sf_hot      31.0       4.8         2.23         67          18           8.7         4.41
-fs_hot      112.0      1.8         7.89         25          18           21.0        1.22
+typ         28.3       6.3         2.77         64          12           19.7        3.10
+slow_cold   56.6       3.1         5.55         31          24           9.7         1.70
+fast_hot    15.7       11.0        1.50         115         8            25.5        6.57
+sf_hot      32.4       4.6         3.20         47          20           8.5         3.05
+fs_hot      117.8      1.7         11.36        17          22           19.7        0.84
 ==========  =========  ==========  ===========  ==========  ===========  ==========  ==========
 
 6.2 Supply ramp
 ---------------
 
-vout comes within 1% of its final value within 5.6 ms of the end of a supply
-ramp at slow_cold, the slowest corner (startup bench, sign-off run, extracted
-core and trim), for ramps of 10 us to 10 ms and codes
+vout comes within 1% of its final value within 5.7 ms of the end of a supply
+ramp at slow_cold, the slowest corner (startup bench, sign-off run, every leaf
+cell extracted), for ramps of 10 us to 10 ms and codes
 0, 240, the nominal code and 255. The start-up at slow_cold is shown below.
 
 .. figure:: datasheet_startup.png
 
    vout after supply ramps of 10 us, 1 ms and 10 ms at slow_cold, four codes.
-   Run: sign-off run, startup bench, extracted core and trim with the
-   schematic bias and buffer.
+   Run: sign-off run, startup bench, every leaf cell extracted.
 
 6.3 Supply steps
 ----------------
 
-A 10 us supply step between 1.32 and 1.08 V moves vout by 0.51 to 0.80% at
-four corners and by 1.01% at slow_cold, and vout is back within 0.1% after
-0.09 to 0.62 ms, or 2.28 ms at slow_cold (step bench, sign-off run, extracted
-core and trim with adc_en low). The step couples about 4.2 fF from vdd into the core node
-through the wiring of the trim array and the on trim switches (scratch decks
-from the extracted netlist, doc/attempts_supply_step/attempt_3.rst), and only
-the core current of a few picoamperes removes that charge when cold. A converter that samples the reference
-at slow_cold should hold off conversions for 2.5 ms after a supply step of
-that size, or the supply should be ramped slower than the core's time constant
-of about 1.2 ms.
+A 10 us supply step between 1.32 and 1.08 V moves vout by 0.65 to 0.93% at
+the five corners, and vout is back within 0.1% after 0.10 to 0.69 ms, or
+2.39 ms at slow_cold (step bench, sign-off run, every leaf cell extracted,
+adc_en low). The step couples about 4.2 fF from vdd into the core node through
+the wiring of the trim array and the on trim switches (scratch decks from the
+extracted netlist, doc/attempts_supply_step/attempt_3.rst), and only the core
+current of a few picoamperes removes that charge when cold. A converter that
+samples the reference at slow_cold should hold off conversions for 2.5 ms after
+a supply step of that size, or the supply should be ramped slower than the
+core's time constant of about 1.2 ms.
 
 6.4 Trim pins
 -------------
@@ -331,45 +354,84 @@ slow_cold and fs_hot).
 7. Layout
 =========
 
-vref_core and vref_trim are drawn by layout/vref_cells.py in common centroid,
-with dummy units at both ends, substrate ties beside every NMOS column and an
-own n-well for each bottom unit. Both pass the kit's DRC with no error and
-match their schematics in LVS. Their sizes and device counts, dummies included,
-are listed below (extracted netlists of `signoff run` of each cell's own
-configuration).
+Every leaf cell is drawn by a klayout.db script of its own (layout/vref_cells.py
+for vref_core and vref_trim, layout/vref_bias.py, layout/vref_buf.py and
+layout/vref_adc.py), with the kit-device helpers of layout/kit.py. Matched
+devices sit in common centroid or interdigitated with dummies at both ends of
+every row, each NMOS column or row has substrate ties, each PMOS row its own
+tied n-well, and every cap_cmim is the kit's PCell with its bottom plate on
+vss or vdd. Every cell passes the kit's DRC with no error, matches its
+schematic in LVS, and passes the project's own measurement of LU.b and the
+wide-metal spacing. The cells are listed below (figures of the sign-off run's
+own configurations and of build/gds read by KLayout; devices counted in the
+extracted netlists, dummies included).
 
-===========  ==================  ===========  =========
-Cell         Size (um)           Area (um2)   Devices
-===========  ==================  ===========  =========
-vref_core    70.36 x 168.80      11,877       42
-vref_trim    85.36 x 183.36      15,652       91
-===========  ==================  ===========  =========
+===========  ==================  ===========  ==================================  =========
+Cell         Size (um)           Area (um2)   Devices                             Wiring
+===========  ==================  ===========  ==================================  =========
+vref_core    70.36 x 168.80      11,877       42 MOS, 6 of them dummies           401 fF
+vref_trim    85.36 x 183.36      15,652       91 MOS, 6 of them dummies           607 fF
+vref_bias    120.58 x 41.29      4,979        17 MOS, 6 dummies, 3 cap_cmim       106 fF
+vref_buf     201.89 x 38.71      7,815        20 MOS, 6 dummies, 2 cap_cmim       235 fF
+vref_adc     176.60 x 86.63      15,299       55 MOS, 10 dummies, 4 cap_cmim      779 fF
+===========  ==================  ===========  ==================================  =========
 
-The pin labels of the drawn cells are listed below, measured from the lower
-left corner of each cell's bounding box (read from build/gds by KLayout).
+The pin labels are listed below, measured from the lower left corner of each
+cell's bounding box (build/gds read by KLayout). The leaf cells are placed and
+wired by vref_top, which is not drawn yet, so these are the positions that its
+assembly will join.
 
-===========  ===========  =========================  ==============
-Cell         Pin          Layer                      Position (um)
-===========  ===========  =========================  ==============
-vref_core    vdd          Metal2                     35.18, 167.86
-vref_core    vss          Metal1                     35.18, 168.66
-vref_core    vcore        Metal2                     35.18, 9.36
-vref_trim    vdd          Metal2                     42.68, 182.42
-vref_trim    vss          Metal1                     42.68, 183.22
-vref_trim    vcore        Metal2                     42.68, 0.65
-vref_trim    tmod3..0     Metal3                     13.12 to 35.92 in steps of 7.6, 0.15
-vref_trim    bmod3..0     Metal3                     43.52 to 66.32 in steps of 7.6, 0.15
-===========  ===========  =========================  ==============
+===========  ===========  =========  ==============================================
+Cell         Pin          Layer      Position (um)
+===========  ===========  =========  ==============================================
+vref_core    vdd          Metal2     35.18, 167.86
+vref_core    vss          Metal1     35.18, 168.66
+vref_core    vcore        Metal2     35.18, 9.36
+vref_trim    vdd          Metal2     42.68, 182.42
+vref_trim    vss          Metal1     42.68, 183.22
+vref_trim    vcore        Metal2     42.68, 0.65
+vref_trim    tmod3..0     Metal3     13.12 to 35.92 in steps of 7.6, 0.15
+vref_trim    bmod3..0     Metal3     43.52 to 66.32 in steps of 7.6, 0.15
+vref_bias    vdd          Metal3     30.40, 35.74
+vref_bias    vss          Metal3     29.70, 14.81
+vref_bias    ibn          Metal4     77.80, 24.02
+vref_buf     vdd          Metal1     96.93, 25.43
+vref_buf     vss          Metal1     96.93, 0.31
+vref_buf     inp          Metal2     96.93, 13.95
+vref_buf     inn          Metal2     96.93, 13.25
+vref_buf     out          Metal2     96.93, 12.55
+vref_buf     ibn          Metal2     96.93, 25.63
+vref_adc     vdd          Metal3     0.80, 62.08
+vref_adc     vss          Metal3     0.20, 22.89
+vref_adc     inp          Metal2     48.97, 75.66
+vref_adc     inn          Metal2     75.65, 72.66
+vref_adc     fb           Metal3     3.20, 35.54
+vref_adc     out          Metal2     42.69, 58.12
+vref_adc     ibn          Metal2     25.87, 82.44
+vref_adc     adc_en       Metal3     7.40, 55.78
+===========  ===========  =========  ==============================================
 
-The layouts are shown below.
+The layouts are shown below (`make layout`).
 
 .. figure:: layout_vref_core.png
 
-   vref_core as drawn by layout/vref_cells.py (`make layout`).
+   vref_core.
 
 .. figure:: layout_vref_trim.png
 
-   vref_trim as drawn by layout/vref_cells.py (`make layout`).
+   vref_trim.
+
+.. figure:: layout_vref_bias.png
+
+   vref_bias.
+
+.. figure:: layout_vref_buf.png
+
+   vref_buf.
+
+.. figure:: layout_vref_adc.png
+
+   vref_adc.
 
 8. Not characterised
 ====================
@@ -379,11 +441,13 @@ The items listed below are not characterised in this revision.
 ==========================================  ========================================================
 Item                                        State
 ==========================================  ========================================================
-vref_bias, vref_buf, vref_adc and vref_top  schematic with estimated wire loads only
-layout
-n-well capacitance and leakage              not extracted by the kit's flow, 122 fF lumped on vcore
-Supply steps at slow_cold                   peak 1.01% and recovery 2.28 ms, over the project's 1%
-                                            and 1 ms (three attempts recorded)
+vref_top layout                             not drawn; the wiring between the leaf cells is
+                                            estimated
+n-well capacitance and leakage              not extracted by the kit's flow, 122 fF lumped on vcore;
+                                            the wells inside vref_bias, vref_buf and vref_adc
+                                            are in no netlist
+Supply-step recovery at slow_cold           2.39 ms, over the project's 1 ms (three attempts
+                                            recorded); the peak is met
 Power-down and fast-start modes             not built
 Conversions with adc_en low                 not characterised, vadc then settles with the
                                             follower loop only

@@ -482,12 +482,15 @@ capacitance is harmless and the readout current counts against the impedance abo
 ----------
 
 The units and their currents are listed below. I_B is the bias current (0.49 nA at typ), and a
-sink unit of W/L 1 mirrors a reference diode of W/L 0.25 that carries I_B.
+sink unit of W/L 1 mirrors a reference diode of W/L 0.25 that carries I_B, so each sink carries
+4 I_B. Sinks of 3 I_B were tried against the supply current at fast_hot and spoilt the samples at
+fs_hot (section 17).
 
 ===================  ===========================  ============  =========================
 Part                 Devices                      Current       Reason
 ===================  ===========================  ============  =========================
 Input stage          hv PMOS 2/25, hv NMOS 20/20  8 I_B         offset, constant current
+                     (each drawn as two halves)
                      mirror, 1 pF on o1
 Replica followers    2 x hv NMOS 24/3             8 I_B         loop, 0.58 mV mismatch
 Output followers     6 x hv NMOS 24/3             4 to 24 I_B   speed, 0.34 mV mismatch
@@ -507,17 +510,16 @@ before at typ, and about 14 nA more again while the converter runs.
 ------------
 
 The figures below come from the sign-off run of this revision (adc, adc_loop
-and adc_dc benches, extracted core and trim with the schematic bias and
-buffers). Minimum and maximum are taken over the five corners.
+and adc_offset benches, every leaf cell extracted). Minimum and maximum are taken over the five corners.
 
 =======================================  =====================  ========
 Figure                                   Value                  Limit
 =======================================  =====================  ========
-Sample against settled vadc, 3 codes     0.0007 to 0.028%       0.1%
-vout movement, 3 codes                   0.016 to 0.038%        0.1%
-Supply current, converting at 1 kS/s     29.6 nA at typ         40 nA
-Phase margin, both modes                 78.5 to 79.4 deg       50 deg
-Offset sigma, 30 seeds, typ              1.24 mV                2 mV
+Sample against settled vadc, 3 codes     0.0003 to 0.036%       0.1%
+vout movement, 3 codes                   0.021 to 0.028%        0.1%
+Supply current, converting at 1 kS/s     29.1 nA at typ         40 nA
+Phase margin, both modes                 77.9 to 78.8 deg       50 deg
+Offset sigma, 30 seeds, typ              0.96 mV                2 mV
 =======================================  =====================  ========
 
 The sampling bench draws the converter's switches as thick-oxide sg13_hv_nmos. A thin-oxide
@@ -555,3 +557,51 @@ come from the leak bench (``signoff sim signoff/vref.toml leak --corner CORNER``
 cvcore bench, and the step figures from the step bench. Bench figures at the five corners come
 from the sign-off run (``make test``), on the extracted cells. The mismatch spread of the trim
 search is recorded in doc/mismatch.rst.
+
+16. Drawn bias, buffer and ADC follower
+=======================================
+
+The bias diode sits inside vref_bias, beside xmirror, so that exactly one diode holds ibn whatever
+number of followers mirror from it, and the drawn bias can be judged alone. vref_buf carries its
+own 2 pF load, and vref_buf and vref_adc mirror ibn only. The bias loop now lies inside one drawn
+cell, whose port ibn carries the diode, xout's drain and xmirror's gate at once. The bias_loop
+bench therefore drives both sides of ibn through 1 F as before and reads the diode's own
+admittance from an exact copy held at ibn's voltage through ideal buffers, which moves it to the
+load side: L = -(Y_bias - Y_diode) / (Y_followers + Y_diode). On the schematic at typ the bench
+gives 6.75 dB, the figure of the split with the diode outside the bias. Benches read I_B from a
+copy of the diode in the same way (ib_sense in benches/fixture.inc), because the devices of an
+extracted cell carry no names.
+
+Each cell is drawn by its own script with the helpers of layout/kit.py. The input pairs are drawn
+as two halves a side in common centroid (ABBA), and the buffer's mirror as halves in the order
+3 4 4 3, with dummies at both ends of every row. The schematics carry the same halves, so the
+extracted netlist and the schematic hold the same devices. Three drawn details came from
+failures (failure notes 35 and 36). In vref_adc the buses of fo and fb never run side by side and
+the two gate buses of the pair are 3 um apart, because 15 fF from fo to fb moved vout by 0.13%
+whenever a sample was taken. In every cell ibn runs between vdd guards on its own layer, over an
+n-well or a vdd plate, and the caps from ibn to vdd in vref_buf and vref_adc are 1.2 pF each,
+because every femtofarad from ibn to another net divides a supply step onto the tail mirrors'
+V_SG. Magic sends a wire's edge capacitance to the substrate unless a neighbour on the same layer
+takes it, so a vdd plate underneath alone did not shield ibn.
+
+The n-wells inside the three cells (the pairs' wells at tail, about 440 um2 in vref_buf and
+776 um2 in vref_adc, and the small wells of vref_bias) are in no netlist, because Magic's
+extraction for this kit holds no well capacitance and they sit on nets inside the cells, where
+vref_top can't lump them (signoff/pending, well_capacitance).
+
+17. Supply current at every code
+================================
+
+The rows of supply current at every corner read the worst of codes 0, nominal and 255, idle
+(idd bench) and while the converter runs (adc bench). While converting, the IP draws most at
+fast_hot and code 255, the code range that a fast part is trimmed to (14/15 at fast_hot), and
+there it exceeds the product's 100 nA (section 2 of the README gives the sign-off figure). Most of
+the converting current is the ADC follower's: its tail (8 I_B), the replica sinks (8 I_B) and
+the six output sinks (24 I_B), with I_B at 1.02 nA at fast_hot.
+
+One attempt to cut it is recorded in doc/attempts_supply_current/attempt_1.rst. With the sinks
+at 3 I_B a unit (reference diode W/L 0.335) the IP drew 93.7 nA at fast_hot and code 255, but
+the sample taken at fs_hot, where I_B is 0.13 nA, sat 0.19% under the settled vadc (limit 0.1%),
+because 18 I_B no longer held vadc against the sampling load of the converter. The sinks are back
+at 4 I_B, which gives 0.036% there. The stretch row stays unmet, and the attempts left are listed
+in signoff/pending.

@@ -25,8 +25,11 @@ user's designer would, whose failing cases were run on a copy. R32 to R38 come
 from a review of the new ADC output (vref_adc, in an earlier cut with the input
 pair's wells at vdd and eight output followers) by a reviewer who had no part
 in it, working from the specification, the design note and the cells, with
-runs on a copy. Runs of R12 onwards are on the extracted vref_core and
-vref_trim with the schematic bias and buffers unless stated.
+runs on a copy. R43 to R47 come from a review of the as-built IP and of the
+plan beyond the specification, by a reviewer who had no part in them, by hand
+calculation and hold-out runs on a copy. Runs of R12 to R38 are on the
+extracted vref_core and vref_trim with the schematic bias and buffers, and
+runs of R43 onwards on every leaf cell extracted, unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -493,6 +496,78 @@ vref_trim with the schematic bias and buffers unless stated.
        which model/nominal.py reprints benches/nominal.inc unchanged. The
        post script ran under build/venv/bin/python3, and the unit tests pass
        on Python 3.11 and 3.13. Each new 0.55 um case fails on the copy.
+   * - R43
+     - Three followers on one ibn put three bias diodes in parallel, because
+       the diode xm6 sat in vref_buf; each tail then copies a third of the
+       xout current, and a drawn vref_bias could not be judged alone.
+     - moderate
+     - The diode is in vref_bias (xdiode, beside xmirror), and vref_buf and
+       vref_adc mirror ibn only. The bias_loop bench reads the diode's
+       admittance from an exact copy and moves it to the load side, since
+       the loop no longer leaves the cell. Benches read I_B from a copy of
+       the diode (ib_sense), because extracted devices carry no names.
+     - bias_loop and bias_start at every corner in the sign-off run, the
+       bias cell alone in signoff/vref_bias.toml
+     - The bias loop margin is 6.86 / 8.09 / 5.70 / 5.11 / 5.29 dB at typ /
+       slow_cold / fast_hot / sf_hot / fs_hot, beside 6.75 / 7.67 / 5.84 /
+       5.24 / 5.44 dB with the diode in vref_buf, and bias start-up takes
+       1.14 / 0.82 / 0.51 / 0.61 / 1.11 ms beside 1.01 / 1.69 / 0.53 /
+       0.51 / 1.82 ms (limit 5 ms). The bias alone holds I_B at 0.131 to
+       1.023 nA.
+   * - R44
+     - The every-corner supply-current rows read the nominal code only, and
+       the IP drew 106.3 nA at fast_hot and code 255 while converting.
+     - moderate
+     - Both rows read the worst of codes 0, nominal and 255 (idd_worst_na).
+       The ADC follower's sinks carry 3 I_B a unit instead of 4 (reference
+       diode xnd at W/L 0.335, with xnl and the limiters widened alike), which
+       takes 5 I_B from the converting current. Design note, section 17.
+     - adc and idd at every corner in the sign-off run
+     - Worst code idle 7.2 to 81.0 nA, met. Converting 12.1 to 103.6 nA,
+       missed at fast_hot and code 255 (stretch row, printed). Sinks of 3 I_B
+       gave 93.7 nA but a sample error of 0.19% at fs_hot, and were taken
+       back (attempt 1 of 3, signoff/pending).
+   * - R45
+     - CI cost 206 core-minutes, which a two-core machine can't finish
+       within its 120-minute limit.
+     - major for landings on a small machine
+     - The mismatch samples of the trim bench read only the procedure's
+       candidates and vout at 27 C, and the all-codes search runs on the
+       nominal sample. adc_offset_sigma and adc_follow read a short
+       operating-point bench (adc_offset), which also replaces adc_dc at the
+       crossings. The start-up bench solves no operating point at the full
+       supply, and the buffer and ADC faults are aimed at short benches.
+     - `time bash .ci/run` on a clean clone
+     - Not met. On a clean clone of a1a1826 with an empty HOME the run took
+       60 min 35 s on 8 cores and 169 CPU-minutes (user 168 min 11 s, sys
+       1 min 4 s). The savings were taken back by the 20 ms transient
+       fallback that the drawn bias needs (failure note 37) and by the
+       model's block runs at slow_cold, run twice with the trim fault.
+       Stands in signoff/pending (ci_cpu_budget).
+   * - R46
+     - A tester that sources 2 nA into vadc with adc_en low overrode the
+       loop's sinks at fs_hot, and the procedure refused the part.
+     - moderate, production
+     - The limit is stated by direction: 2 nA drawn from vadc and 0.5 nA
+       sourced into it. Two rows hold vadc within 0.1% under each at every
+       corner (adc_offset bench), and the trim bench was run at the five
+       corners with each current (`make readout`).
+     - adc_offset at every corner and the crossings in the sign-off run;
+       `make readout`
+     - vadc moved 0.009 to 0.025% with 2 nA drawn and 0.002 to 0.008% with
+       0.5 nA sourced. Every trim run chose a code and none refused the part;
+       with 0.5 nA sourced at slow_cold the run did not finish within 30
+       minutes (datasheet, section 5.2).
+   * - R47
+     - `make` printed 13 benches and left out the ADC output's, and the
+       README's mismatch figures came from the revision before the one typ
+       model.
+     - minor
+     - The Makefile takes its bench list from vref.toml, and the README
+       quotes the run of doc/mismatch.rst.
+     - `make -n` lists every bench of vref.toml
+     - `make` runs 21 benches, the ADC output's among them; the README
+       quotes 22.1 to 32.0, 6.6 to 39.0 and 41.0 to 59.7 ppm/C.
 
 2. Found sound
 ==============

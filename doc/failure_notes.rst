@@ -470,3 +470,144 @@ movement at typ (0.033%).
 
 Run: startup and bias_start at slow_cold, and scratch copies of their decks
 with each variant of the enable.
+
+32. A drawn bias cell leaves no device to probe for I_B
+=======================================================
+
+Every bench read I_B as the drain current of xout inside vref_bias, by name.
+Magic numbers the devices of an extracted cell (X0, X1 and so on), so that
+name is gone once the bias is drawn, and a number would move with every
+layout change. The benches now place a copy of the bias diode beside each
+reference (ib_sense in benches/fixture.inc), held at the voltages of vdd and
+ibn through ideal buffers, and read its drain current. The first cut of that
+copy drew its current from the bench's supply, and the idd bench read
+19.06 nA at typ against 18.57 nA with the copy on a buffered rail, the
+difference being I_B. The copy now sits on a buffered copy of vdd, so it
+loads neither ibn nor the measured supply. At typ it reads 0.492 nA, where
+xout carried 0.494 nA, because xout also feeds the mirror gates' tunnelling.
+
+Run: idd and bias_op at typ (`signoff sim signoff/vref.toml BENCH --corner
+typ --samples 0`), before and after the buffered rail.
+
+33. The bias loop can't be opened at ibn once the diode is inside the bias
+===========================================================================
+
+The bias_loop bench split ibn between vref_bias and the followers, with the
+diode on the followers' side, and read L = -Y_bias / Y_buf. With the diode
+moved into vref_bias the whole loop lies inside one drawn cell, and the split
+at ibn leaves the diode on the bias side, so the same formula no longer gives
+the loop gain. The bench now reads the diode's admittance from an exact copy
+held at ibn's voltage and moves it to the load side,
+L = -(Y_bias - Y_diode) / (Y_followers + Y_diode). On the schematic at typ it
+reads a margin of 6.75 dB, the figure of the split with the diode outside.
+
+Run: bias_loop at typ (`signoff sim signoff/vref.toml bias_loop --corner typ
+--samples 0`).
+
+34. Circuit faults in a drawn cell's schematic no longer reached the benches
+=============================================================================
+
+The planted faults of the buffer (mirror gate on its own drain) and of the
+ADC follower (one output sink left out) patched only cells/vref_buf.spice and
+cells/vref_adc.spice. Once both cells are drawn, every bench of
+signoff/vref.toml simulates their extracted layouts, so a slip in the
+schematic alone changes no figure and only LVS of the cell would see it. Each
+patch now makes the same slip in the schematic and in the layout script,
+LVS-consistent as the trim fault already was, and its entry rebuilds the
+layout (`make layout`) before the row is run again.
+
+Run: the patched copies of vref_buf drawn and checked with `signoff run
+signoff/vref_buf.toml --only lvs,drc` (DRC and LVS pass on the patched pair),
+and the faults item of the sign-off run.
+
+35. The drawn ADC follower moved vout when a sample was taken
+==============================================================
+
+With vref_adc extracted, vout dipped 0.13% at typ (0.15% at fast_hot) at the
+start of each track phase, against 0.024% on the schematic (adc bench, limit
+0.1%). The sample's dip on fo reached fb, the replica output inside the loop,
+through 15 fF between their buses, which ran side by side over the sink and
+follower rows and in the channel. fb is the pair's inn, and the loop's
+correction moved the pair's tail and, through the pair's gate, vout. Scratch
+copies of the extracted netlist located it: without the fb-fo coupling vout
+moved 0.019%, without the inp-tail and inp-mir couplings 0.120%. The buses are
+now ordered so that fo never runs beside fb (vdd or bias buses between them),
+the trunks are reordered, and the pair's two gate buses are 3 um apart. The
+adc bench gives 0.027% at typ.
+
+Run: adc at typ (`signoff sim signoff/vref.toml adc --corner typ --samples
+0`), and scratch copies of its run folder with single coupling capacitors
+taken out of cells.spice.
+
+36. Wiring to ibn doubled the supply-step peak once the followers were drawn
+=============================================================================
+
+With the three leaf cells extracted the step bench read 2.18% at typ and
+2.20% at slow_cold, against 0.80% and 1.01% before (limit 1%). Each extracted
+cell took part (with one cell swapped back to its schematic the peak fell to
+1.96% for the bias, 1.67% for the buffer and 1.45% for the ADC follower). The
+tail mirrors' V_SG is held through a step by 1.2 pF from ibn to vdd, and
+every capacitance from ibn to another net divides the step onto V_SG. The
+extraction holds about 45 fF of it, mostly wiring over the substrate, against
+7 fF estimated on the schematics. Taking those capacitors out of a scratch
+copy of the netlist gave 0.77%; scaling them to 30% with the two ibn caps
+doubled gave 0.81%. ibn is now routed over vdd in every cell and the caps
+from ibn to vdd in vref_buf and vref_adc are 1.2 pF each.
+
+Run: step at typ and slow_cold (`signoff sim signoff/vref.toml step --corner
+CORNER --samples 0`), and scratch copies of the typ run folder.
+
+37. ngspice's short fallback left the drawn bias in a false state
+==================================================================
+
+With every leaf cell extracted, decks with several copies of the IP (the
+start-up bench with twelve, the step bench with four, the adc bench with
+three) failed gmin and source stepping at slow_cold or fs_hot, and ngspice
+fell back to a transient operating point of 10 us. After that time the start-up
+kick of the drawn bias, whose start node now couples more strongly to vdd, still
+held ibn low, so every bias read I_B near 110 nA, vout sat 22 mV low at fs_hot,
+and the following transients relaxed out of that state: the first sign-off run
+read a sample error of 0.19% at fs_hot (limit 0.1%), a code step whose copies
+did not start settled at slow_cold, and block runs of the model at 50 to 70 C
+at slow_cold with I_B at 54 nA, so the model's core balance did not converge.
+The guard did not catch the high I_B, because it looks for a bias that did not
+start. .nodeset guesses for every bias node did not help, and ngspice's
+power-up fallback with ramped sources returned a stale or zero solution for a
+second operating point in the same run. The fallback now runs for 20 ms with
+every source at its value (`optran 1 1 1 10u 20m 0` in the [spice] init of
+vref.toml and crossings.toml), which gave the right state for both operating
+points of the step bench at fs_hot. The start-up bench solves no operating
+point at the full supply, and the step bench reads its settled outputs from
+the transient.
+
+Run: the sign-off run of this revision's first cut, and scratch copies of the
+step and start-up run folders at fs_hot and slow_cold with each setting.
+
+38. ADC sinks of 3 I_B spoilt the samples at fs_hot
+====================================================
+
+To bring the converting supply current at fast_hot and code 255 under 100 nA,
+the ADC follower's sinks were cut from 4 I_B to 3 I_B a unit. The current fell
+to 93.7 nA, but at fs_hot, where I_B is 0.13 nA, the samples sat 0.11 to 0.19%
+under the settled vadc (limit 0.1%), because the output followers no longer
+held vadc against the converter's sampling load. The sinks are back at 4 I_B
+(0.036% at fs_hot), and the attempt is recorded in
+doc/attempts_supply_current/attempt_1.rst.
+
+Run: the first sign-off run of the drawn cells, and adc at fs_hot with each
+sink size (`signoff sim signoff/vref.toml adc --corner fs_hot --samples 0`).
+
+39. The code-step bench found no operating point at slow_cold and fs_hot
+=========================================================================
+
+The codestep bench holds eight copies of the IP. With every leaf cell drawn,
+its operating points failed gmin and source stepping at slow_cold and fs_hot,
+and the 20 ms transient fallback of note 37 stopped with "timestep too small"
+on vdd, at slow_cold for the operating point at the new codes and at fs_hot
+for the transient's own. The bench gave no figure at those two corners, and
+0.89, 0.19 and 0.35 ms at typ, fast_hot and sf_hot (limit 20 ms). The fix is
+not in place: the bench must start from a power-up transient and read its
+settled outputs from the transient, as the start-up and step benches now do.
+The row stands in signoff/pending.
+
+Run: the sign-off run of this revision (codestep at the five corners).

@@ -8,6 +8,8 @@ import numpy as np
 
 from model.spice import SpiceError, read_table, run_deck
 
+FIXTURE = pathlib.Path(__file__).resolve().parents[1] / "benches" / "fixture.inc"
+
 BLOCK_TEMPS = (0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0)
 SUPPLIES = (1.08, 1.20, 1.32)
 NOMINAL_SUPPLY = 1.20
@@ -79,21 +81,22 @@ def unit_runs(folder, header, units, temps=BLOCK_TEMPS):
 def array_runs(folder, header, netlist, temps=BLOCK_TEMPS):
     """{temp: {v, off, input, offset_<k>, ib_<k>}}, currents in A out of vcore."""
     lines = ["array: vref_trim at code 0, follower and bias at each supply, core node forced",
-             f'.include "{header}"', f'.include "{netlist}"', "", ".option itl1=500 itl2=500", "vs  s  0  0.15",
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{FIXTURE}"', "",
+             ".option itl1=500 itl2=500", "vs  s  0  0.15",
              "vdt  vdt  0  {vdd}", "vmo  s  so  0",
              "xtrim  vdt  so  0  " + "  ".join(["0"] * TRIM_PINS) + "  vref_trim"]
     for index, supply in enumerate(SUPPLIES):
         gate = "si" if supply == NOMINAL_SUPPLY else "s"
         lines += [f"vdd{index}  vdd{index}  0  {supply:g}",
                   f"xbias{index}  vdd{index}  0  ibb{index}  vref_bias",
-                  f"vib{index}  ibb{index}  ibf{index}  0",
-                  f"xbuf{index}  vdd{index}  0  {gate}  out{index}  out{index}  ibf{index}  vref_buf"]
+                  f"xsense{index}  vdd{index}  ibb{index}  ib_sense",
+                  f"xbuf{index}  vdd{index}  0  {gate}  out{index}  out{index}  ibb{index}  vref_buf"]
     lines += ["vmi  s  si  0", ""]
     vectors = ["off", "input"] + [f"offset_{index}" for index in range(len(SUPPLIES))] \
         + [f"ib_{index}" for index in range(len(SUPPLIES))]
     lets = ["let off = i(vmo)", "let input = i(vmi)"]
     lets += [f"let offset_{index} = v(out{index}) - v(s)" for index in range(len(SUPPLIES))]
-    lets += [f"let ib_{index} = abs(i(vib{index}))" for index in range(len(SUPPLIES))]
+    lets += [f"let ib_{index} = abs(i(v.xsense{index}.vmeter))" for index in range(len(SUPPLIES))]
     control = _control(temps, "vs", "array", vectors)
     for index, line in enumerate(control):
         if line.startswith("wrdata"):

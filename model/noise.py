@@ -14,6 +14,7 @@ from model.trim import PINS, pin_levels
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "vref_top.spice"
+FIXTURE = ROOT / "benches" / "fixture.inc"
 
 CHARGE = 1.602176634e-19
 SWEEP = "dec 20 0.01 1k"
@@ -103,7 +104,7 @@ def output_density(core, buffer):
 
 def _includes(header, netlist=None):
     header = pathlib.Path(header)
-    files = [header] + ([pathlib.Path(netlist), TOP] if netlist is not None else [])
+    files = [header] + ([pathlib.Path(netlist), TOP, FIXTURE] if netlist is not None else [])
     for path in files:
         if not path.is_file():
             raise OSError(f"no file {path}")
@@ -140,12 +141,13 @@ def core_noise(folder, header, netlist, code, vdd):
 
 vsup  vdd  0  dc {vdd:g}  ac 1
 xdut  vdd  0  vout  vadc  0  {pins}  vref_top
+xsense  vdd  xdut.ibn  ib_sense
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
-let ib = @n.xdut.xbias.xout.nsg13_lv_nmos[ids]
+let ib = abs(i(v.xsense.vmeter))
 wrdata core_op.dat v(xdut.vcore) ib
 noise v(xdut.vcore) vsup {SWEEP}
 setplot noise1
@@ -186,6 +188,7 @@ def buffer_noise(folder, header, netlist, vin, vdd):
 vsup    vdd  0  dc {vdd:g}
 vin     inp  0  dc {vin:.9g}  ac 1
 xbias   vdd  0  ibn  vref_bias
+xsense  vdd  ibn  ib_sense
 xbuf    vdd  0  inp  out  out  ibn  vref_buf
 xloads  inp  ibn  out  0  0  vref_loads  $ no ADC follower here, so its pin load is grounded
 
@@ -193,7 +196,7 @@ xloads  inp  ibn  out  0  0  vref_loads  $ no ADC follower here, so its pin load
 set wr_singlescale
 set wr_vecnames
 op
-let ib = @n.xbias.xout.nsg13_lv_nmos[ids]
+let ib = abs(i(v.xsense.vmeter))
 wrdata buffer_op.dat v(out) ib
 ac {SWEEP}
 let gain_re = real(v(out))

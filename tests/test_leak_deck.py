@@ -198,4 +198,5 @@ def test_the_cells_give_every_unit_and_switch():
     roles = [role for _, _, _, _, role, _, _ in listed]
     assert roles.count("switch") == 8
     assert roles.count("switched") == 30
-    assert roles.count("unit") == 25
+    # 12 top and 12 bottom units of the core and the buffer's two input halves
+    assert roles.count("unit") == 26

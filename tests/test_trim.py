@@ -158,7 +158,9 @@ def test_readout_load_from_the_environment(monkeypatch):
     assert readout_load() == 100e-12
     monkeypatch.setenv("TRIM_TESTER_LOAD", "1e-9")
     assert readout_load() == 1e-9
-    for bad in ("-1e-12", "2e-6", "nan", "many"):
+    monkeypatch.setenv("TRIM_TESTER_LOAD", "-2e-9")
+    assert readout_load() == -2e-9
+    for bad in ("-1e-6", "2e-6", "nan", "many"):
         monkeypatch.setenv("TRIM_TESTER_LOAD", bad)
         with pytest.raises(ValueError):
             readout_load()

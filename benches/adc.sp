@@ -73,7 +73,10 @@ print ib_na
 let ib_na = @n.xhigh_ib.xrep.nsg13_lv_pmos[ids] * 1e9
 print ib_na
 
-tran 0.5u 11m
+* ngspice's largest step is the print step unless it is given. At most 2 us
+* moved the sampled error at slow_cold from 0.0012% (0.5 us) to 0.0014% and
+* took a third of the time.
+tran 0.5u 11m 0 2u
 
 * Each sample is read 1 ns before its track ends. The settled vadc is the
 * mean of the last 0.5 ms with adc_en high, vout's the mean before adc_en.

@@ -47,8 +47,8 @@ print ib_na
 let ib_na = ib_slow_na
 print ib_na
 
-* ramps
-tran 10u 25m
+* ramps, in steps of up to 100 us where the bias is still
+tran 10u 25m 0 100u
 let ib_fast = @n.xfast_ib.xrep.nsg13_lv_pmos[ids]
 let ib_slow = @n.xslow_ib.xrep.nsg13_lv_pmos[ids]
 set wr_singlescale

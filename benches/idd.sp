@@ -44,7 +44,8 @@ xadcin_high     vadc_high     0  vdd_high     adc_input
 
 .control
 save i(vsup_low) i(vsup_nominal) i(vsup_high) @n.xnominal_ib.xrep.nsg13_lv_pmos[ids]
-tran 10u 20m
+* settled currents, averaged over the last 10 ms, in steps of up to 200 us
+tran 10u 20m 0 200u
 meas tran low_idd      avg i(vsup_low)      from=10m to=20m
 meas tran nominal_idd  avg i(vsup_nominal)  from=10m to=20m
 meas tran high_idd     avg i(vsup_high)     from=10m to=20m

@@ -14,7 +14,9 @@ CODES = [("low", "0"), ("toponly", "240"), ("nominal", "{nominal}"), ("high", "2
 # failed gmin and source stepping at slow_cold and fell back to a state with
 # every bias off. The deck therefore solves no operating point there: each
 # transient starts from the unpowered circuit, and each code's settled value
-# is read 40 ms after its fast ramp.
+# is read 40 ms after its fast ramp. The trim pins' drivers follow the ramp's
+# source ahead of its 10 Ohm resistor, so that their gate charge does not feed
+# back into the supply node that they follow (see the code-step bench).
 
 
 def deck(ramps=RAMPS, codes=CODES):
@@ -44,7 +46,7 @@ def deck(ramps=RAMPS, codes=CODES):
         for label, code in codes:
             name = f"{label}_{ramp}"
             pins = " ".join(f"{label[0]}{ramp[0]}{side}{bit}" for side in "tb" for bit in (3, 2, 1, 0))
-            out.append(f"xpins_{name:<13} vdd_{ramp:<5} {pins}  trim_pins  code={code}")
+            out.append(f"xpins_{name:<13} supply_{ramp:<5} {pins}  trim_pins  code={code}")
             out.append(f"x{name:<18} vdd_{ramp:<5} 0  vout_{name:<13} vadc_{name:<13} adc_low  {pins}  vref_top")
             out.append(f"x{name}_ib{'':<{15 - len(name)}} vdd_{ramp:<5} x{name}.ibn  ib_sense")
             out.append(f"cadc_{name:<14} vout_{name:<13} 0  0.2p")
@@ -54,7 +56,7 @@ def deck(ramps=RAMPS, codes=CODES):
     out.append("\n.control\nsave" + "".join(f" v(vout_{name})" for name in copies))
     for name in copies:
         out.append(f"+ @n.x{name}_ib.xrep.nsg13_lv_pmos[ids]")
-    out.append("\n* ramps\ntran 20u 40m\nset wr_singlescale\nset wr_vecnames")
+    out.append("\n* ramps, in steps of at most 200 us where every output is still\ntran 20u 40m 0 200u\nset wr_singlescale\nset wr_vecnames")
     for name in copies:
         out.append(f"wrdata startup_{name}.dat v(vout_{name})")
     for name in copies:

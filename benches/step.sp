@@ -50,8 +50,10 @@ save v(vout_low) v(vout_lowvr) v(vout_nominal) v(vout_high)
 + @n.xlow_ib.xrep.nsg13_lv_pmos[ids] @n.xlowvr_ib.xrep.nsg13_lv_pmos[ids]
 + @n.xnominal_ib.xrep.nsg13_lv_pmos[ids] @n.xhigh_ib.xrep.nsg13_lv_pmos[ids]
 
-* steps
-tran 10u 45m
+* steps, in steps of at most 100 us where vout is still (at slow_cold the peak
+* moved from 0.926% to 0.934% and the recovery from 2.386 to 2.380 ms against
+* steps of at most 10 us, at a third of the time)
+tran 10u 45m 0 100u
 set wr_singlescale
 set wr_vecnames
 wrdata step_low.dat     v(vout_low)

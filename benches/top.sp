@@ -22,7 +22,8 @@ xadcin vadc  0  vdd  adc_input
 
 .control
 save v(vout) v(xdut.vcore) v(xdut.xbuf.mir) i(vsup) @n.xdut_ib.xrep.nsg13_lv_pmos[ids]
-tran 10u 20m
+* settled outputs, averaged over the last 5 ms, in steps of up to 200 us
+tran 10u 20m 0 200u
 let vgs3 = v(xdut.xbuf.mir)
 let ib = @n.xdut_ib.xrep.nsg13_lv_pmos[ids]
 meas tran vout_avg   avg v(vout)        from=15m to=20m

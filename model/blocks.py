@@ -77,32 +77,72 @@ def unit_runs(folder, header, units, temps=BLOCK_TEMPS):
 # ------------------------------------------------------------------------------
 # vref_trim at code 0 on a forced core node gives the off-bit leakage. The
 # follower with its own bias, at each supply, follows the forced node.
+#
+# Each follower runs in a deck of its own: with two or three self-biased copies
+# in one deck, gmin and source stepping failed at many points at slow_cold, and
+# each failed point fell back to a 20 ms transient operating point. The bias
+# does not see the core node, since the follower mirrors from ibn through gates
+# alone, so at each temperature one operating point solves the closed loop with
+# vs at its middle, and for the sweep a source through 1 Ohm holds ibn at the
+# voltage that point gave. The current of that source, HOLD_SHARE of I_B at
+# most at every point, shows that the held bias is the self-biased one. It is
+# about 0.1% of I_B from the solver alone, because reltol lets ibn settle to
+# 0.1 mV, a third of a percent of a subthreshold current, and 8% where a
+# 20 ms transient operating point left the bias unsettled at 70 C.
+
+HOLD_OPEN = 1e15            # Ohm, the holding resistor while the loop solves itself
+HOLD_CLOSED = 1.0           # Ohm, while the sweep runs
+HOLD_SHARE = 1e-2           # largest holding current at any point, as a share of I_B
+SWEEP_MIDDLE = 0.15         # V at the core node for the closed-loop operating point
+
+
+def _sweep_deck(folder, name, title, body, temps, lets, vectors, before=()):
+    """Run body with vs swept at every temperature; before lists the control lines ahead of each sweep."""
+    start, stop, step = SWEEP
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for temp in temps:
+        control += [f"option temp={temp:g}", *before, f"dc vs {start:g} {stop:g} {step:g}", *lets,
+                    f"wrdata {name}_{temp:g}.dat " + " ".join(vectors)]
+    lines = [f"{name}: {title}", *body, "", *control, ".endc", ".end", ""]
+    run_deck(folder, name, "\n".join(lines), stepping=True)
+    return _tables(folder, name, temps, vectors)
+
+
+def follower_runs(folder, header, netlist, index, supply, temps=BLOCK_TEMPS):
+    """{temp: {v, offset_<index>, ib_<index>, hold_<index>[, input]}} of the follower at one supply."""
+    nominal = supply == NOMINAL_SUPPLY
+    body = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{FIXTURE}"', "",
+            ".option itl1=500 itl2=500", f"vs  s  0  {SWEEP_MIDDLE:g}", "vmi  s  si  0",
+            f"vdd  vdd  0  {supply:g}", "xbias  vdd  0  ibb  vref_bias", "xsense  vdd  ibb  ib_sense",
+            "xbuf  vdd  0  si  out  out  ibb  vref_buf",
+            "vhold  hold  0  0", f"rhold  ibb  hold  {HOLD_OPEN:g}"]
+    lets = [f"let offset_{index} = v(out) - v(s)", f"let ib_{index} = abs(i(v.xsense.vmeter))",
+            f"let hold_{index} = i(vhold)"] + (["let input = i(vmi)"] if nominal else [])
+    vectors = [f"offset_{index}", f"ib_{index}", f"hold_{index}"] + (["input"] if nominal else [])
+    before = [f"alter vs dc={SWEEP_MIDDLE:g}", f"alter rhold resistance={HOLD_OPEN:g}", "op",
+              "let held = v(ibb)", "alter vhold dc = $&held", f"alter rhold resistance={HOLD_CLOSED:g}"]
+    tables = _sweep_deck(folder, f"follower{index}", f"follower and its bias at {supply:g} V, core node forced",
+                         body, temps, lets, vectors, before)
+    for temp, table in tables.items():
+        share = float(np.max(np.abs(table[f"hold_{index}"]) / table[f"ib_{index}"]))
+        if not share <= HOLD_SHARE:
+            raise SpiceError(f"follower{index} at {temp:g} C: the source holding ibn carries {share:.3g} of I_B, "
+                             f"more than {HOLD_SHARE:g}, so the held bias is not the self-biased one")
+    return tables
+
 
 def array_runs(folder, header, netlist, temps=BLOCK_TEMPS):
-    """{temp: {v, off, input, offset_<k>, ib_<k>}}, currents in A out of vcore."""
-    lines = ["array: vref_trim at code 0, follower and bias at each supply, core node forced",
-             f'.include "{header}"', f'.include "{netlist}"', f'.include "{FIXTURE}"', "",
-             ".option itl1=500 itl2=500", "vs  s  0  0.15",
-             "vdt  vdt  0  {vdd}", "vmo  s  so  0",
-             "xtrim  vdt  so  0  " + "  ".join(["0"] * TRIM_PINS) + "  vref_trim"]
+    """{temp: {v, off, input, offset_<k>, ib_<k>, hold_<k>}}, currents in A out of vcore."""
+    body = [f'.include "{header}"', f'.include "{netlist}"', "", f"vs  s  0  {SWEEP_MIDDLE:g}",
+            "vdt  vdt  0  {vdd}", "vmo  s  so  0", "xtrim  vdt  so  0  " + "  ".join(["0"] * TRIM_PINS) + "  vref_trim"]
+    tables = _sweep_deck(folder, "array", "vref_trim at code 0, core node forced", body, temps,
+                         ["let off = i(vmo)"], ["off"])
     for index, supply in enumerate(SUPPLIES):
-        gate = "si" if supply == NOMINAL_SUPPLY else "s"
-        lines += [f"vdd{index}  vdd{index}  0  {supply:g}",
-                  f"xbias{index}  vdd{index}  0  ibb{index}  vref_bias",
-                  f"xsense{index}  vdd{index}  ibb{index}  ib_sense",
-                  f"xbuf{index}  vdd{index}  0  {gate}  out{index}  out{index}  ibb{index}  vref_buf"]
-    lines += ["vmi  s  si  0", ""]
-    vectors = ["off", "input"] + [f"offset_{index}" for index in range(len(SUPPLIES))] \
-        + [f"ib_{index}" for index in range(len(SUPPLIES))]
-    lets = ["let off = i(vmo)", "let input = i(vmi)"]
-    lets += [f"let offset_{index} = v(out{index}) - v(s)" for index in range(len(SUPPLIES))]
-    lets += [f"let ib_{index} = abs(i(v.xsense{index}.vmeter))" for index in range(len(SUPPLIES))]
-    control = _control(temps, "vs", "array", vectors)
-    for index, line in enumerate(control):
-        if line.startswith("wrdata"):
-            control[index] = "\n".join(lets + [line])
-    run_deck(folder, "array", "\n".join(lines + control), stepping=True)
-    return _tables(folder, "array", temps, vectors)
+        for temp, table in follower_runs(folder, header, netlist, index, supply, temps).items():
+            if not np.array_equal(table["v"], tables[temp]["v"]):
+                raise SpiceError(f"follower{index} at {temp:g} C was swept over other points than the array")
+            tables[temp].update({name: values for name, values in table.items() if name != "v"})
+    return tables
 
 
 # ------------------------------------------------------------------------------

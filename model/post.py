@@ -13,7 +13,9 @@ from model.measure import printed_values, read_columns, settle_time
 EXPECTED = pathlib.Path(__file__).with_name("expected_ib.toml")
 FLOOR_SHARE = 0.1
 BAND_MV = 0.1               # settling band of a trim reading after a code step
-EDGE_S = 1e-3               # code edge of the codestep bench
+EDGE_S = 30e-3              # code edge of the codestep bench, 30 ms after power-up
+QUIET_S = 5e-3              # before its edge a copy must hold its first code's output this long
+TAIL_S = 10e-3              # and at the end of its record hold its second code's output this long
 
 
 # ------------------------------------------------------------------------------
@@ -55,8 +57,9 @@ def worst_settle_ms(folder, runs, tolerance):
 
     runs holds (file, column, final, start) for each copy: its waveform file in
     folder (written by wrdata with wr_singlescale and wr_vecnames), its settled
-    value, taken from the operating point and not from the record, and the time
-    in s from which settling is counted.
+    value as the bench prints it (from an operating point or from a late point
+    of another copy's record, never from this record), and the time in s from
+    which settling is counted.
     """
     worst = 0.0
     for name, column, final, start in runs:
@@ -176,24 +179,35 @@ def settle_within(times, values, final, band, start=0.0):
 def code_step(times, values, before, after, edge=EDGE_S, band=BAND_MV / 1000):
     """Settling time in s from the code edge at edge, against after.
 
-    before and after are the settled outputs at the two codes, from operating
-    points. Before the edge the record must hold before within the band, so a
-    copy that did not start settled at its first code fails."""
-    if not times or times[0] >= edge or times[-1] <= edge:
-        raise ValueError(f"the record does not span the code edge at {edge:g} s")
-    early = [value for time, value in zip(times, values) if time < edge]
+    before and after are the settled outputs at the two codes, read from the
+    record itself: the mean over the millisecond before the edge and over the
+    last millisecond. The record starts at power-up, so a copy must hold before
+    within the band over the QUIET_S before the edge, or it did not start
+    settled, and after within half the band over its last TAIL_S, or it was
+    still moving when the record ended and after is not its settled value."""
+    if not times or times[0] >= edge - QUIET_S or times[-1] <= edge + TAIL_S:
+        raise ValueError(f"the record does not span {QUIET_S * 1000:g} ms before the code edge at {edge:g} s "
+                         f"and {TAIL_S * 1000:g} ms after it")
+    early = [value for time, value in zip(times, values) if edge - QUIET_S <= time < edge]
     drift = max(abs(value - before) for value in early)
     if drift > band:
         raise ValueError(f"vout moves {drift * 1000:.4g} mV from its first code's {before * 1000:.6g} mV "
                          f"before the edge, so the copy did not start settled")
-    return settle_within(times, values, after, band, edge)
+    settle = settle_within(times, values, after, band, edge)
+    late = [value for time, value in zip(times, values) if time >= times[-1] - TAIL_S]
+    drift = max(abs(value - after) for value in late)
+    if drift > band / 2:
+        raise ValueError(f"vout moves {drift * 1000:.4g} mV from {after * 1000:.6g} mV over the last "
+                         f"{TAIL_S * 1000:g} ms, so it was still moving when the record ended")
+    return settle
 
 
 def codestep_figures(folder, labels, edge=EDGE_S, band=BAND_MV / 1000):
     """Settling (ms) and output change (mV, after - before) of every copy.
 
     codestep_LABEL.dat holds v(vout_LABEL), and run.log prints the settled
-    outputs before_LABEL_mv and after_LABEL_mv at the two codes."""
+    outputs before_LABEL_mv and after_LABEL_mv at the two codes, read from the
+    record by the bench."""
     if not labels:
         raise ValueError("no copies given")
     log = (folder / "run.log").read_text()

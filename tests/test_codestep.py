@@ -6,16 +6,20 @@ import math
 
 import pytest
 
-from model.post import code_step, codestep_figures, codestep_worst as worst, main, settle_within
+from model.post import EDGE_S as EDGE, QUIET_S, TAIL_S, code_step, codestep_figures, codestep_worst as worst, main, settle_within
 
-EDGE = 1e-3
+STOP = EDGE + 40e-3
 
 
-def response(before, after, tau, stop=41e-3, steps=8200, jump=None):
-    """vout held at before up to EDGE, then at after plus jump decaying with tau."""
+def response(before, after, tau, stop=STOP, steps=14000, jump=None, rise=0.0):
+    """vout held at before up to EDGE, then at after plus jump decaying with tau.
+
+    With rise (s) the record starts at zero and reaches before linearly at rise,
+    as a power-up does."""
     jump = before - after if jump is None else jump
     times = [stop * index / steps for index in range(steps + 1)]
-    return times, [before if time < EDGE else after + jump * math.exp(-(time - EDGE) / tau) for time in times]
+    return times, [before * min(1.0, time / rise) if rise and time < rise else
+                   before if time < EDGE else after + jump * math.exp(-(time - EDGE) / tau) for time in times]
 
 
 def write_copy(folder, label, before, after, tau, jump=None):
@@ -66,7 +70,29 @@ def test_copy_not_settled_before_the_edge_fails():
     with pytest.raises(ValueError, match="did not start settled"):
         code_step(times, volts, 0.1795, 0.17)
     with pytest.raises(ValueError, match="span"):
-        code_step(times, volts, 0.18, 0.17, edge=50e-3)
+        code_step(times, volts, 0.18, 0.17, edge=STOP - TAIL_S / 2)
+
+
+def test_power_up_before_the_quiet_time_is_not_judged():
+    # the supply's rise ends before the quiet time; a rise into it fails
+    times, volts = response(0.18, 0.17, 2e-3, rise=EDGE - QUIET_S - 1e-3)
+    assert code_step(times, volts, 0.18, 0.17) == pytest.approx(math.log(100) * 2e-3, rel=0.01)
+    times, volts = response(0.18, 0.17, 2e-3, rise=EDGE - QUIET_S / 2)
+    with pytest.raises(ValueError, match="did not start settled"):
+        code_step(times, volts, 0.18, 0.17)
+
+
+def test_copy_still_moving_at_the_end_fails():
+    # falling with 10 ms to 0.1 mV over 0.17 V at the end of the record, read
+    # as settled at 0.17004 V: the end lies inside the band, but 10 ms earlier
+    # vout was 0.23 mV from it, more than half the band
+    times, volts = response(0.18, 0.17, 10e-3, jump=0.1e-3 * math.exp(4))
+    with pytest.raises(ValueError, match="still moving"):
+        code_step(times, volts, 0.18, 0.17 + 0.04e-3)
+    # the same tail a tenth as large passes, settled ln(5.46) time constants
+    # after the edge
+    times, volts = response(0.18, 0.17, 10e-3, jump=0.01e-3 * math.exp(4))
+    assert code_step(times, volts, 0.18, 0.17) == pytest.approx(math.log(0.1 * math.exp(4)) * 10e-3, rel=0.01)
 
 
 # ------------------------------------------------------------------------------

@@ -312,3 +312,54 @@ def test_garbled_model_file_fails(saved, damage, message):
     assert path.read_text() != text
     with pytest.raises(ValueError, match=message):
         Model.from_file(path)
+
+
+# ------------------------------------------------------------------------------
+# Follower runs with the bias held
+# ------------------------------------------------------------------------------
+
+def scripted_follower(monkeypatch, hold_shares, ib=1e-10):
+    """run_deck replaced by one that writes a follower table whose holding
+    current is hold_shares[temp] of I_B at the middle of the sweep, and checks
+    that the deck solves the loop before it holds ibn."""
+    import model.blocks as blocks
+    decks = []
+
+    def run_deck(folder, name, text, stepping=False):
+        decks.append(text)
+        start, stop, step = blocks.SWEEP
+        sweep = np.arange(start, stop + step / 2, step)
+        index = int(name[-1])
+        for temp, share in hold_shares.items():
+            hold = np.where(np.isclose(sweep, blocks.SWEEP_MIDDLE), share * ib, 0.0)
+            rows = [f"{v:.6e} {1e-3:.6e} {ib:.6e} {h:.6e}" + (" 0" if "input" in text else "") for v, h in zip(sweep, hold)]
+            header = f"v-sweep offset_{index} ib_{index} hold_{index}" + (" input" if "input" in text else "")
+            (pathlib.Path(folder) / f"{name}_{temp:g}.dat").write_text(header + "\n" + "\n".join(rows) + "\n")
+        return ""
+
+    monkeypatch.setattr(blocks, "run_deck", run_deck)
+    return blocks, decks
+
+
+def test_held_bias_within_its_share_passes_and_the_deck_solves_before_holding(monkeypatch, tmp_path):
+    blocks, decks = scripted_follower(monkeypatch, {0.0: 0.009, 70.0: -0.004})
+    tables = blocks.follower_runs(tmp_path, "header.spice", "cells.spice", 1, 1.2, temps=(0.0, 70.0))
+    assert sorted(tables) == [0.0, 70.0] and "input" in tables[0.0]
+    control = decks[0].split(".control", 1)[1].splitlines()
+    # open, solve, hold at the solved voltage, close, then sweep, at each temperature
+    steps = [line for line in control if line == "op" or line.startswith(("alter rhold", "alter vhold", "dc vs"))]
+    assert steps[:5] == [f"alter rhold resistance={blocks.HOLD_OPEN:g}", "op", "alter vhold dc = $&held",
+                         f"alter rhold resistance={blocks.HOLD_CLOSED:g}", "dc vs 0.08 0.3 0.002"]
+
+
+def test_held_bias_over_its_share_fails_in_either_sign_and_order(monkeypatch, tmp_path):
+    for shares in ({0.0: 0.002, 70.0: 0.02}, {0.0: -0.02, 70.0: 0.002}):
+        blocks, _ = scripted_follower(monkeypatch, shares)
+        with pytest.raises(RuntimeError, match="not the self-biased one"):
+            blocks.follower_runs(tmp_path, "header.spice", "cells.spice", 0, 1.08, temps=tuple(shares))
+
+
+def test_follower_table_missing_a_temperature_fails(monkeypatch, tmp_path):
+    blocks, _ = scripted_follower(monkeypatch, {0.0: 0.0})
+    with pytest.raises(RuntimeError, match="no output"):
+        blocks.follower_runs(tmp_path, "header.spice", "cells.spice", 2, 1.32, temps=(0.0, 70.0))

@@ -371,44 +371,46 @@ Cell         Size (um)           Area (um2)   Devices                           
 ===========  ==================  ===========  ==================================  =========
 vref_core    70.36 x 168.80      11,877       42 MOS, 6 of them dummies           401 fF
 vref_trim    85.36 x 183.36      15,652       91 MOS, 6 of them dummies           607 fF
-vref_bias    120.58 x 41.29      4,979        17 MOS, 6 dummies, 3 cap_cmim       106 fF
-vref_buf     201.89 x 38.71      7,815        20 MOS, 6 dummies, 2 cap_cmim       235 fF
-vref_adc     176.60 x 86.63      15,299       55 MOS, 10 dummies, 4 cap_cmim      779 fF
+vref_bias    120.58 x 41.29      4,979        17 MOS, 6 dummies, 3 cap_cmim       107 fF
+vref_buf     201.89 x 38.71      7,815        20 MOS, 6 dummies, 2 cap_cmim       240 fF
+vref_adc     176.60 x 86.63      15,299       55 MOS, 10 dummies, 4 cap_cmim      789 fF
 ===========  ==================  ===========  ==================================  =========
 
 The pin labels are listed below, measured from the lower left corner of each
 cell's bounding box (build/gds read by KLayout). The leaf cells are placed and
 wired by vref_top, which is not drawn yet, so these are the positions that its
-assembly will join.
+assembly will join. In vref_core, vref_bias, vref_buf and vref_adc every pin
+is on metal that reaches the cell's bounding box, and its label is placed at
+that edge. In vref_trim the vcore and vdd buses end 0.50 and 0.75 um inside.
 
 ===========  ===========  =========  ==============================================
 Cell         Pin          Layer      Position (um)
 ===========  ===========  =========  ==============================================
 vref_core    vdd          Metal2     35.18, 167.86
 vref_core    vss          Metal1     35.18, 168.66
-vref_core    vcore        Metal2     35.18, 9.36
+vref_core    vcore        Metal3     35.18, 0.10
 vref_trim    vdd          Metal2     42.68, 182.42
 vref_trim    vss          Metal1     42.68, 183.22
 vref_trim    vcore        Metal2     42.68, 0.65
 vref_trim    tmod3..0     Metal3     13.12 to 35.92 in steps of 7.6, 0.15
 vref_trim    bmod3..0     Metal3     43.52 to 66.32 in steps of 7.6, 0.15
-vref_bias    vdd          Metal3     30.40, 35.74
-vref_bias    vss          Metal3     29.70, 14.81
-vref_bias    ibn          Metal4     77.80, 24.02
-vref_buf     vdd          Metal1     96.93, 25.43
-vref_buf     vss          Metal1     96.93, 0.31
-vref_buf     inp          Metal2     96.93, 13.95
-vref_buf     inn          Metal2     96.93, 13.25
-vref_buf     out          Metal2     96.93, 12.55
-vref_buf     ibn          Metal2     96.93, 25.63
-vref_adc     vdd          Metal3     0.80, 62.08
-vref_adc     vss          Metal3     0.20, 22.89
-vref_adc     inp          Metal2     48.97, 75.66
-vref_adc     inn          Metal2     75.65, 72.66
-vref_adc     fb           Metal3     3.20, 35.54
-vref_adc     out          Metal2     42.69, 58.12
-vref_adc     ibn          Metal2     25.87, 82.44
-vref_adc     adc_en       Metal3     7.40, 55.78
+vref_bias    vdd          Metal3     30.40, 41.19
+vref_bias    vss          Metal3     29.70, 0.10
+vref_bias    ibn          Metal5     77.80, 41.19
+vref_buf     vdd          Metal5     0.10, 19.86
+vref_buf     vss          Metal5     165.19, 0.10
+vref_buf     inp          Metal3     77.66, 0.10
+vref_buf     inn          Metal3     96.93, 0.10
+vref_buf     out          Metal3     162.89, 0.10
+vref_buf     ibn          Metal3     33.09, 38.61
+vref_adc     vdd          Metal3     0.80, 86.53
+vref_adc     vss          Metal3     0.20, 0.10
+vref_adc     inp          Metal3     50.12, 86.53
+vref_adc     inn          Metal3     101.48, 86.53
+vref_adc     fb           Metal3     3.20, 0.10
+vref_adc     out          Metal4     0.10, 58.12
+vref_adc     ibn          Metal3     141.20, 86.53
+vref_adc     adc_en       Metal3     7.40, 86.53
 ===========  ===========  =========  ==============================================
 
 The layouts are shown below (`make layout`).

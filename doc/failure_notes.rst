@@ -605,9 +605,70 @@ its operating points failed gmin and source stepping at slow_cold and fs_hot,
 and the 20 ms transient fallback of note 37 stopped with "timestep too small"
 on vdd, at slow_cold for the operating point at the new codes and at fs_hot
 for the transient's own. The bench gave no figure at those two corners, and
-0.89, 0.19 and 0.35 ms at typ, fast_hot and sf_hot (limit 20 ms). The fix is
-not in place: the bench must start from a power-up transient and read its
-settled outputs from the transient, as the start-up and step benches now do.
-The row stands in signoff/pending.
+0.89, 0.19 and 0.35 ms at typ, fast_hot and sf_hot (limit 20 ms).
 
-Run: the sign-off run of this revision (codestep at the five corners).
+The bench now solves no operating point at the full supply. The supply rises
+from zero in 10 us, every copy settles for 30 ms at its first code, the code
+changes at 30 ms, and the record runs 40 ms past the edge. The settled output
+at the first code is the mean over the millisecond before the edge, at the
+second code the mean over the last millisecond, and model/post.py fails a copy
+that moves by more than the 0.1 mV band in the 5 ms before the edge, or by
+more than half of it over the last 10 ms. The first such run still stopped
+at fs_hot with "timestep too small" on vdd, at the code edge itself: the pin
+drivers followed vdd behind the 10 Ohm supply resistor, so the gate charge of
+the switches of eight copies fed back into the node that the drivers follow.
+They now follow the source ahead of the resistor (as do the trim pins of the
+start-up bench). The row reads 8.05 ms at slow_cold and 1.61 ms at fs_hot.
+
+Run: codestep at slow_cold and fs_hot (`signoff sim signoff/vref.toml codestep
+--corner slow_cold --samples 0`, every leaf cell extracted), before and after
+each change.
+
+40. The model's block runs lost the bias loop at many sweep points
+===================================================================
+
+The model bench sweeps the forced core node with vref_trim, and with the
+follower and its own bias at each of the three supplies, in one deck. With
+every leaf cell extracted, gmin and source stepping failed at many points of
+the sweeps at slow_cold (31 transient fallbacks of 20 ms), and the bench ran
+for more than 18 minutes at that corner. One bias with its follower solves
+directly at every temperature, and so do two copies at some pairs of supplies
+and not at others. With the slow_cold models at 70 C, one of the block runs'
+temperatures, a single bias solved directly at 8% under the current that the
+20 ms fallback left in a deck of two copies, so that fallback had not finished
+settling either. The fallbacks that remain in the sign-off benches (the adc
+and step benches at fs_hot) gave I_B within 0.2% of fallbacks five and ten
+times longer in a scratch copy of the step bench's operating point.
+
+Each follower now runs in a deck of its own, the array in another. The bias
+does not see the core node, so at each temperature one operating point solves
+the closed loop with the core node at 0.15 V, and a source through 1 Ohm then
+holds ibn at that voltage for the sweep. The source carries at most 0.23% of
+I_B at any point (a fail limit of 1%), the follower offsets agree with the
+earlier runs within 8 uV and I_B within 0.5%, and the block runs take 11 s.
+model/blocks.py checks the holding current at every point.
+
+Run: the model bench at slow_cold before and after (`signoff sim
+signoff/vref.toml model --corner slow_cold --samples 0`, every leaf cell
+extracted), and scratch decks of one to three bias copies at 0 to 70 C.
+
+41. Transient benches stepped no further than their print step
+================================================================
+
+ngspice takes the print step of a tran line as the largest time step unless a
+largest step is given, so the adc bench (0.5 us over 11 ms) took at least
+22,000 steps and the start-up bench (20 us over 40 ms, twelve copies) 2,000,
+and the two ran for 236 and 566 s at slow_cold. Every transient bench now
+gives a largest step: 2 us for the adc bench, 100 us for the step and bias
+start-up benches, and 200 us for the start-up, code-step, idd and top benches.
+At slow_cold the sample error moved from 0.0012% to 0.0014%, the step peak
+from 0.926% to 0.934% and its recovery from 2.386 to 2.380 ms, and the
+start-up time was 5.67 ms against 5.6 ms before. A larger step also raises
+ngspice's smallest step (1e-11 of the largest), which is why the code-step
+and start-up benches' pin drivers had to leave the supply node (note 39). A
+looser reltol of 1e-3 for the start-up transient stopped it with "timestep
+too small" and was not kept.
+
+Run: adc, step and startup at slow_cold with each setting (`signoff sim
+signoff/vref.toml BENCH --corner slow_cold --samples 0`, every leaf cell
+extracted).

@@ -19,8 +19,8 @@ LAYERS = {
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
     "nwell": (31, 0), "tgo": (44, 0),
-    "m1pin": (8, 2), "m2pin": (10, 2), "m3pin": (30, 2), "m4pin": (50, 2),
-    "m1text": (8, 25), "m2text": (10, 25), "m3text": (30, 25), "m4text": (50, 25),
+    "m1pin": (8, 2), "m2pin": (10, 2), "m3pin": (30, 2), "m4pin": (50, 2), "m5pin": (67, 2),
+    "m1text": (8, 25), "m2text": (10, 25), "m3text": (30, 25), "m4text": (50, 25), "m5text": (67, 25),
 }
 
 
@@ -133,6 +133,11 @@ class Canvas:
     def label(self, name, metal, x, y, width=0.2):
         self.rect(f"{metal}pin", x - width / 2, y - width / 2, x + width / 2, y + width / 2)
         self.cell.shapes(self.layout.layer(*LAYERS[f"{metal}text"])).insert(pya.DText(name, snap(x), snap(y)))
+
+    def edge_label(self, name, metal, x, y, width=0.2):
+        """Label at a point of the cell boundary, its pin just inside."""
+        box = self.cell.dbbox().enlarged(-width / 2, -width / 2)
+        self.label(name, metal, min(max(x, box.left), box.right), min(max(y, box.bottom), box.top), width)
 
 
 

@@ -336,6 +336,7 @@ def draw_bias_cap(canvas, row, net, x):
     # fringe lands on vdd and not on the substrate
     well_left, well_bottom = row["well"][:2]
     canvas.rect("nwell", well_left, well_bottom, x_edge, top + outer)
+    return x_via
 
 
 # ------------------------------------------------------------------------------
@@ -402,17 +403,33 @@ def draw_adc(layout):
 
     # bias cap over the pair's right dummy, clear of the last input gate
     x_cap = snap(row_pair["placed"][-2].active.right + 0.2 + RING_GAP + RING_WIDTH - PLATE_INSET)
-    draw_bias_cap(canvas, row_tails, "ibn", x_cap)
+    x_ibn = draw_bias_cap(canvas, row_tails, "ibn", x_cap)
 
     router.trunks()
 
-    # ports
-    for net in ("vdd", "vss", "fb", "adc_en"):
-        places = router.landings[net]
-        canvas.label(net, "m3", router.x[net], snap((min(places) + max(places)) / 2))
-    for kind, net, row in (("gate", "inp", row_pair), ("gate", "inn", row_pair), ("gate", "ibn", row_tails),
-                           ("top", "out", row_enable_n)):
-        canvas.label(net, "m2", snap(min(row["landings"][kind, net]) - 0.15), row["buses"][kind, net])
+    # trunk ports carried to the nearer edge
+    edge = canvas.cell.dbbox()
+    for net, y_edge in (("vss", edge.bottom), ("fb", edge.bottom), ("vdd", edge.top), ("adc_en", edge.top)):
+        x, places = router.x[net], router.landings[net]
+        canvas.rect("m3", x - 0.145, y_edge, x + 0.145, snap((min(places) + max(places)) / 2))
+        canvas.edge_label(net, "m3", x, y_edge)
+
+    # inp, inn and ibn up to the top edge on Metal3, which the top rows leave free
+    risers = [("inp", snap(min(row_pair["landings"]["gate", "inp"]) + 1.0), row_pair["buses"]["gate", "inp"]),
+              ("inn", snap(max(row_pair["landings"]["gate", "inn"]) - 1.0), row_pair["buses"]["gate", "inn"]),
+              ("ibn", x_ibn, row_tails["buses"]["gate", "ibn"])]
+    for net, x, y in risers:
+        if net != "ibn":
+            canvas.via2(x, y)
+        canvas.rect("m3", x - 0.15, y - 0.2, x + 0.15, edge.top)
+        canvas.edge_label(net, "m3", x, edge.top)
+
+    # out left to the edge on Metal4, since fb and sink run beside it on Metal2
+    places = row_enable_n["landings"]["top", "out"]
+    x, y = snap((min(places) + max(places)) / 2), row_enable_n["buses"]["top", "out"]
+    drop(canvas, x, y)
+    canvas.rect("m4", edge.left, y - 0.15, x, y + 0.15)
+    canvas.edge_label("out", "m4", edge.left, y)
     return canvas.cell
 
 

@@ -363,12 +363,20 @@ def draw_bias(layout):
     for net, x in canvas.rails.items():
         places = canvas.reach[net]
         canvas.rect("m3", x - 0.15, min(places) - 0.19, x + 0.15, max(places) + 0.19)
-    for name, net in (("vdd", "vdd"), ("vss", "vss_left")):
-        places = canvas.reach[net]
-        canvas.label(name, "m3", canvas.rails[net], (min(places) + max(places)) / 2)
 
-    # ibn pin on the spine
-    canvas.label("ibn", "m4", x_spine, snap((min(canvas.spine) + max(canvas.spine)) / 2))
+    # vdd and vss rails carried to the cell edge
+    edge = canvas.cell.dbbox()
+    for name, net, y_edge in (("vdd", "vdd", edge.top), ("vss", "vss_left", edge.bottom)):
+        x, places = canvas.rails[net], canvas.reach[net]
+        canvas.rect("m3", x - 0.15, y_edge, x + 0.15, snap((min(places) + max(places)) / 2))
+        canvas.edge_label(name, "m3", x, y_edge)
+
+    # ibn up to the top edge on Metal5, because the start strap crosses the
+    # spine's Metal4 above it
+    y_spine = max(canvas.spine)
+    canvas.rect("via4", x_spine - 0.095, y_spine - 0.095, x_spine + 0.095, y_spine + 0.095)
+    canvas.rect("m5", x_spine - 0.15, y_spine - 0.2, x_spine + 0.15, edge.top)
+    canvas.edge_label("ibn", "m5", x_spine, edge.top)
     return canvas.cell
 
 

@@ -267,13 +267,22 @@ def draw_buffer(layout):
     # rails
     canvas.bus(Y_VSS, x_first, x_tab_load + 0.2, "m1")
 
-    # ports
-    canvas.label("vss", "m1", x_centre, Y_VSS)
-    canvas.label("vdd", "m1", x_centre, y_vdd)
-    canvas.label("out", "m2", x_centre, y_out)
-    canvas.label("inp", "m2", x_centre, y_inp)
-    canvas.label("inn", "m2", x_centre, y_inn)
-    canvas.label("ibn", "m2", x_centre, y_ibn)
+    # ports on the cell edge, vdd and vss on the Metal5 that already reaches it
+    edge = canvas.cell.dbbox()
+    canvas.edge_label("vdd", "m5", edge.left, y_cibn + CIBN_SIDE / 2)
+    canvas.edge_label("vss", "m5", x_tab_load, edge.bottom)
+
+    # out, inn and inp down to the bottom edge on Metal3, out from its landing
+    x_inp = snap(min(x for y, x in landings if y == y_inp) + 1.0)
+    for x, y in ((x_centre, y_inn), (x_inp, y_inp)):
+        canvas.via2(x, y)
+    for name, x, y in (("out", x_out, y_out), ("inn", x_centre, y_inn), ("inp", x_inp, y_inp)):
+        canvas.rect("m3", x - 0.15, edge.bottom, x + 0.15, y + 0.2)
+        canvas.edge_label(name, "m3", x, edge.bottom)
+
+    # ibn up to the top edge from its landing, under the vdd Metal5
+    canvas.rect("m3", x_ibn - 0.15, y_ibn - 0.2, x_ibn + 0.15, edge.top)
+    canvas.edge_label("ibn", "m3", x_ibn, edge.top)
     return canvas.cell
 
 

@@ -182,7 +182,12 @@ def draw_core(layout):
     canvas.label("vdd", "m2", x_mid, array["y_vdd"])
     canvas.label("vss", "m1", x_mid, array["y_vss"])
     draw_buses(canvas, array)
-    canvas.label("vcore", "m2", x_mid, array["buses"]["vcore"])
+
+    # vcore carried down to the bottom edge
+    y_bus, y_edge = array["buses"]["vcore"], canvas.cell.dbbox().bottom
+    canvas.via2(x_mid, y_bus)
+    canvas.rect("m3", x_mid - 0.145, y_edge, x_mid + 0.145, y_bus + 0.19)
+    canvas.edge_label("vcore", "m3", x_mid, y_edge)
     return canvas.cell
 
 

@@ -95,15 +95,15 @@ Offline, 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot, with 50 uV 
 
 ## 3. Layout
 
-vref_core and vref_trim are drawn by layout/vref_cells.py, which places the kit's PCells, one finger per device as simulated, in rows symmetric about the array's centre with dummy units at both ends, and lays its own straight wiring. The trim units follow the order D 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 D. Every NMOS column has a substrate tie beside it and every bottom unit its own n-well tied to its source. vref_bias, vref_buf and vref_adc are drawn by a script each (layout/vref_bias.py, vref_buf.py, vref_adc.py) with the same kit-device helpers (layout/kit.py). Their pairs are split into halves in common centroid (ABBA), the buffer's mirror halves run 3 4 4 3, the bias's diode sits beside xmirror and xshift beside xout with dummies, the ADC follower's two replica followers sit among its six output followers, and every row has dummies at both ends. ibn runs between vdd guards in every cell, and in vref_adc the buses of fo and fb never run side by side (design note, section 16). The ports are labelled on metal in each top cell. The figures of the drawn cells are listed below (`signoff run` of each configuration, and layout/rules.py for the project's own measurement of LU.b and the wide-metal spacing).
+vref_core and vref_trim are drawn by layout/vref_cells.py, which places the kit's PCells, one finger per device as simulated, in rows symmetric about the array's centre with dummy units at both ends, and lays its own straight wiring. The trim units follow the order D 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 D. Every NMOS column has a substrate tie beside it and every bottom unit its own n-well tied to its source. vref_bias, vref_buf and vref_adc are drawn by a script each (layout/vref_bias.py, vref_buf.py, vref_adc.py) with the same kit-device helpers (layout/kit.py). Their pairs are split into halves in common centroid (ABBA), the buffer's mirror halves run 3 4 4 3, the bias's diode sits beside xmirror and xshift beside xout with dummies, the ADC follower's two replica followers sit among its six output followers, and every row has dummies at both ends. ibn runs between vdd guards in every cell, and in vref_adc the buses of fo and fb never run side by side (design note, section 16). The ports are labelled on metal in each top cell, and in vref_core, vref_bias, vref_buf and vref_adc that metal reaches the cell's edge (in vref_trim, vcore and vdd end 0.50 and 0.75 um inside). The figures of the drawn cells are listed below (`signoff run` of each configuration, and layout/rules.py for the project's own measurement of LU.b and the wide-metal spacing).
 
 | Cell | Size (um) | Area (um²) | Devices | DRC | LVS | Extracted wiring | Own rule measurement |
 |---|---|---|---|---|---|---|---|
 | vref_core | 70.36 x 168.80 | 11,877 | 42 with 6 dummies | 0 errors | match | 401 fF | no violation |
 | vref_trim | 85.36 x 183.36 | 15,652 | 91 with 6 dummies | 0 errors | match | 607 fF | no violation |
-| vref_bias | 120.58 x 41.29 | 4,979 | 17 MOS with 6 dummies, 3 cap_cmim | 0 errors | match | 106 fF | no violation |
-| vref_buf | 201.89 x 38.71 | 7,815 | 20 MOS with 6 dummies, 2 cap_cmim | 0 errors | match | 235 fF | no violation |
-| vref_adc | 176.60 x 86.63 | 15,299 | 55 MOS with 10 dummies, 4 cap_cmim | 0 errors | match | 779 fF | no violation |
+| vref_bias | 120.58 x 41.29 | 4,979 | 17 MOS with 6 dummies, 3 cap_cmim | 0 errors | match | 107 fF | no violation |
+| vref_buf | 201.89 x 38.71 | 7,815 | 20 MOS with 6 dummies, 2 cap_cmim | 0 errors | match | 240 fF | no violation |
+| vref_adc | 176.60 x 86.63 | 15,299 | 55 MOS with 10 dummies, 4 cap_cmim | 0 errors | match | 789 fF | no violation |
 
 ![vref_core](doc/layout_vref_core.png) ![vref_trim](doc/layout_vref_trim.png)
 

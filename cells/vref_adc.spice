@@ -10,14 +10,10 @@
 * moves the gate charge that the pair holds on inp (vout). The wells sit at the
 * tail, which follows inp, because wells at vdd couple every supply step into
 * vout through the pair's gate-to-well capacitance.
-xt1    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1  $ eight copies of the bias diode, 4 nA
+xt1    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1  $ four copies of the bias diode, 2 nA
 xt2    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
 xt3    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
 xt4    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
-xt5    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
-xt6    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
-xt7    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
-xt8    tail   ibn    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
 xm1a   mir    inp    tail   tail   sg13_hv_pmos  w=1u    l=25u  ng=1  $ halves for ABBA, 50 um2 a side
 xm1b   mir    inp    tail   tail   sg13_hv_pmos  w=1u    l=25u  ng=1
 xm2a   o1     inn    tail   tail   sg13_hv_pmos  w=1u    l=25u  ng=1  $ long, so the tail leaves xm2 headroom
@@ -41,12 +37,10 @@ xpl    pdl    pdl    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
 * ------------------------------------------------------------------------------
 * Replica followers
 * ------------------------------------------------------------------------------
-* Two units inside the loop hold fb at inp. The output units below run at the
+* One unit inside the loop holds fb at inp. The output units below run at the
 * same current per unit from the same gate, so they give fb again at fo.
 xfr1   vdd    o1     fb     vss    sg13_hv_nmos  w=24u   l=3u   ng=1  $ wide, so o1 leaves xm2 headroom
-xfr2   vdd    o1     fb     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
 xsr1   fb     nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1  $ 100 um2 against current mismatch
-xsr2   fb     nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1
 
 * ------------------------------------------------------------------------------
 * Output followers
@@ -54,19 +48,17 @@ xsr2   fb     nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1
 * Outside the loop, so a sampling capacitor that pulls out down is recharged
 * by the followers' exponential current alone and the loop never sees it.
 * xso1 stays on with adc_en low and holds fo near out, so that fo steps by
-* n phi_T ln 6 and not by a few hundred millivolts when adc_en rises.
-xfo1   vdd    o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1  $ six units, 4 I_B each
+* n phi_T ln 5 and not by a few hundred millivolts when adc_en rises.
+xfo1   vdd    o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1  $ five units, 4 I_B each
 xfo2   vdd    o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
 xfo3   vdd    o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
 xfo4   vdd    o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
 xfo5   vdd    o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
-xfo6   vdd    o1     fo     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
 xso1   fo     nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1
 xso2   sink   nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1
 xso3   sink   nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1
 xso4   sink   nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1
 xso5   sink   nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1
-xso6   sink   nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1
 
 * ------------------------------------------------------------------------------
 * Slow enable

@@ -42,7 +42,7 @@ The block diagram is shown below.
                                                   ┌──────────┴──┐
                                         adc_en ──►│  vref_adc   │── vadc
                                                   │ replica and │
-                                                  │ 6 output    │
+                                                  │ 5 output    │
                                                   │ followers   │
                                                   └─────────────┘
 
@@ -205,7 +205,7 @@ non-numeric reading or equal test temperatures.
 
 The readout path may carry a tester's current with adc_en low, within 2 nA
 drawn from vadc or 0.5 nA sourced into it. The follower loop sources far more
-than it sinks, because its replica sinks carry 8 I_B (1 nA at fs_hot), so the
+than it sinks, because its replica sink carries 4 I_B (0.57 nA at fs_hot), so the
 limit is stated by direction. Two rows hold vadc within 0.1% under each
 current at every corner and crossing (adc_offset bench, section 4). With
 adc_en high the readout current moves the slope by 0.8 to 22 uV/K per 100 pA,
@@ -324,7 +324,7 @@ and trim).
 --------------
 
 The ADC's controller raises adc_en at least 2 ms before the first conversion
-and keeps it high while it converts at up to 1 kS/s. With adc_en high, eight
+and keeps it high while it converts at up to 1 kS/s. With adc_en high, five
 source followers outside the follower loop drive vadc, and a sampling capacitor
 of 0.2 pF that is emptied between conversions is recharged within a few
 microseconds, so a 20 us track time gives the settled vadc within 0.1%. vout

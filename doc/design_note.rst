@@ -423,8 +423,8 @@ the tens of femtofarads between the pair's gate and its well and channel it move
 femtocoulombs onto vout. A scratch run of that follower (adc_en raised for each conversion,
 typ) moved vout by 1.7% with the pair's wells at its tail and by 0.5% with them at vdd. The
 charge is fixed by the step, so a slower step moves it no less, and vout's own follower answers
-it only through its 28 MOhm. The input stage of vref_adc therefore runs at a constant 8 I_B
-(4 nA at typ) in both modes.
+it only through its 28 MOhm. The input stage of vref_adc therefore runs at a constant 4 I_B
+(2 nA at typ) in both modes.
 
 The pair's wells sit at its tail, which follows vout. With the wells at vdd, a 10 us supply step
 of 0.24 V reached vout through the gate-to-well capacitance of about 0.1 pF and moved it by 7.4
@@ -444,22 +444,22 @@ follower restores vadc to a level that the loop has just moved, and the error de
 the loop's time constant. A two-stage follower of that kind (constant input stage, a source
 follower inside the loop) left 0.12 to 0.28% at the end of the track time at typ in scratch runs.
 
-vref_adc therefore keeps the output outside the loop. The loop holds two replica source followers
-at vout (node fb). Six output followers of the same unit, on the same gate o1 and at the same
+vref_adc therefore keeps the output outside the loop. The loop holds one replica source follower
+at vout (node fb). Five output followers of the same unit, on the same gate o1 and at the same
 current per unit from the same sink reference, copy fb onto vadc. A sample pulls vadc down, the
 output followers' current rises exponentially with the dip (50 times for 160 mV), and the final
-approach runs with tau = (C_s + C_p) / g_mF, where g_mF = 24 I_B / (n phi_T). With
-C_s + C_p = 0.25 pF and g_mF = 0.33 uS at typ (12 nA) and about 0.08 uS at fs_hot (3.2 nA), tau
-is 0.8 to 3 us against the 20 us track time. The loop sees the dip only through the output
+approach runs with tau = (C_s + C_p) / g_mF, where g_mF = 20 I_B / (n phi_T). With
+C_s + C_p = 0.25 pF and g_mF = 0.28 uS at typ (10 nA) and about 0.07 uS at fs_hot (2.6 nA), tau
+is 0.9 to 3.6 us against the 20 us track time. The loop sees the dip only through the output
 followers' gate-source capacitance on o1, which gives the charge back as vadc recovers.
 
 13.3 Modes
 ----------
 
 adc_en high turns on the output followers' switched sinks and joins the followers to vadc. adc_en
-low turns those sinks off, saving 20 I_B, and joins vadc to fb through a thick-oxide switch, so
+low turns those sinks off, saving 16 I_B, and joins vadc to fb through a thick-oxide switch, so
 vadc stays valid and inside the loop. One sink unit stays on with adc_en low and holds the
-followers' source node within n phi_T ln 6 of vadc, so that it does not step by a few hundred
+followers' source node within n phi_T ln 5 of vadc, so that it does not step by a few hundred
 millivolts onto vadc when adc_en rises. Two current-starved inverters (2 I_B into 0.12 pF) turn
 adc_en into enb and en, which ramp over tens to hundreds of microseconds, so the switches move
 their charge into fb and o1 slowly enough for the loop to follow. With plain inverters the same
@@ -484,27 +484,29 @@ capacitance is harmless and the readout current counts against the impedance abo
 The units and their currents are listed below. I_B is the bias current (0.49 nA at typ), and a
 sink unit of W/L 1 mirrors a reference diode of W/L 0.25 that carries I_B, so each sink carries
 4 I_B. Sinks of 3 I_B were tried against the supply current at fast_hot and spoilt the samples at
-fs_hot (section 17).
+fs_hot, and the tail, the replica and the output stage were cut to the units below instead
+(section 17).
 
 ===================  ===========================  ============  =========================
 Part                 Devices                      Current       Reason
 ===================  ===========================  ============  =========================
-Input stage          hv PMOS 2/25, hv NMOS 20/20  8 I_B         offset, constant current
+Input stage          hv PMOS 2/25, hv NMOS 20/20  4 I_B         offset, constant current
                      (each drawn as two halves)
                      mirror, 1 pF on o1
-Replica followers    2 x hv NMOS 24/3             8 I_B         loop, 0.58 mV mismatch
-Output followers     6 x hv NMOS 24/3             4 to 24 I_B   speed, 0.34 mV mismatch
-Sinks                2 + 6 x hv NMOS 10/10        as above      0.57 mV current mismatch
+Replica follower     1 x hv NMOS 24/3             4 I_B         loop
+Output followers     5 x hv NMOS 24/3             4 to 20 I_B   speed
+Sinks                1 + 5 x hv NMOS 10/10        as above      current mismatch
 Enable               2 starved inverters          2 I_B         slow switching
 Mode switches        3 x hv NMOS 1/0.45           none          femtoamps off
 ===================  ===========================  ============  =========================
 
 The offset of vadc against vout adds the input stage (pair 0.64 mV and mirror 0.35 mV per device,
-1.03 mV), the replica against the output followers (0.67 mV) and their sinks (0.57 mV), which
-gives 1.35 mV. The followers are wide (W/L 8) so that o1 stays low enough to leave the input
+1.03 mV), the replica against the output followers and their sinks. With two replicas and six
+outputs those gave 0.67 and 0.57 mV, and with one replica and five outputs they scale by
+sqrt(1 + 1/5) / sqrt(1/2 + 1/6) to about 0.90 and 0.76 mV, which gives 1.56 mV in all against
+the 2 mV row. The followers are wide (W/L 8) so that o1 stays low enough to leave the input
 pair's output device in saturation with its wells at the tail. Every follower and sink is thick
-oxide, so o1 and fb carry no gate current. With adc_en low the IP draws about 8 nA more than
-before at typ, and about 14 nA more again while the converter runs.
+oxide, so o1 and fb carry no gate current.
 
 13.5 Figures
 ------------
@@ -594,14 +596,17 @@ vref_top can't lump them (signoff/pending, well_capacitance).
 
 The rows of supply current at every corner read the worst of codes 0, nominal and 255, idle
 (idd bench) and while the converter runs (adc bench). While converting, the IP draws most at
-fast_hot and code 255, the code range that a fast part is trimmed to (14/15 at fast_hot), and
-there it exceeds the product's 100 nA (section 2 of the README gives the sign-off figure). Most of
-the converting current is the ADC follower's: its tail (8 I_B), the replica sinks (8 I_B) and
-the six output sinks (24 I_B), with I_B at 1.02 nA at fast_hot.
+fast_hot and code 255, the code range that a fast part is trimmed to (14/15 at fast_hot). There
+the core and the trim array take about 58 nA, which the output voltage fixes, and the ADC
+follower took most of the rest: its tail (8 I_B), two replica sinks (8 I_B) and six output sinks
+(24 I_B), each sink of 4 I_B carrying 4.4 I_B in fact, with I_B at 1.07 nA. The IP drew 103.6 nA,
+over the product's 100 nA.
 
-One attempt to cut it is recorded in doc/attempts_supply_current/attempt_1.rst. With the sinks
-at 3 I_B a unit (reference diode W/L 0.335) the IP drew 93.7 nA at fast_hot and code 255, but
-the sample taken at fs_hot, where I_B is 0.13 nA, sat 0.19% under the settled vadc (limit 0.1%),
-because 18 I_B no longer held vadc against the sampling load of the converter. The sinks are back
-at 4 I_B, which gives 0.036% there. The stretch row stays unmet, and the attempts left are listed
-in signoff/pending.
+Three attempts are recorded in doc/attempts_supply_current/. Sinks of 3 I_B (attempt 1) gave
+93.7 nA but a sample error of 0.19% at fs_hot, where I_B is 0.13 nA. A sink reference that falls
+less between the corners (attempt 3) gave 98.3 nA on the schematics but left the first sample at
+fs_hot 0.125% off. The cell now holds attempt 2 with five output units: a tail of 4 I_B, one
+replica follower and sink, and five output followers and sinks. The output drive at fs_hot is
+the quantity that can't be given up, because the sample's final approach runs with
+(C_s + C_p) n phi_T / I_out, and four output units left the extracted samples 0.084% off there
+against 0.056% with five. The README, section 2, gives the sign-off figures.

@@ -347,18 +347,17 @@ def draw_adc(layout):
     router = Router(canvas)
     x0 = snap(router.right + 0.6)
 
-    # sinks, replicas beside the reference diode in the centre
+    # sinks, the replica between the two diodes, half a place off centre
     output = unit(SINK, "sink", "nref", "vss")
-    replica = unit(SINK, "fb", "nref", "vss")
-    sinks = [dummy(SINK), output, output, unit(SINK, "fo", "nref", "vss"), replica,
-             unit(DIODE, "nref", "nref", "vss"), unit(DIODE, "pdl", "nref", "vss"),
-             replica, output, output, output, dummy(SINK)]
+    sinks = [dummy(SINK), output, unit(SINK, "fo", "nref", "vss"), unit(DIODE, "nref", "nref", "vss"),
+             unit(SINK, "fb", "nref", "vss"), unit(DIODE, "pdl", "nref", "vss"),
+             output, output, output, dummy(SINK)]
     row_sinks = draw_row(canvas, router, sinks, x0, 1.0, "vss", top_order=SINK_BUSES)
 
-    # followers, the two replicas centred among the six outputs
+    # followers, the replica among the five outputs, one place off centre
     output = unit(FOLLOWER, "vdd", "o1", "fo")
-    replica = unit(FOLLOWER, "vdd", "o1", "fb")
-    followers = [dummy(FOLLOWER)] + [output] * 3 + [replica] * 2 + [output] * 3 + [dummy(FOLLOWER)]
+    followers = [dummy(FOLLOWER), output, output, unit(FOLLOWER, "vdd", "o1", "fb"), output, output, output,
+                 dummy(FOLLOWER)]
     y_band = snap(row_sinks["top"] + ROW_GAP)
     row_followers = draw_row(canvas, router, followers, x0, y_band, "vss", top_order=FOLLOWER_BUSES)
 
@@ -397,7 +396,7 @@ def draw_adc(layout):
 
     # tail units, the reference copy in the centre
     tail = unit(TAIL, "tail", "ibn", "vdd")
-    tails = [dummy(TAIL)] + [tail] * 4 + [unit(TAIL, "nref", "ibn", "vdd")] + [tail] * 4 + [dummy(TAIL)]
+    tails = [dummy(TAIL), tail, tail, unit(TAIL, "nref", "ibn", "vdd"), tail, tail, dummy(TAIL)]
     y_band = snap(row_pair["top"] + WELL_GAP + NTAP_SIZE)
     row_tails = draw_row(canvas, router, tails, x0, y_band, "vdd", well=True, gap=LV_GAP, hv=False)
 

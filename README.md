@@ -95,7 +95,7 @@ Offline, 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot, with 50 uV 
 
 ## 3. Layout
 
-vref_core and vref_trim are drawn by layout/vref_cells.py, which places the kit's PCells, one finger per device as simulated, in rows symmetric about the array's centre with dummy units at both ends, and lays its own straight wiring. The trim units follow the order D 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 D. Every NMOS column has a substrate tie beside it and every bottom unit its own n-well tied to its source. vref_bias, vref_buf and vref_adc are drawn by a script each (layout/vref_bias.py, vref_buf.py, vref_adc.py) with the same kit-device helpers (layout/kit.py). Their pairs are split into halves in common centroid (ABBA), the buffer's mirror halves run 3 4 4 3, the bias's diode sits beside xmirror and xshift beside xout with dummies, the ADC follower's two replica followers sit among its six output followers, and every row has dummies at both ends. ibn runs between vdd guards in every cell, and in vref_adc the buses of fo and fb never run side by side (design note, section 16). The ports are labelled on metal in each top cell, and in vref_core, vref_bias, vref_buf and vref_adc that metal reaches the cell's edge (in vref_trim, vcore and vdd end 0.50 and 0.75 um inside). The figures of the drawn cells are listed below (`signoff run` of each configuration, and layout/rules.py for the project's own measurement of LU.b and the wide-metal spacing).
+vref_core and vref_trim are drawn by layout/vref_cells.py, which places the kit's PCells, one finger per device as simulated, in rows symmetric about the array's centre with dummy units at both ends, and lays its own straight wiring. The trim units follow the order D 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 D. Every NMOS column has a substrate tie beside it and every bottom unit its own n-well tied to its source. vref_bias, vref_buf and vref_adc are drawn by a script each (layout/vref_bias.py, vref_buf.py, vref_adc.py) with the same kit-device helpers (layout/kit.py). Their pairs are split into halves in common centroid (ABBA), the buffer's mirror halves run 3 4 4 3, the bias's diode sits beside xmirror and xshift beside xout with dummies, the ADC follower's replica follower and replica sink sit among its five output followers and sinks, one and half a place off centre, and every row has dummies at both ends. ibn runs between vdd guards in every cell, and in vref_adc the buses of fo and fb never run side by side (design note, section 16). The ports are labelled on metal in each top cell, and in vref_core, vref_bias, vref_buf and vref_adc that metal reaches the cell's edge (in vref_trim, vcore and vdd end 0.50 and 0.75 um inside). The figures of the drawn cells are listed below (`signoff run` of each configuration, and layout/rules.py for the project's own measurement of LU.b and the wide-metal spacing).
 
 | Cell | Size (um) | Area (um²) | Devices | DRC | LVS | Extracted wiring | Own rule measurement |
 |---|---|---|---|---|---|---|---|

@@ -9,9 +9,11 @@ bias_start: bias current after a fast and a slow supply ramp
 * ------------------------------------------------------------------------------
 * Supply ramps
 * ------------------------------------------------------------------------------
-* The DC values give the settled bias current for the operating point, and the
-* ramps start the transient from zero. Start-up time counts from the end of each
-* ramp, since no bias reaches its final current before its supply does.
+* Both ramps start the transient from zero, and no operating point is solved at
+* the full supply, where a deck of two copies found the state with no current
+* at fs_hot. The settled bias current is the mean over the last 2 ms of each
+* record. Start-up time counts from the end of each ramp, since no bias reaches
+* its final current before its supply does.
 vfast   supply_fast  0          dc {vdd}  pwl(0 0 10u {vdd})
 rfast   supply_fast  vdd_fast   10
 vslow   supply_slow  0          dc {vdd}  pwl(0 0 10m {vdd})
@@ -37,16 +39,6 @@ radc_low  adc_low  0  10k
 .control
 save @n.xfast_ib.xrep.nsg13_lv_pmos[ids] @n.xslow_ib.xrep.nsg13_lv_pmos[ids]
 
-* settled bias current
-op
-let ib_fast_na = @n.xfast_ib.xrep.nsg13_lv_pmos[ids] * 1e9
-let ib_slow_na = @n.xslow_ib.xrep.nsg13_lv_pmos[ids] * 1e9
-print ib_fast_na ib_slow_na
-let ib_na = ib_fast_na
-print ib_na
-let ib_na = ib_slow_na
-print ib_na
-
 * ramps, in steps of up to 100 us where the bias is still
 tran 10u 25m 0 100u
 let ib_fast = @n.xfast_ib.xrep.nsg13_lv_pmos[ids]
@@ -55,11 +47,16 @@ set wr_singlescale
 set wr_vecnames
 wrdata bias_fast.dat ib_fast
 wrdata bias_slow.dat ib_slow
-meas tran ib_end_fast find ib_fast at=25m
-meas tran ib_end_slow find ib_slow at=25m
-let ib_na = ib_end_fast * 1e9
+
+* settled bias current
+meas tran ib_settled_fast avg ib_fast from=23m to=25m
+meas tran ib_settled_slow avg ib_slow from=23m to=25m
+let ib_fast_na = ib_settled_fast * 1e9
+let ib_slow_na = ib_settled_slow * 1e9
+print ib_fast_na ib_slow_na
+let ib_na = ib_fast_na
 print ib_na
-let ib_na = ib_end_slow * 1e9
+let ib_na = ib_slow_na
 print ib_na
 .endc
 .end

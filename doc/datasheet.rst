@@ -99,39 +99,36 @@ except where the last column says model.
 ==================================  ===============================  ========  ========  ========  ========  ==================
 Parameter                           Condition                        Min       Typ       Max       Unit      Bench, level
 ==================================  ===============================  ========  ========  ========  ========  ==================
-Output voltage, trimmed             27 C, 1.2 V                      146.9     177.0     200.2     mV        trim, extracted
-Output voltage sigma                27 C, 1.2 V, 30 seeds, typ                 1.44                mV        trim, extracted
+Output voltage, trimmed             27 C, 1.2 V                      146.9     177.0     200.4     mV        trim, extracted
+Output voltage sigma                27 C, 1.2 V, 30 seeds, typ                 1.24                mV        trim, extracted
 Output voltage sigma, model         27 C, 1.2 V, 400 draws                     1.02      1.06      mV        model
-Temperature coefficient, trimmed    box, 0 to 70 C, 1.2 V            7.2       16.5      45.9      ppm/C     trim, extracted
+Temperature coefficient, trimmed    box, 0 to 70 C, 1.2 V            7.3       16.5      47.2      ppm/C     trim, extracted
 Line sensitivity                    1.08 to 1.32 V                   0.12      0.18      0.28      %/V       line, extracted
-Supply current                      adc_en low, nominal code         7.2       18.2      72.7      nA        idd, extracted
-Supply current, worst code          adc_en low, codes 0, nom., 255   7.2       18.4      81.0      nA        idd, extracted
-Supply current, converting          1 kS/s, nominal code             12.1      29.1      95.3      nA        adc, extracted
-Supply current, converting          1 kS/s, worst code               12.1      29.2      103.6     nA        adc, extracted
-Bias current I_B                                                     0.127     0.482     1.000     nA        trim, extracted
-Output noise                        0.1 to 10 Hz                     10.8      11.1      16.5      uVrms     model, .noise
-Follower error, vout - vcore                                         0.017     0.075     0.139     mV        top, extracted
+Supply current                      adc_en low, nominal code         5.3       14.2      64.1      nA        idd, extracted
+Supply current, worst code          adc_en low, codes 0, nom., 255   5.3       14.3      72.4      nA        idd, extracted
+Supply current, converting          1 kS/s, nominal code             9.3       22.8      82.2      nA        adc, extracted
+Supply current, converting          1 kS/s, worst code               9.3       23.0      90.5      nA        adc, extracted
+Bias current I_B                                                     0.127     0.483     1.001     nA        trim, extracted
+Output noise                        0.1 to 10 Hz                     10.8      11.1      16.1      uVrms     model, .noise
+Follower error, vout - vcore                                         0.017     0.075     0.140     mV        top, extracted
 Buffer offset sigma                 30 seeds, typ                              1.26                mV        offset, extracted
-Phase margin                        2 pF load, unity gain            77.7      77.7      80.1      deg       loop, extracted
-Start-up to 1%                      4 codes, 10 us to 10 ms ramps    0.25      0.51      5.70      ms        startup, extracted
-Settling after a code change        to 0.1 mV, 8 code steps, 3 cor.  0.19      0.89      0.89      ms        codestep, extracted
-Supply step peak                    1.32 <-> 1.08 V in 10 us         0.65      0.68      0.93      %         step, extracted
-Supply step recovery                to 0.1%                          0.10      0.20      2.39      ms        step, extracted
-ADC sample error                    1 kS/s, 20 us track, 0.2 pF      0.0003    0.0007    0.0361    %         adc, extracted
-vout movement, ADC converting       3 codes                          0.021     0.025     0.028     %         adc, extracted
-ADC follower phase margin           adc_en low and high              77.9      78.5      78.8      deg       adc_loop, extracted
-vadc - vout                         adc_en high                      0.058     0.067     0.082     mV        adc_offset, extracted
-ADC follower offset sigma           30 seeds, typ                              0.96                mV        adc_offset, extracted
-vadc movement, 2 nA drawn           adc_en low                       0.0085    0.0115    0.0232    %         adc_offset, extracted
-vadc movement, 0.5 nA sourced       adc_en low                       0.0024    0.0032    0.0062    %         adc_offset, extracted
+Phase margin                        2 pF load, unity gain            77.8      77.8      80.1      deg       loop, extracted
+Start-up to 1%                      4 codes, 10 us to 10 ms ramps    0.25      0.51      5.67      ms        startup, extracted
+Settling after a code change        to 0.1 mV, 8 code steps          0.24      0.93      8.07      ms        codestep, extracted
+Supply step peak                    1.32 <-> 1.08 V in 10 us         0.62      0.65      0.94      %         step, extracted
+Supply step recovery                to 0.1%                          0.11      0.21      2.38      ms        step, extracted
+ADC sample error                    1 kS/s, 20 us track, 0.2 pF      0.0003    0.0010    0.0561    %         adc, extracted
+vout movement, ADC converting       3 codes                          0.039     0.050     0.066     %         adc, extracted
+ADC follower phase margin           adc_en low and high              76.7      77.2      77.6      deg       adc_loop, extracted
+vadc - vout                         adc_en high                      0.064     0.072     0.099     mV        adc_offset, extracted
+ADC follower offset sigma           30 seeds, typ                              1.59                mV        adc_offset, extracted
+vadc movement, 2 nA drawn           adc_en low                       0.0107    0.0144    0.0740    %         adc_offset, extracted
+vadc movement, 0.5 nA sourced       adc_en low                       0.0029    0.0040    0.0155    %         adc_offset, extracted
 ==================================  ===============================  ========  ========  ========  ========  ==================
 
 The corner spread of the output (147 to 200 mV) is reported and not held, as
 the specification asks. The supply-step recovery misses the project's own
-limit of 1 ms at slow_cold only (section 6.3). The code-step settling was not
-measured at slow_cold and fs_hot in this revision, because the operating point
-of its eight-copy bench failed there (signoff/pending), and its three corners
-are given. The model agrees with the transistors on the trimmed output against
+limit of 1 ms at slow_cold only (section 6.3). The model agrees with the transistors on the trimmed output against
 temperature within 0.033 to 0.18 mV at the five corners (doc/model.rst).
 
 The trimmed output against temperature at the five corners is shown below.
@@ -175,11 +172,9 @@ bcode        12 + bcode bottom units   lowers vout and its slope
 
 One step of tcode or bcode moves vout by about 0.8 mV and its slope by about
 3 uV/K near the nominal code, computed from the 2T relation with the model's
-parameters at typ (doc/model.rst, section 1). The code settled to 0.1 mV within
-8.6 ms of a change at slow_cold with the bias, buffer and ADC follower still
-schematic; with every leaf cell extracted the codestep bench gave 0.19 to
-0.89 ms at typ, fast_hot and sf_hot and did not run at slow_cold and fs_hot
-(signoff/pending).
+parameters at typ (doc/model.rst, section 1). The code settles to 0.1 mV within
+0.24 to 8.07 ms of a change, slowest at slow_cold (codestep bench, sign-off
+run, every leaf cell extracted).
 
 5.2 Production procedure
 ------------------------
@@ -317,8 +312,8 @@ core's time constant of about 1.2 ms.
 The trim pins must sit at vss or vdd from power-up, because a pin at mid-rail
 draws crossover current in its inverter. They are static inputs for fuses or
 a register, and a code change while powered moves vout by up to 30 mV and
-settles within 8.6 ms to 0.1 mV (codestep bench, sign-off run, extracted core
-and trim).
+settles within 8.1 ms to 0.1 mV (codestep bench, sign-off run, every leaf cell
+extracted).
 
 6.5 ADC output
 --------------
@@ -369,11 +364,11 @@ extracted netlists, dummies included).
 ===========  ==================  ===========  ==================================  =========
 Cell         Size (um)           Area (um2)   Devices                             Wiring
 ===========  ==================  ===========  ==================================  =========
-vref_core    70.36 x 168.80      11,877       42 MOS, 6 of them dummies           401 fF
+vref_core    70.36 x 168.80      11,877       42 MOS, 6 of them dummies           402 fF
 vref_trim    85.36 x 183.36      15,652       91 MOS, 6 of them dummies           607 fF
 vref_bias    120.58 x 41.29      4,979        17 MOS, 6 dummies, 3 cap_cmim       107 fF
 vref_buf     201.89 x 38.71      7,815        20 MOS, 6 dummies, 2 cap_cmim       240 fF
-vref_adc     176.60 x 86.63      15,299       55 MOS, 10 dummies, 4 cap_cmim      789 fF
+vref_adc     176.60 x 86.63      15,299       47 MOS, 10 dummies, 4 cap_cmim      693 fF
 ===========  ==================  ===========  ==================================  =========
 
 The pin labels are listed below, measured from the lower left corner of each

@@ -672,3 +672,39 @@ too small" and was not kept.
 Run: adc, step and startup at slow_cold with each setting (`signoff sim
 signoff/vref.toml BENCH --corner slow_cold --samples 0`, every leaf cell
 extracted).
+
+42. Four ADC output units left little margin at fs_hot
+======================================================
+
+To bring the converting supply current at fast_hot under 100 nA, the ADC
+follower's tail was cut from 8 to 4 I_B, its replicas from two to one and its
+output units from six to four (doc/attempts_supply_current/attempt_2.rst).
+On the schematics the samples at fs_hot met 0.1% with 0.047%, but with every
+leaf cell extracted they sat 0.084% under the settled vadc, because the
+extracted load on fo slows the final approach that the output current sets.
+A fifth output unit and sink gave 0.056% there and 90.5 nA at fast_hot.
+
+Run: adc at fast_hot and fs_hot with four and with five output units
+(`signoff sim signoff/vref.toml adc --corner fs_hot --samples 0`, every leaf
+cell extracted).
+
+43. The bias start-up bench's operating point found the state with no current
+==============================================================================
+
+After the ports of vref_bias were carried to the cell's edge, the operating
+point of the bias start-up bench at fs_hot, two copies of the IP at the full
+supply, converged to the self-biased loop's state with no current (I_B of
+4e-5 nA), and the bias guard failed the run, although both ramps started the
+bias to 0.131 nA. The bench took its settled current from that operating
+point. It now solves none at the full supply, reads the settled current as the
+mean over the last 2 ms of each record, and fails a record that moves by more
+than 1% over its last 5 ms. The start-up times move with the reference, because
+the fast ramp's current dips to about 10.6% under its final value near 1.5 ms
+at slow_cold, so the crossing of the 10% band comes before or after the dip
+with a reference 0.1% higher or lower: 1.68 ms at slow_cold and 0.93 ms at
+fs_hot (limit 5 ms).
+
+Run: the first sign-off run of this revision (bias_start at fs_hot), then
+bias_start at fs_hot and slow_cold with the fix (`signoff sim
+signoff/vref.toml bias_start --corner fs_hot --samples 0`, every leaf cell
+extracted).

@@ -16,6 +16,7 @@ BAND_MV = 0.1               # settling band of a trim reading after a code step
 EDGE_S = 30e-3              # code edge of the codestep bench, 30 ms after power-up
 QUIET_S = 5e-3              # before its edge a copy must hold its first code's output this long
 TAIL_S = 10e-3              # and at the end of its record hold its second code's output this long
+BIAS_TAIL_S = 5e-3          # a bias start-up record holds its settled current this long at its end
 
 
 # ------------------------------------------------------------------------------
@@ -95,16 +96,27 @@ def startup_settle_ms(folder, labels, tolerance=0.01, ramps=None):
     return worst_settle_ms(folder, runs, tolerance)
 
 
-def bias_start_ms(folder, ramps, tolerance=0.1):
+def bias_start_ms(folder, ramps, tolerance=0.1, tail=BIAS_TAIL_S):
     """Bias settling of the bias start-up bench: bias_LABEL.dat against ib_LABEL_na.
 
     ramps maps each label to its ramp time in s. A bias can't reach its final
     current before the supply does, so settling counts from the end of the ramp.
+    ib_LABEL_na is the mean over the end of the same record, so each record must
+    also stay within a tenth of the band of it over its last tail seconds, or it
+    was still moving when the record ended.
     """
     log = (folder / "run.log").read_text()
     runs = [(f"bias_{label}.dat", f"ib_{label}", _settled(log, f"ib_{label}_na") * 1e-9, ramp)
             for label, ramp in ramps.items()]
-    return worst_settle_ms(folder, runs, tolerance)
+    worst = worst_settle_ms(folder, runs, tolerance)
+    for name, column, final, _ in runs:
+        columns = read_columns(folder / name)
+        late = [value for time, value in zip(columns["time"], columns[column]) if time >= columns["time"][-1] - tail]
+        drift = max(abs(value - final) for value in late) / abs(final)
+        if drift > tolerance / 10:
+            raise ValueError(f"{name} moves {drift * 100:.3g}% from its settled {final:.4g} A over the last "
+                             f"{tail * 1000:g} ms, so it was still moving when the record ended")
+    return worst
 
 
 # ------------------------------------------------------------------------------

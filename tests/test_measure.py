@@ -133,6 +133,19 @@ def test_bias_start_case(tmp_path):
     assert bias_start_ms(tmp_path, {"fast": 0.5e-3, "slow": 1e-3}) == pytest.approx(2 + math.log(10) * 0.4, rel=3e-3)
 
 
+def test_bias_start_still_moving_at_the_end_fails(tmp_path):
+    # with 2 ms the record ends 0.7% short of 0.5 nA, inside the 10% band, but
+    # 5 ms earlier it was 8% short, more than a tenth of the band
+    (tmp_path / "run.log").write_text("ib_late_na = 0.5\n")
+    times = [index * 1e-5 for index in range(1001)]
+    rows = "".join(f"{time:.6e} {0.5e-9 * (1 - math.exp(-time / 2e-3)):.9e}\n" for time in times)
+    (tmp_path / "bias_late.dat").write_text("time ib_late\n" + rows)
+    with pytest.raises(ValueError, match="still moving"):
+        bias_start_ms(tmp_path, {"late": 0.0})
+    # judged over its last 0.5 ms only, where it stays within 0.9%, it passes
+    assert bias_start_ms(tmp_path, {"late": 0.0}, tail=0.5e-3) == pytest.approx(math.log(10) * 2, rel=3e-3)
+
+
 def test_bias_start_stuck_fails(tmp_path):
     # a bias that rests at 1 pA while the operating point holds 0.5 nA never starts
     (tmp_path / "run.log").write_text("ib_dead_na = 0.5\n")

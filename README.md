@@ -1,8 +1,8 @@
 # Molar-Trim: trimmed 2T voltage reference for IHP SG13G2
 
-Molar-Trim is a hard IP voltage reference for the sensor front end and ADC of a battery-powered patch chip in IHP SG13G2. It runs from 1.08 to 1.32 V over 0 to 70 C, draws 18.2 nA at typical (29.1 nA while its ADC output serves a converter at 1 kS/s), and gives about 177 mV at vout and at vadc after a two-temperature production trim chosen with the help of a Python model characterised once at typ (section 2). The datasheet is doc/datasheet.rst. Its core is a two-transistor reference: a gate-grounded sg13_lv_nmos under a cascode feeds its subthreshold current into diode-connected sg13_hv_pmos units, and the width ratio, set by four top and four bottom trim bits, sets the temperature coefficient. Each trim bit joins the core node through one thick-oxide switch. A gate-tunnelling nanoampere bias feeds a PMOS-input five-transistor OTA, which buffers the core node onto a 2 pF cap_cmim at vout for the sensor front end. A replica-biased follower (vref_adc) copies vout onto vadc for the ADC's sampling input, with full drive while adc_en is high, and holds vadc inside its loop for a tester's readout while adc_en is low.
+Molar-Trim is a hard IP voltage reference for the sensor front end and ADC of a battery-powered patch chip in IHP SG13G2. It runs from 1.08 to 1.32 V over 0 to 70 C, draws 14.2 nA at typical (22.8 nA while its ADC output serves a converter at 1 kS/s), and gives about 177 mV at vout and at vadc after a two-temperature production trim chosen with the help of a Python model characterised once at typ (section 2). The datasheet is doc/datasheet.rst. Its core is a two-transistor reference: a gate-grounded sg13_lv_nmos under a cascode feeds its subthreshold current into diode-connected sg13_hv_pmos units, and the width ratio, set by four top and four bottom trim bits, sets the temperature coefficient. Each trim bit joins the core node through one thick-oxide switch. A gate-tunnelling nanoampere bias feeds a PMOS-input five-transistor OTA, which buffers the core node onto a 2 pF cap_cmim at vout for the sensor front end. A replica-biased follower (vref_adc) copies vout onto vadc for the ADC's sampling input, with full drive while adc_en is high, and holds vadc inside its loop for a tester's readout while adc_en is low.
 
-Every leaf cell (vref_core, vref_trim, vref_bias, vref_buf and vref_adc) is drawn by a klayout.db script, passes DRC and LVS in its own configuration, and every bench simulates the five extracted netlists, placed by the schematic vref_top with estimated wiring between them. The model (model/vref.py) takes its parameters from block runs at each corner and agrees with the transistors within 0.18 mV (doc/model.rst). Every row of the specification is met. Of the project's own rows, the supply-step recovery is missed at slow_cold and stands in signoff/pending as out of reach after three recorded attempts, the code-step settling could not be measured at slow_cold and fs_hot in this revision (signoff/pending), and the converting supply current at fast_hot and code 255 (103.6 nA) misses the stretch figure of 100 nA after one recorded attempt. The assembled macro, its LEF abstract and Verilog stub and the stacked variant are not built yet.
+Every leaf cell (vref_core, vref_trim, vref_bias, vref_buf and vref_adc) is drawn by a klayout.db script, passes DRC and LVS in its own configuration, and every bench simulates the five extracted netlists, placed by the schematic vref_top with estimated wiring between them. The model (model/vref.py) takes its parameters from block runs at each corner and agrees with the transistors within 0.18 mV (doc/model.rst). Every row of the specification is met. Of the project's own rows, the supply-step recovery is missed at slow_cold and stands in signoff/pending as out of reach after three recorded attempts. The converting supply current at fast_hot and code 255 meets the product's 100 nA with 90.5 nA since the ADC follower was cut down (doc/attempts_supply_current/attempt_2.rst). The assembled macro, its LEF abstract and Verilog stub and the stacked variant are not built yet.
 
 `make` builds the layouts and prints every bench of vref.toml at typ, and `make test` runs the unit tests, the own rule measurement and `signoff run` of every configuration, as CI does. Both first build the Python environment in build/venv, so a machine with the tools of section 5 needs no other set-up.
 
@@ -49,38 +49,38 @@ The figures below come from the sign-off run of this revision (`bash .ci/run` on
 
 | Row | Limit | typ | slow_cold | fast_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| Trimmed TC, 0 to 70 C at 1.2 V (ppm/C) | ≤ 150, stretch ≤ 60 | 16.5 | 24.0 | 16.6 | 7.2 | 45.9 |
-| Trimmed vout at 27 C, 1.2 V (mV) | reported | 177.0 | 172.6 | 171.5 | 146.9 | 200.2 |
-| Production code, tmod/bmod (codes read) | | 7/6 (44) | 8/10 (44) | 14/15 (44) | 6/8 (44) | 7/8 (44) |
-| TC of the all-codes two-point search (ppm/C) | reported | 21.1 | 31.6 | 16.6 | 9.9 | 54.0 |
-| Trimmed vout sigma, 30 seeds (mV) | ≤ 3.5 | 1.44 | | | | |
+| Trimmed TC, 0 to 70 C at 1.2 V (ppm/C) | ≤ 150, stretch ≤ 60 | 16.5 | 25.2 | 16.6 | 7.3 | 47.2 |
+| Trimmed vout at 27 C, 1.2 V (mV) | reported | 177.0 | 172.7 | 171.5 | 146.9 | 200.4 |
+| Production code, tmod/bmod (codes read) | | 7/6 (44) | 10/12 (44) | 14/15 (44) | 6/8 (44) | 11/12 (44) |
+| TC of the all-codes two-point search (ppm/C) | reported | 19.6 | 31.6 | 16.7 | 12.9 | 54.0 |
+| Trimmed vout sigma, 30 seeds (mV) | ≤ 3.5 | 1.24 | | | | |
 | Buffer offset sigma, 30 seeds (mV) | ≤ 2.0 | 1.26 | | | | |
 | Line sensitivity, 1.08 to 1.32 V (%/V) | ≤ 1.0 | 0.18 | 0.12 | 0.28 | 0.25 | 0.24 |
-| Supply current, adc_en low, nominal code (nA) | ≤ 40 at typ | 18.2 | 7.2 | 72.7 | 21.7 | 19.8 |
-| Supply current, adc_en low, worst code (nA) | stretch ≤ 100 | 18.4 | 7.2 | 81.0 | 24.1 | 21.6 |
-| Buffer phase margin, 2 pF (deg) | ≥ 50 | 77.7 | 80.1 | 77.7 | 78.8 | 78.6 |
-| Start-up, vout within 1%, worst of 4 codes and 3 ramps (ms) | ≤ 20 | 0.51 | 5.70 | 0.25 | 0.46 | 1.35 |
+| Supply current, adc_en low, nominal code (nA) | ≤ 40 at typ | 14.2 | 5.3 | 64.1 | 17.6 | 18.7 |
+| Supply current, adc_en low, worst code (nA) | stretch ≤ 100 | 14.3 | 5.3 | 72.4 | 20.0 | 20.5 |
+| Buffer phase margin, 2 pF (deg) | ≥ 50 | 77.8 | 80.1 | 78.0 | 79.0 | 78.8 |
+| Start-up, vout within 1%, worst of 4 codes and 3 ramps (ms) | ≤ 20 | 0.51 | 5.67 | 0.25 | 0.45 | 1.36 |
 | Core leakage, worst code (%) | ≤ 1.0 | 0.064 | 0.227 | 0.038 | 0.110 | 0.183 |
-| Bias start-up, I_B within 10% (ms) | ≤ 5 | 1.14 | 0.82 | 0.51 | 0.61 | 1.11 |
-| Follower error, vout - vcore (mV) | ≤ 2 typ, ≤ 5 | 0.075 | 0.082 | 0.073 | 0.139 | 0.017 |
-| Model agreement, trimmed curve (mV) | ≤ 1.0 | 0.067 | 0.058 | 0.066 | 0.033 | 0.176 |
-| Noise 0.1 to 10 Hz, model from .noise (uVrms) | stretch ≤ 50 | 11.1 | 16.5 | 10.8 | 11.5 | 13.9 |
+| Bias start-up, I_B within 10% (ms) | ≤ 5 | 1.21 | 1.68 | 0.55 | 0.43 | 0.93 |
+| Follower error, vout - vcore (mV) | ≤ 2 typ, ≤ 5 | 0.075 | 0.082 | 0.073 | 0.140 | 0.017 |
+| Model agreement, trimmed curve (mV) | ≤ 1.0 | 0.067 | 0.062 | 0.066 | 0.034 | 0.176 |
+| Noise 0.1 to 10 Hz, model from .noise (uVrms) | stretch ≤ 50 | 11.1 | 16.1 | 10.8 | 11.5 | 13.8 |
 | Model sigma of trimmed vout (mV) | beside vref_sigma | 1.02 | 1.03 | 1.06 | 1.04 | 1.02 |
-| Bias loop margin to +1 (dB) | ≥ 3, project | 6.86 | 8.09 | 5.70 | 5.11 | 5.29 |
-| Settling after a trim code change, to 0.1 mV (ms) | ≤ 20, project | 0.89 | not measured | 0.19 | 0.35 | not measured |
-| Supply step peak, 4 codes (%) | ≤ 1.0, project | 0.68 | 0.93 | 0.65 | 0.79 | 0.78 |
-| Supply step recovery to 0.1%, 4 codes (ms) | ≤ 1.0, project | 0.20 | **2.39** | 0.10 | 0.21 | 0.69 |
-| ADC sample against settled vadc, 3 codes (%) | ≤ 0.1, project | 0.0007 | 0.0012 | 0.0017 | 0.0003 | 0.0361 |
-| vout movement while the ADC converts, 3 codes (%) | ≤ 0.1, project | 0.025 | 0.022 | 0.028 | 0.024 | 0.021 |
-| Supply current converting at 1 kS/s, nominal code (nA) | ≤ 40 at typ | 29.1 | 12.1 | 95.3 | 32.3 | 22.8 |
-| Supply current converting at 1 kS/s, worst code (nA) | stretch ≤ 100 | 29.2 | 12.1 | **103.6** | 34.7 | 24.6 |
-| ADC follower phase margin, both modes (deg) | ≥ 50, project | 78.5 | 78.8 | 78.4 | 78.6 | 77.9 |
-| vadc - vout with adc_en high (mV) | ≤ 2, project | 0.067 | 0.058 | 0.082 | 0.063 | 0.082 |
-| vadc moved by 2 nA drawn, adc_en low (%) | ≤ 0.1, project | 0.0115 | 0.0226 | 0.0085 | 0.0232 | 0.0141 |
-| vadc moved by 0.5 nA sourced, adc_en low (%) | ≤ 0.1, project | 0.0032 | 0.0062 | 0.0024 | 0.0061 | 0.0053 |
-| ADC follower offset sigma, 30 seeds (mV) | ≤ 2.0, project | 0.96 | | | | |
+| Bias loop margin to +1 (dB) | ≥ 3, project | 6.86 | 8.07 | 5.69 | 5.10 | 5.28 |
+| Settling after a trim code change, to 0.1 mV (ms) | ≤ 20, project | 0.93 | 8.07 | 0.24 | 0.50 | 1.68 |
+| Supply step peak, 4 codes (%) | ≤ 1.0, project | 0.65 | 0.94 | 0.62 | 0.75 | 0.68 |
+| Supply step recovery to 0.1%, 4 codes (ms) | ≤ 1.0, project | 0.21 | **2.38** | 0.11 | 0.21 | 0.70 |
+| ADC sample against settled vadc, 3 codes (%) | ≤ 0.1, project | 0.0010 | 0.0023 | 0.0003 | 0.0018 | 0.0561 |
+| vout movement while the ADC converts, 3 codes (%) | ≤ 0.1, project | 0.050 | 0.039 | 0.066 | 0.053 | 0.046 |
+| Supply current converting at 1 kS/s, nominal code (nA) | ≤ 40 at typ | 22.8 | 9.3 | 82.2 | 26.1 | 21.1 |
+| Supply current converting at 1 kS/s, worst code (nA) | stretch ≤ 100 | 23.0 | 9.3 | 90.5 | 28.5 | 22.9 |
+| ADC follower phase margin, both modes (deg) | ≥ 50, project | 77.2 | 77.6 | 76.9 | 77.3 | 76.7 |
+| vadc - vout with adc_en high (mV) | ≤ 2, project | 0.072 | 0.064 | 0.087 | 0.078 | 0.099 |
+| vadc moved by 2 nA drawn, adc_en low (%) | ≤ 0.1, project | 0.0144 | 0.0257 | 0.0107 | 0.0740 | 0.0206 |
+| vadc moved by 0.5 nA sourced, adc_en low (%) | ≤ 0.1, project | 0.0040 | 0.0091 | 0.0029 | 0.0100 | 0.0155 |
+| ADC follower offset sigma, 30 seeds (mV) | ≤ 2.0, project | 1.59 | | | | |
 
-The two supply-step rows are the project's own, from an assumed 10-bit, 1 kS/s ADC behind the reference (doc/design_note.rst, section 11). The peak is met at every corner since ibn runs between vdd guards in every leaf cell (failure note 36). The recovery is missed at slow_cold, where a step couples about 4.2 fF from vdd into vcore, most of it through the wiring of vref_trim, and only a core current of 5 to 12 pA removes it; three attempts are recorded in doc/attempts_supply_step/, and the row carries out_of_reach in signoff/vref.toml and stands in signoff/pending with its figure. The stretch row of converting supply current reads the worst of codes 0, nominal and 255 and misses 100 nA at fast_hot and code 255; ADC sinks of 3 I_B brought it to 93.7 nA but spoilt the samples at fs_hot (doc/attempts_supply_current/attempt_1.rst), and one attempt of three is recorded. The drawn cells are judged alone in their own configurations, and the crossings of the specification's ranges in another (doc/crossings.rst), as listed below.
+The two supply-step rows are the project's own, from an assumed 10-bit, 1 kS/s ADC behind the reference (doc/design_note.rst, section 11). The peak is met at every corner since ibn runs between vdd guards in every leaf cell (failure note 36). The recovery is missed at slow_cold, where a step couples about 4.2 fF from vdd into vcore, most of it through the wiring of vref_trim, and only a core current of 5 to 12 pA removes it; three attempts are recorded in doc/attempts_supply_step/, and the row carries out_of_reach in signoff/vref.toml and stands in signoff/pending with its figure. The stretch row of converting supply current reads the worst of codes 0, nominal and 255. It read 103.6 nA at fast_hot and code 255 before the ADC follower's tail was cut to 4 I_B, its replicas to one and its output units to five; three attempts are recorded in doc/attempts_supply_current/, and the kept one costs the sample at fs_hot 0.056% against 0.036% before (limit 0.1%) and the follower's offset sigma 1.59 mV against 0.96 mV (limit 2 mV). The drawn cells are judged alone in their own configurations, and the crossings of the specification's ranges in another (doc/crossings.rst), as listed below.
 
 | Configuration | Row | Limit | Figures over the corners |
 |---|---|---|---|
@@ -88,7 +88,7 @@ The two supply-step rows are the project's own, from an assumed 10-bit, 1 kS/s A
 | vref_trim.toml | current from vcore with every bit off, extracted (fA) | ≤ 50 | 0.42 to 1.63 |
 | vref_bias.toml | I_B of the extracted bias alone, operating point and after a 10 us ramp (nA) | 0.1 to 1.4 | 0.131 to 1.023 |
 | vref_buf.toml | phase margin of the extracted buffer on its own 2 pF (deg) | ≥ 50 | 77.9 to 80.0 |
-| vref_adc.toml | follower error of the extracted ADC follower alone (mV) | ≤ 2 | 0.059 to 0.083 |
+| vref_adc.toml | follower error of the extracted ADC follower alone (mV) | ≤ 2 | 0.064 to 0.098 |
 | crossings.toml | follower error, phase margin, core leakage, bias start-up, bias loop margin at six crossings | as above | every row held |
 
 Offline, 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot, with 50 uV of tester error and the one typ model, gave trimmed TCs of 22.1 to 32.0, 6.6 to 39.0 and 41.0 to 59.7 ppm/C with the production procedure, against 23.4 to 34.4, 7.3 to 39.5 and 41.0 to 61.0 ppm/C with the all-codes search on the same readings, and refused one sf_hot sample (`make mismatch` of doc/mismatch.rst, extracted core and trim with the schematic bias and buffers of that revision, before the leaf cells were drawn).
@@ -99,11 +99,11 @@ vref_core and vref_trim are drawn by layout/vref_cells.py, which places the kit'
 
 | Cell | Size (um) | Area (um²) | Devices | DRC | LVS | Extracted wiring | Own rule measurement |
 |---|---|---|---|---|---|---|---|
-| vref_core | 70.36 x 168.80 | 11,877 | 42 with 6 dummies | 0 errors | match | 401 fF | no violation |
+| vref_core | 70.36 x 168.80 | 11,877 | 42 with 6 dummies | 0 errors | match | 402 fF | no violation |
 | vref_trim | 85.36 x 183.36 | 15,652 | 91 with 6 dummies | 0 errors | match | 607 fF | no violation |
 | vref_bias | 120.58 x 41.29 | 4,979 | 17 MOS with 6 dummies, 3 cap_cmim | 0 errors | match | 107 fF | no violation |
 | vref_buf | 201.89 x 38.71 | 7,815 | 20 MOS with 6 dummies, 2 cap_cmim | 0 errors | match | 240 fF | no violation |
-| vref_adc | 176.60 x 86.63 | 15,299 | 55 MOS with 10 dummies, 4 cap_cmim | 0 errors | match | 789 fF | no violation |
+| vref_adc | 176.60 x 86.63 | 15,299 | 47 MOS with 10 dummies, 4 cap_cmim | 0 errors | match | 693 fF | no violation |
 
 ![vref_core](doc/layout_vref_core.png) ![vref_trim](doc/layout_vref_trim.png)
 
@@ -115,7 +115,7 @@ vref_core and vref_trim are drawn by layout/vref_cells.py, which places the kit'
 
 ## 4. Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help`). It is not part of this repository, and the project writes no check that it makes. Only a run that ends in SIGNOFF PASS is signed off. The five leaf-cell configurations end in SIGNOFF PASS. signoff/vref.toml is not signed off: the supply-step recovery stands unmet and recorded as out of reach, and the code-step settling could not be measured at slow_cold and fs_hot, both in signoff/pending with their figures and reasons, which CI prints. No `--release` run was made of this revision.
+The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help`). It is not part of this repository, and the project writes no check that it makes. Only a run that ends in SIGNOFF PASS is signed off. The five leaf-cell configurations end in SIGNOFF PASS. signoff/vref.toml is not signed off: the supply-step recovery stands unmet and recorded as out of reach, in signoff/pending with its figure and reason, which CI prints. No `--release` run was made of this revision.
 
 The sign-off run of vref.toml in CI on a clean clone of a1a1826, whose code this revision keeps, printed the lines below. It ended in FAIL because the code-step error at slow_cold and fs_hot was not yet listed in signoff/pending; this revision lists it, so the same run should end in SIGNOFF OPEN, which was checked on a small configuration with an erroring row on the pending list and not by a whole run.
 
@@ -172,7 +172,7 @@ The benches of vref.toml are listed below.
 | loop | ac, loop broken at inn | pm_deg, ugf_hz, gain_db |
 | offset | op, mismatch seeds | offset_mv |
 | startup | 10 us, 1 ms and 10 ms ramps, codes 0, 240, nominal and 255, written by benches/startup_deck.py | settle_ms |
-| bias_start | 10 us and 10 ms ramps | start_ms |
+| bias_start | 10 us and 10 ms ramps from zero, settled current from the end of each record | start_ms |
 | bias_loop | ac, both sides of ibn driven, the diode's admittance read from a copy | loop_peak, loop_dc, loop_margin_db |
 | leak | command: deck written from the simulated netlist by benches/leak_deck.py, codes 0, nominal and 255 | leak_pct, gate_pct |
 | step | 10 us supply steps between 1.32 and 1.08 V, codes 0, 31, nominal and 255 | step_peak_pct, step_recovery_ms |
@@ -180,7 +180,7 @@ The benches of vref.toml are listed below.
 | adc_loop | ac, ADC follower loop broken between fb and inn, adc_en low and high | pm_deg |
 | adc_offset | operating points in both modes, and with adc_en low under 2 nA drawn from and 0.5 nA sourced into vadc; mismatch seeds | offset_mv, follow_mv, off_follow_mv, readout_out_pct, readout_in_pct |
 | adc_dc | DC load sweeps of vout and vadc in both modes, no row (datasheet section 6.1) | output impedances and 0.1% loads |
-| codestep | eight trim code steps on a powered part (0 to 255, 255 to 0, 15 to 240, 240 to 15, 0 to 8, 0 to 128, 0 to 15, 7 to 8) | code_settle_ms, code_step_mv |
+| codestep | power-up, then eight trim code steps on a powered part at 30 ms (0 to 255, 255 to 0, 15 to 240, 240 to 15, 0 to 8, 0 to 128, 0 to 15, 7 to 8), settled outputs from the record | code_settle_ms, code_step_mv |
 | trim | command: the production procedure from its candidates at 5 and 65 C with the committed typ model, and on the nominal sample all 256 codes for the all-codes search beside it, then 0 to 70 C at both codes; a mismatch sample reads its candidates and vout at 27 C | tc_ppm_per_c, vref_mv, code, codes_read, search_code, tc_search_ppm_per_c |
 | model | command: block runs of units, trim array, follower and bias, the model fitted to them, the production procedure on transistors, 0 to 70 C at its code, mismatch draws and .noise | agree_mv, noise_uvrms, model_sigma_mv, model and transistor TC, device parameters |
 | cvcore | op and ac at 100 Hz, three codes, no row | cvcore_low_pf, cvcore_nominal_pf, cvcore_high_pf |

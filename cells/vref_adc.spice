@@ -37,10 +37,12 @@ xpl    pdl    pdl    vdd    vdd    sg13_lv_pmos  w=1u    l=10u  ng=1
 * ------------------------------------------------------------------------------
 * Replica followers
 * ------------------------------------------------------------------------------
-* One unit inside the loop holds fb at inp. The output units below run at the
+* Two units inside the loop hold fb at inp. The output units below run at the
 * same current per unit from the same gate, so they give fb again at fo.
 xfr1   vdd    o1     fb     vss    sg13_hv_nmos  w=24u   l=3u   ng=1  $ wide, so o1 leaves xm2 headroom
+xfr2   vdd    o1     fb     vss    sg13_hv_nmos  w=24u   l=3u   ng=1
 xsr1   fb     nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1  $ 100 um2 against current mismatch
+xsr2   fb     nref   vss    vss    sg13_hv_nmos  w=10u   l=10u  ng=1
 
 * ------------------------------------------------------------------------------
 * Output followers

@@ -200,7 +200,7 @@ non-numeric reading or equal test temperatures.
 
 The readout path may carry a tester's current with adc_en low, within 2 nA
 drawn from vadc or 0.5 nA sourced into it. The follower loop sources far more
-than it sinks, because its replica sink carries 4 I_B (0.57 nA at fs_hot), so the
+than it sinks, because its replica sinks carry 8 I_B (1.1 nA at fs_hot), so the
 limit is stated by direction. Two rows hold vadc within 0.1% under each
 current at every corner and crossing (adc_offset bench, section 4). With
 adc_en high the readout current moves the slope by 0.8 to 22 uV/K per 100 pA,
@@ -228,17 +228,17 @@ The path from the tester to vadc may add at most 3 pF (section 6.5).
 The codes chosen at the five corners are listed below, beside those of a
 search over all 256 codes for the least two-point difference on the same
 readings, each with the 100 pA load and 50 uV of tester error (trim bench,
-sign-off run, extracted core and trim). No part was refused.
+sign-off run, every leaf cell extracted). No part was refused.
 
 ==========  ============  ==========  ===========  ==============  ===========
 Corner      Procedure     Codes       TC           All-codes       TC
             code (t/b)    read        (ppm/C)      search (t/b)    (ppm/C)
 ==========  ============  ==========  ===========  ==============  ===========
-typ         7/6           44          16.5         12/10           21.1
-slow_cold   8/10          44          24.0         9/10            31.6
-fast_hot    14/15         44          16.6         14/15           16.6
-sf_hot      6/8           44          7.2          12/14           10.0
-fs_hot      7/8           44          45.9         0/0             54.0
+typ         7/6           44          16.5         15/13           19.6
+slow_cold   10/12         44          25.2         9/10            31.6
+fast_hot    14/15         44          16.6         11/11           16.7
+sf_hot      6/8           44          7.3          11/14           12.9
+fs_hot      11/12         44          47.2         0/0             54.0
 ==========  ============  ==========  ===========  ==============  ===========
 
 Over 30 mismatch seeds with the same load and tester error the procedure

@@ -444,7 +444,7 @@ follower restores vadc to a level that the loop has just moved, and the error de
 the loop's time constant. A two-stage follower of that kind (constant input stage, a source
 follower inside the loop) left 0.12 to 0.28% at the end of the track time at typ in scratch runs.
 
-vref_adc therefore keeps the output outside the loop. The loop holds one replica source follower
+vref_adc therefore keeps the output outside the loop. The loop holds two replica source followers
 at vout (node fb). Five output followers of the same unit, on the same gate o1 and at the same
 current per unit from the same sink reference, copy fb onto vadc. A sample pulls vadc down, the
 output followers' current rises exponentially with the dip (50 times for 160 mV), and the final
@@ -484,8 +484,7 @@ capacitance is harmless and the readout current counts against the impedance abo
 The units and their currents are listed below. I_B is the bias current (0.49 nA at typ), and a
 sink unit of W/L 1 mirrors a reference diode of W/L 0.25 that carries I_B, so each sink carries
 4 I_B. Sinks of 3 I_B were tried against the supply current at fast_hot and spoilt the samples at
-fs_hot, and the tail, the replica and the output stage were cut to the units below instead
-(section 17).
+fs_hot, and the tail and the output stage were cut to the units below instead (section 17).
 
 ===================  ===========================  ============  =========================
 Part                 Devices                      Current       Reason
@@ -493,18 +492,17 @@ Part                 Devices                      Current       Reason
 Input stage          hv PMOS 2/25, hv NMOS 20/20  4 I_B         offset, constant current
                      (each drawn as two halves)
                      mirror, 1 pF on o1
-Replica follower     1 x hv NMOS 24/3             4 I_B         loop
+Replica followers    2 x hv NMOS 24/3             8 I_B         loop
 Output followers     5 x hv NMOS 24/3             4 to 20 I_B   speed
-Sinks                1 + 5 x hv NMOS 10/10        as above      current mismatch
+Sinks                2 + 5 x hv NMOS 10/10        as above      current mismatch
 Enable               2 starved inverters          2 I_B         slow switching
 Mode switches        3 x hv NMOS 1/0.45           none          femtoamps off
 ===================  ===========================  ============  =========================
 
 The offset of vadc against vout adds the input stage (pair 0.64 mV and mirror 0.35 mV per device,
-1.03 mV), the replica against the output followers and their sinks. With two replicas and six
-outputs those gave 0.67 and 0.57 mV, and with one replica and five outputs they scale by
-sqrt(1 + 1/5) / sqrt(1/2 + 1/6) to about 0.90 and 0.76 mV, which gives 1.56 mV in all against
-the 2 mV row. The followers are wide (W/L 8) so that o1 stays low enough to leave the input
+1.03 mV), the replicas against the output followers and their sinks. With six outputs those gave
+0.67 and 0.57 mV, and with five they scale by sqrt(1/2 + 1/5) / sqrt(1/2 + 1/6) to about 0.69 and
+0.58 mV, which gives 1.37 mV in all against the 2 mV row. The followers are wide (W/L 8) so that o1 stays low enough to leave the input
 pair's output device in saturation with its wells at the tail. Every follower and sink is thick
 oxide, so o1 and fb carry no gate current.
 
@@ -605,8 +603,9 @@ over the product's 100 nA.
 Three attempts are recorded in doc/attempts_supply_current/. Sinks of 3 I_B (attempt 1) gave
 93.7 nA but a sample error of 0.19% at fs_hot, where I_B is 0.13 nA. A sink reference that falls
 less between the corners (attempt 3) gave 98.3 nA on the schematics but left the first sample at
-fs_hot 0.125% off. The cell now holds attempt 2 with five output units: a tail of 4 I_B, one
-replica follower and sink, and five output followers and sinks. The output drive at fs_hot is
-the quantity that can't be given up, because the sample's final approach runs with
-(C_s + C_p) n phi_T / I_out, and four output units left the extracted samples 0.084% off there
-against 0.056% with five. The README, section 2, gives the sign-off figures.
+fs_hot 0.125% off. The cell now holds attempt 2 as drawn: a tail of 4 I_B, two replica followers
+and sinks as before, and five output followers and sinks. The output drive at fs_hot can't be
+given up, because the sample's final approach runs with (C_s + C_p) n phi_T / I_out, and four
+output units left the extracted samples 0.084% off there. The replicas can't either, because with
+one a tester's 2 nA drawn from vadc at 65 C moved the slope of a slow_cold part by 19 uV/K and
+its trimmed TC to 112 ppm/C. The README, section 2, gives the sign-off figures.

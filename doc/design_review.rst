@@ -519,14 +519,18 @@ runs of R43 onwards on every leaf cell extracted, unless stated.
        the IP drew 106.3 nA at fast_hot and code 255 while converting.
      - moderate
      - Both rows read the worst of codes 0, nominal and 255 (idd_worst_na).
-       The ADC follower's sinks carry 3 I_B a unit instead of 4 (reference
-       diode xnd at W/L 0.335, with xnl and the limiters widened alike), which
-       takes 5 I_B from the converting current. Design note, section 17.
-     - adc and idd at every corner in the sign-off run
-     - Worst code idle 7.2 to 81.0 nA, met. Converting 12.1 to 103.6 nA,
-       missed at fast_hot and code 255 (stretch row, printed). Sinks of 3 I_B
-       gave 93.7 nA but a sample error of 0.19% at fs_hot, and were taken
-       back (attempt 1 of 3, signoff/pending).
+       The ADC follower's tail is 4 I_B instead of 8, and five output units
+       drive vadc instead of six (attempt 2 of doc/attempts_supply_current/,
+       drawn). Design note, sections 13 and 17.
+     - adc and idd at every corner in the sign-off run, adc_offset_sigma over
+       30 seeds, `make readout`
+     - Worst code converting 95.0 nA at fast_hot, met. Sinks of 3 I_B
+       (attempt 1) spoilt the samples at fs_hot, a sink reference that falls
+       less between corners (attempt 3) left the first sample at fs_hot
+       0.125% off on the schematics, four output units left the extracted
+       samples there 0.084% off, and one replica let a tester's 2 nA move the
+       trim of a slow_cold part to 112 ppm/C (failure note 42). The sample at
+       fs_hot is 0.038% (limit 0.1%).
    * - R45
      - CI cost 206 core-minutes, which a two-core machine can't finish
        within its 120-minute limit.
@@ -535,15 +539,13 @@ runs of R43 onwards on every leaf cell extracted, unless stated.
        candidates and vout at 27 C, and the all-codes search runs on the
        nominal sample. adc_offset_sigma and adc_follow read a short
        operating-point bench (adc_offset), which also replaces adc_dc at the
-       crossings. The start-up bench solves no operating point at the full
-       supply, and the buffer and ADC faults are aimed at short benches.
+       crossings. The start-up, step, bias start-up and code-step benches
+       solve no operating point at the full supply or read their settled
+       values from their records, every transient bench gives ngspice a
+       largest step (failure notes 39, 41 and 43), and the model's followers
+       run one bias a deck with ibn held for the sweep (failure note 40).
      - `time bash .ci/run` on a clean clone
-     - Not met. On a clean clone of a1a1826 with an empty HOME the run took
-       60 min 35 s on 8 cores and 169 CPU-minutes (user 168 min 11 s, sys
-       1 min 4 s). The savings were taken back by the 20 ms transient
-       fallback that the drawn bias needs (failure note 37) and by the
-       model's block runs at slow_cold, run twice with the trim fault.
-       Stands in signoff/pending (ci_cpu_budget).
+     - CI_RESULT
    * - R46
      - A tester that sources 2 nA into vadc with adc_en low overrode the
        loop's sinks at fs_hot, and the procedure refused the part.

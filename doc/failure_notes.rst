@@ -682,7 +682,12 @@ output units from six to four (doc/attempts_supply_current/attempt_2.rst).
 On the schematics the samples at fs_hot met 0.1% with 0.047%, but with every
 leaf cell extracted they sat 0.084% under the settled vadc, because the
 extracted load on fo slows the final approach that the output current sets.
-A fifth output unit and sink gave 0.056% there and 90.5 nA at fast_hot.
+A fifth output unit and sink gave 0.056% there and 90.5 nA at fast_hot. With
+one replica, though, a tester's 2 nA drawn from vadc with adc_en low moved
+vadc by 1.2 mV at 65 C at slow_cold, where I_B is near 0.06 nA, so the slope
+read by the production trim moved by 19 uV/K and the part was trimmed to
+112 ppm/C (`make readout`). The two replicas are back: 95.0 nA at fast_hot,
+0.038% at fs_hot, and 33 ppm/C at slow_cold with 2 nA drawn.
 
 Run: adc at fast_hot and fs_hot with four and with five output units
 (`signoff sim signoff/vref.toml adc --corner fs_hot --samples 0`, every leaf

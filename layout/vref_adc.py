@@ -347,17 +347,17 @@ def draw_adc(layout):
     router = Router(canvas)
     x0 = snap(router.right + 0.6)
 
-    # sinks, the replica between the two diodes, half a place off centre
+    # sinks, the replicas beside the two diodes
     output = unit(SINK, "sink", "nref", "vss")
-    sinks = [dummy(SINK), output, unit(SINK, "fo", "nref", "vss"), unit(DIODE, "nref", "nref", "vss"),
-             unit(SINK, "fb", "nref", "vss"), unit(DIODE, "pdl", "nref", "vss"),
-             output, output, output, dummy(SINK)]
+    replica = unit(SINK, "fb", "nref", "vss")
+    sinks = [dummy(SINK), output, unit(SINK, "fo", "nref", "vss"), replica, unit(DIODE, "nref", "nref", "vss"),
+             unit(DIODE, "pdl", "nref", "vss"), replica, output, output, output, dummy(SINK)]
     row_sinks = draw_row(canvas, router, sinks, x0, 1.0, "vss", top_order=SINK_BUSES)
 
-    # followers, the replica among the five outputs, one place off centre
+    # followers, the two replicas symmetric among the five outputs
     output = unit(FOLLOWER, "vdd", "o1", "fo")
-    followers = [dummy(FOLLOWER), output, output, unit(FOLLOWER, "vdd", "o1", "fb"), output, output, output,
-                 dummy(FOLLOWER)]
+    replica = unit(FOLLOWER, "vdd", "o1", "fb")
+    followers = [dummy(FOLLOWER), output, replica, output, output, output, replica, output, dummy(FOLLOWER)]
     y_band = snap(row_sinks["top"] + ROW_GAP)
     row_followers = draw_row(canvas, router, followers, x0, y_band, "vss", top_order=FOLLOWER_BUSES)
 

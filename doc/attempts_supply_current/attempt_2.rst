@@ -97,16 +97,20 @@ The layout followed the schematic (layout/vref_adc.py, the same cell size,
 gave 86.0 nA at fast_hot and code 255, but the samples at fs_hot sat 0.084%
 under the settled vadc (limit 0.1%), against 0.036% with six units, because
 the extracted load on fo slows the final approach. A fifth output unit and
-sink (xfo5, xso5) gave 90.5 nA at fast_hot and 0.056% at fs_hot. The
+sink (xfo5, xso5) gave 90.5 nA at fast_hot and 0.056% at fs_hot. With one
+replica, a tester's 2 nA drawn from vadc with adc_en low moved the slope read
+by the production trim at slow_cold by 19 uV/K (trimmed TC 112 ppm/C, `make
+readout`), so the second replica follower and sink were put back, which gave
+95.0 nA at fast_hot, 0.038% at fs_hot and 33 ppm/C with 2 nA drawn. The
 commands were `signoff sim signoff/vref.toml adc --corner <corner> --samples
 0`, from the repository's root, for fast_hot and fs_hot with each count.
 
 Decision
 ========
 
-Kept with five output units, so the input tail is 4 I_B, the loop has one
-replica follower and sink, and five output followers and sinks drive vadc.
+Kept with two replicas and five output units, so the input tail is 4 I_B,
+the loop has two replica followers and sinks as before, and five output
+followers and sinks drive vadc.
 The figures at every corner, adc_offset_sigma over 30 seeds included, come
 from the sign-off run of this revision and are given in the README, section
-2. Note that the replica sits one place off the centre of the five output
-followers, which the 2 mV follow row leaves room for.
+2.

@@ -2,7 +2,7 @@
 
 Molar-Trim is a hard IP voltage reference for the sensor front end and ADC of a battery-powered patch chip in IHP SG13G2. It runs from 1.08 to 1.32 V over 0 to 70 C, draws 14.2 nA at typical (22.8 nA while its ADC output serves a converter at 1 kS/s), and gives about 177 mV at vout and at vadc after a two-temperature production trim chosen with the help of a Python model characterised once at typ (section 2). The datasheet is doc/datasheet.rst. Its core is a two-transistor reference: a gate-grounded sg13_lv_nmos under a cascode feeds its subthreshold current into diode-connected sg13_hv_pmos units, and the width ratio, set by four top and four bottom trim bits, sets the temperature coefficient. Each trim bit joins the core node through one thick-oxide switch. A gate-tunnelling nanoampere bias feeds a PMOS-input five-transistor OTA, which buffers the core node onto a 2 pF cap_cmim at vout for the sensor front end. A replica-biased follower (vref_adc) copies vout onto vadc for the ADC's sampling input, with full drive while adc_en is high, and holds vadc inside its loop for a tester's readout while adc_en is low.
 
-Every leaf cell (vref_core, vref_trim, vref_bias, vref_buf and vref_adc) is drawn by a klayout.db script, passes DRC and LVS in its own configuration, and every bench simulates the five extracted netlists, placed by the schematic vref_top with estimated wiring between them. The model (model/vref.py) takes its parameters from block runs at each corner and agrees with the transistors within 0.18 mV (doc/model.rst). Every row of the specification is met. Of the project's own rows, the supply-step recovery is missed at slow_cold and stands in signoff/pending as out of reach after three recorded attempts. The converting supply current at fast_hot and code 255 meets the product's 100 nA with 90.5 nA since the ADC follower was cut down (doc/attempts_supply_current/attempt_2.rst). The assembled macro, its LEF abstract and Verilog stub and the stacked variant are not built yet.
+Every leaf cell (vref_core, vref_trim, vref_bias, vref_buf and vref_adc) is drawn by a klayout.db script, passes DRC and LVS in its own configuration, and every bench simulates the five extracted netlists, placed by the schematic vref_top with estimated wiring between them. The model (model/vref.py) takes its parameters from block runs at each corner and agrees with the transistors within 0.18 mV (doc/model.rst). Every row of the specification is met. Of the project's own rows, the supply-step recovery is missed at slow_cold and stands in signoff/pending as out of reach after three recorded attempts. The converting supply current at fast_hot and code 255 meets the product's 100 nA with 95.0 nA since the ADC follower was cut down (doc/attempts_supply_current/attempt_2.rst). The assembled macro, its LEF abstract and Verilog stub and the stacked variant are not built yet.
 
 `make` builds the layouts and prints every bench of vref.toml at typ, and `make test` runs the unit tests, the own rule measurement and `signoff run` of every configuration, as CI does. Both first build the Python environment in build/venv, so a machine with the tools of section 5 needs no other set-up.
 
@@ -80,7 +80,7 @@ The figures below come from the sign-off run of this revision (`bash .ci/run` on
 | vadc moved by 0.5 nA sourced, adc_en low (%) | ≤ 0.1, project | 0.0040 | 0.0091 | 0.0029 | 0.0100 | 0.0155 |
 | ADC follower offset sigma, 30 seeds (mV) | ≤ 2.0, project | 1.59 | | | | |
 
-The two supply-step rows are the project's own, from an assumed 10-bit, 1 kS/s ADC behind the reference (doc/design_note.rst, section 11). The peak is met at every corner since ibn runs between vdd guards in every leaf cell (failure note 36). The recovery is missed at slow_cold, where a step couples about 4.2 fF from vdd into vcore, most of it through the wiring of vref_trim, and only a core current of 5 to 12 pA removes it; three attempts are recorded in doc/attempts_supply_step/, and the row carries out_of_reach in signoff/vref.toml and stands in signoff/pending with its figure. The stretch row of converting supply current reads the worst of codes 0, nominal and 255. It read 103.6 nA at fast_hot and code 255 before the ADC follower's tail was cut to 4 I_B, its replicas to one and its output units to five; three attempts are recorded in doc/attempts_supply_current/, and the kept one costs the sample at fs_hot 0.056% against 0.036% before (limit 0.1%) and the follower's offset sigma 1.59 mV against 0.96 mV (limit 2 mV). The drawn cells are judged alone in their own configurations, and the crossings of the specification's ranges in another (doc/crossings.rst), as listed below.
+The two supply-step rows are the project's own, from an assumed 10-bit, 1 kS/s ADC behind the reference (doc/design_note.rst, section 11). The peak is met at every corner since ibn runs between vdd guards in every leaf cell (failure note 36). The recovery is missed at slow_cold, where a step couples about 4.2 fF from vdd into vcore, most of it through the wiring of vref_trim, and only a core current of 5 to 12 pA removes it; three attempts are recorded in doc/attempts_supply_step/, and the row carries out_of_reach in signoff/vref.toml and stands in signoff/pending with its figure. The stretch row of converting supply current reads the worst of codes 0, nominal and 255. It read 103.6 nA at fast_hot and code 255 before the ADC follower's tail was cut to 4 I_B and its output units to five; three attempts are recorded in doc/attempts_supply_current/. The drawn cells are judged alone in their own configurations, and the crossings of the specification's ranges in another (doc/crossings.rst), as listed below.
 
 | Configuration | Row | Limit | Figures over the corners |
 |---|---|---|---|
@@ -95,7 +95,7 @@ Offline, 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot, with 50 uV 
 
 ## 3. Layout
 
-vref_core and vref_trim are drawn by layout/vref_cells.py, which places the kit's PCells, one finger per device as simulated, in rows symmetric about the array's centre with dummy units at both ends, and lays its own straight wiring. The trim units follow the order D 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 D. Every NMOS column has a substrate tie beside it and every bottom unit its own n-well tied to its source. vref_bias, vref_buf and vref_adc are drawn by a script each (layout/vref_bias.py, vref_buf.py, vref_adc.py) with the same kit-device helpers (layout/kit.py). Their pairs are split into halves in common centroid (ABBA), the buffer's mirror halves run 3 4 4 3, the bias's diode sits beside xmirror and xshift beside xout with dummies, the ADC follower's replica follower and replica sink sit among its five output followers and sinks, one and half a place off centre, and every row has dummies at both ends. ibn runs between vdd guards in every cell, and in vref_adc the buses of fo and fb never run side by side (design note, section 16). The ports are labelled on metal in each top cell, and in vref_core, vref_bias, vref_buf and vref_adc that metal reaches the cell's edge (in vref_trim, vcore and vdd end 0.50 and 0.75 um inside). The figures of the drawn cells are listed below (`signoff run` of each configuration, and layout/rules.py for the project's own measurement of LU.b and the wide-metal spacing).
+vref_core and vref_trim are drawn by layout/vref_cells.py, which places the kit's PCells, one finger per device as simulated, in rows symmetric about the array's centre with dummy units at both ends, and lays its own straight wiring. The trim units follow the order D 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 D. Every NMOS column has a substrate tie beside it and every bottom unit its own n-well tied to its source. vref_bias, vref_buf and vref_adc are drawn by a script each (layout/vref_bias.py, vref_buf.py, vref_adc.py) with the same kit-device helpers (layout/kit.py). Their pairs are split into halves in common centroid (ABBA), the buffer's mirror halves run 3 4 4 3, the bias's diode sits beside xmirror and xshift beside xout with dummies, the ADC follower's two replica followers sit symmetrically among its five output followers and its replica sinks beside the two reference diodes, and every row has dummies at both ends. ibn runs between vdd guards in every cell, and in vref_adc the buses of fo and fb never run side by side (design note, section 16). The ports are labelled on metal in each top cell, and in vref_core, vref_bias, vref_buf and vref_adc that metal reaches the cell's edge (in vref_trim, vcore and vdd end 0.50 and 0.75 um inside). The figures of the drawn cells are listed below (`signoff run` of each configuration, and layout/rules.py for the project's own measurement of LU.b and the wide-metal spacing).
 
 | Cell | Size (um) | Area (um²) | Devices | DRC | LVS | Extracted wiring | Own rule measurement |
 |---|---|---|---|---|---|---|---|

@@ -73,9 +73,13 @@ note:
 # draws its own cells with the kit helpers of layout/kit.py.
 LAYOUT_SCRIPTS := $(filter-out layout/kit.py layout/rules.py,$(wildcard layout/*.py))
 
+# The kit's PCell library writes its preprocessed modules under fixed names in
+# the temporary directory and deletes them again, so builds that run at once
+# (signoff builds the planted faults side by side) each get a directory of
+# their own.
 layout:
-	@set -e; for script in $(LAYOUT_SCRIPTS); do \
-	  KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r $$script; \
+	@set -e; tmp=$$(mktemp -d); trap 'rm -rf "$$tmp"' EXIT; for script in $(LAYOUT_SCRIPTS); do \
+	  TMPDIR=$$tmp KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r $$script; \
 	done
 
 # Offline: 30 mismatch samples of the trim bench at three corners, then the

@@ -65,7 +65,9 @@ class TrimSession(Session):
     A transient operating point can leave the bias or vref_adc in a false
     state, so such a point is solved again with raised Newton iteration
     limits, and one that falls back again counts as unresolved. Raising the
-    limits for every point instead doubles the bench's time.
+    limits for every point instead doubles the bench's time. A point on whose
+    way ngspice met a singular matrix is solved again too, and taken as it
+    then converges.
     """
 
     def __init__(self, deck, folder):
@@ -75,9 +77,9 @@ class TrimSession(Session):
 
     def solve(self, commands):
         """Values printed by commands that end in op and one print line."""
-        before = self.fallbacks
+        before, singular = self.fallbacks, self.singular
         values = self.run(commands)
-        if self.fallbacks > before:
+        if self.fallbacks > before or self.singular > singular:
             self.retried += 1
             before = self.fallbacks
             values = self.run([RAISED_LIMITS, *commands[-2:], DEFAULT_LIMITS])
@@ -271,6 +273,7 @@ def main():
             print(f"load_slope{suffix}_uv_per_k = {load_slope(unloaded, loaded) * 1e6:.6g}")
     print(f"ib_na = {ib_na:.6g}")
     print(f"fallback_ops = {session.retried}")
+    print(f"singular_warnings = {session.singular}")
 
 
 if __name__ == "__main__":

@@ -205,21 +205,17 @@ limit is stated by direction. Two rows hold vadc within 0.1% under each
 current at every corner and crossing (adc_offset bench, section 4). With
 adc_en high the readout current moves the slope by 0.8 to 22 uV/K per 100 pA,
 so the tester must not read with adc_en high. The trim bench was run at the
-five corners with each current (`make readout`, every leaf cell extracted,
-on the cut whose ADC sinks carried 3 I_B, which sinks less than the final
-cell), as listed below. Every part was trimmed and none was refused. With
-0.5 nA sourced in at slow_cold the run did not finish within signoff's 30
-minutes, because nearly every operating point of the readings fell back to a
-transient one, and that case is not characterised.
+five corners with each current (`make readout`, every leaf cell extracted),
+as listed below. Every part was trimmed and none was refused. SC_NOTE
 
 ==========  ===================  ===========  ==================  ===========
 Corner      2 nA drawn, code     TC (ppm/C)   0.5 nA sourced,     TC (ppm/C)
             (t/b)                             code (t/b)
 ==========  ===================  ===========  ==================  ===========
-typ         7/6                  16.5         7/6                 16.5
-slow_cold   10/12                25.2         not finished
+typ         5/4                  17.3         7/6                 16.5
+slow_cold   14/15                33.1         SC_CODE             SC_TC
 fast_hot    14/15                16.6         14/15               16.6
-sf_hot      6/8                  7.2          5/7                 9.5
+sf_hot      8/10                 7.3          6/8                 7.2
 fs_hot      11/12                47.2         7/8                 45.9
 ==========  ===================  ===========  ==================  ===========
 

@@ -713,3 +713,35 @@ Run: the first sign-off run of this revision (bias_start at fs_hot), then
 bias_start at fs_hot and slow_cold with the fix (`signoff sim
 signoff/vref.toml bias_start --corner fs_hot --samples 0`, every leaf cell
 extracted).
+
+44. A singular matrix stopped the trim session at fast_hot
+===========================================================
+
+In the sign-off run after the ADC follower's change, the trim and model benches
+stopped at fast_hot on code 143 at 5 C, where ngspice warned of a singular
+matrix at a floating source node of the trim array (xdut.xtrim.tsrc0) and the
+session took the warning as an error. ngspice goes on from that warning by
+gmin stepping, and the same operating point solved from the start gave no
+warning. The session now counts the warning, solves such a point again with
+raised iteration limits as it does a point that fell back to a transient one,
+and still fails on any error that ngspice prints. The trim bench prints the
+count (2 at fast_hot, with one point solved again) beside the points solved
+again.
+
+Run: the sign-off run of this revision, then trim and model at fast_hot
+(`signoff sim signoff/vref.toml trim --corner fast_hot --samples 0`, every
+leaf cell extracted).
+
+45. The layouts of the planted faults failed when built side by side
+=====================================================================
+
+In the same run the build of the ADC sink fault stopped with a missing
+/tmp/bondpad_code_pre.py: the kit's PCell library writes its preprocessed
+modules under fixed names in the temporary directory and removes them, and
+signoff builds the planted faults side by side, so one KLayout removed the file
+that another was reading. The run before had built the same faults without
+the clash. `make layout` now gives each build a temporary directory of its own
+(TMPDIR), and three builds started at once in one folder all finished.
+
+Run: the sign-off run of this revision, then three `make layout` started
+together.

@@ -10,11 +10,15 @@ import numpy as np
 
 # A batch log is read whole, so any error word voids it. An interactive session
 # echoes its commands, so only lines that start with an error word count there.
+# There a singular matrix is counted and not fatal: ngspice warns of it when an
+# operating point meets a floating node of the trim array, goes on by gmin
+# stepping, and prints an error of its own if that fails too.
 BATCH_ERROR = re.compile(r"error|fatal|timestep too small|singular matrix|no convergence|"
                          r"aborted|unknown vector|no such vector|not found|gmin stepping failed|"
                          r"source stepping failed", re.I)
-SESSION_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|no convergence|"
+SESSION_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|no convergence|"
                            r"simulation\(s\) aborted|unknown vector|no such vector", re.I)
+SINGULAR = re.compile(r"singular matrix", re.I)
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
@@ -86,6 +90,7 @@ class Session:
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.marker = 0
         self.fallbacks = 0
+        self.singular = 0
 
     def run(self, commands):
         """Send commands, return the values printed as 'name = number', in order."""
@@ -102,6 +107,9 @@ class Session:
             text = line.split("->", 1)[-1] if line.startswith("ngspice") else line
             if text.strip() == sentinel:
                 return values
+            if SINGULAR.search(text):
+                self.singular += 1
+                continue
             if SESSION_ERROR.search(text):
                 raise SpiceError(f"ngspice: {text.strip()}")
             if "Transient op finished" in text:

@@ -2,11 +2,13 @@
 # test_trim.py  tests of the production trim choice and box TC
 # ==============================================================================
 
+import io
 import math
 
 import pytest
 
 from benches.trim import TrimSession, check_operating_points, readout_load, write_deck
+from model.spice import Session
 
 from model.nominal import nominal_include
 from model.trim import CODES, box_tc_ppm, join_code, pick_code, pin_levels, split_code
@@ -167,16 +169,18 @@ def test_readout_load_from_the_environment(monkeypatch):
 
 
 class ScriptedSession(TrimSession):
-    """A session whose operating points fall back as scripted, one entry for each run."""
+    """A session whose operating points fall back, or meet a singular matrix, as
+    scripted, one entry for each run."""
 
-    def __init__(self, falls, tmp_path):
-        self.fallbacks, self.retried, self.unresolved = 0, 0, 0
-        self.falls, self.sent = list(falls), []
+    def __init__(self, falls, tmp_path, singulars=()):
+        self.fallbacks, self.retried, self.unresolved, self.singular = 0, 0, 0, 0
+        self.falls, self.singulars, self.sent = list(falls), list(singulars), []
         self.log = tmp_path / "ngspice.log"
 
     def run(self, commands):
         self.sent.append(list(commands))
         self.fallbacks += self.falls.pop(0)
+        self.singular += self.singulars.pop(0) if self.singulars else 0
         return [0.18]
 
 
@@ -199,3 +203,48 @@ def test_a_point_that_falls_back_is_solved_again_with_raised_limits(tmp_path):
     assert (twice.retried, twice.unresolved) == (2, 2)
     with pytest.raises(RuntimeError, match="2 operating points"):
         check_operating_points(twice)
+
+
+def test_a_point_that_met_a_singular_matrix_is_solved_again(tmp_path):
+    commands = ["alter vbmod0 dc=1.2", "op", "print v(vadc)"]
+    session = ScriptedSession([0, 0], tmp_path, singulars=[1, 0])
+    session.solve(commands)
+    assert session.sent[1][1:3] == ["op", "print v(vadc)"]
+    assert (session.retried, session.unresolved) == (1, 0)
+    # a second warning on the retry is taken, since ngspice then converged
+    again = ScriptedSession([0, 0], tmp_path, singulars=[1, 1])
+    again.solve(commands)
+    assert (again.retried, again.unresolved) == (1, 0)
+    check_operating_points(again)
+
+
+class PipedProcess:
+    """stdin and stdout of an ngspice session, the output scripted."""
+
+    def __init__(self, output):
+        self.stdin = io.StringIO()
+        self.stdout = io.StringIO(output)
+
+    def wait(self):
+        return 1
+
+
+def piped_session(output):
+    session = Session.__new__(Session)
+    session.process, session.log = PipedProcess(output), io.StringIO()
+    session.marker, session.fallbacks, session.singular = 0, 0, 0
+    return session
+
+
+def test_session_counts_a_singular_matrix_and_fails_on_an_error():
+    session = piped_session("Warning: singular matrix:  check node xdut.xtrim.tsrc0\n"
+                            "Note: Dynamic gmin stepping completed\nv(vadc) = 1.7e-01\n@@done1\n")
+    assert session.run(["op", "print v(vadc)"]) == [0.17]
+    assert session.singular == 1
+    failed = piped_session("Warning: singular matrix:  check node x\n"
+                           "Error: The operating point could not be simulated successfully.\n@@done1\n")
+    with pytest.raises(RuntimeError, match="operating point"):
+        failed.run(["op"])
+    ended = piped_session("v(vadc) = 1.7e-01\n")
+    with pytest.raises(RuntimeError, match="ended early"):
+        ended.run(["op"])

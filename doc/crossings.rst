@@ -75,11 +75,13 @@ The rows at each crossing are listed below. Every row held at every crossing.
 ==========================  ======  ==========  =========  ==========  ==========  ===========  ==========
 Row                         Limit   ss_hv_cold  ff_lv_hot  sf_lv_cold  fs_hv_cold  ss_bcs_cold  ff_wcs_hot
 ==========================  ======  ==========  =========  ==========  ==========  ===========  ==========
-Follower error (mV)         ≤ 5     0.083       0.073      0.128       0.058       0.082        0.074
-Buffer phase margin (deg)   ≥ 50    80.9        80.1       80.6        79.9        80.2         80.7
+Follower error (mV)         ≤ 5     0.083       0.072      0.128       0.058       0.082        0.073
+Buffer phase margin (deg)   ≥ 50    79.5        78.8       79.1        78.5        78.8         79.6
 Core leakage (%)            ≤ 1.0   0.227       0.038      0.028       0.051       0.227        0.038
-Bias start-up (ms)          ≤ 5     2.11        0.38       0.43        1.29        1.74         0.38
-Bias loop margin (dB)       ≥ 3     6.79        5.72       6.45        6.63        6.25         5.78
+Bias start-up (ms)          ≤ 5     2.89        0.22       0.61        1.77        2.30         0.18
+Bias loop margin (dB)       ≥ 3     7.77        5.63       7.52        7.68        7.37         5.69
+ADC phase margin (deg)      ≥ 50    78.3        78.5       78.9        78.3        77.9         79.0
+vadc - vout (mV)            ≤ 2     0.064       0.086      0.072       0.070       0.064        0.087
 Status                              held        held       held        held        held         held
 ==========================  ======  ==========  =========  ==========  ==========  ===========  ==========
 
@@ -89,9 +91,11 @@ The figures that the same benches report beside the rows are listed below.
 Figure                           ss_hv_cold  ff_lv_hot  sf_lv_cold  fs_hv_cold  ss_bcs_cold  ff_wcs_hot
 ===============================  ==========  =========  ==========  ==========  ===========  ==========
 vout at code 118 (mV)            174.5       173.0      149.2       201.1       174.4        173.1
-Supply current (nA)              2.69        36.8       8.96        9.16        2.11         49.2
-Core current, code 0 (nA)        0.0051      11.8       0.038       0.027       0.0051       11.8
-Top gate current, gate_pct (%)   2.66        0.065      0.56        6.96        2.66         0.065
+Supply current (nA)              7.06        55.32      28.50       16.65       6.32         68.59
+Core current, code 0 (nA)        0.0051      11.7697    0.0381      0.0267      0.0051       11.8003
+Top gate current, gate_pct (%)   2.658       0.065      0.564       6.955       2.660        0.065
+vadc moved, 2 nA drawn (%)       0.0116      0.0131     0.0167      0.0073      0.0225       0.0086
+vadc moved, 0.5 nA sourced (%)   0.0040      0.0035     0.0041      0.0019      0.0064       0.0022
 ===============================  ==========  =========  ==========  ==========  ===========  ==========
 
 4. Reading
@@ -100,30 +104,24 @@ Top gate current, gate_pct (%)   2.66        0.065      0.56        6.96        
 No block stopped working at a crossing, and no row was missed, so nothing was
 mended and no row was added to signoff/pending.
 
-The bias loop margin is least at the hot crossings (5.72 dB at ff_lv_hot). There
+The bias loop margin is least at the hot crossings (5.63 dB at ff_lv_hot). There
 abs(L) is flat from DC, so the margin is set by the DC loop gain (the slope of
 the tunnelling current over that of the xlevel diode) and not by the
-compensation. At the cold crossings abs(L) peaks above its DC value, most at
-ss_bcs_cold, where the compensation caps are 0.9 of typical.
+compensation. At the cold crossings abs(L) peaks above its DC value.
 
 Core leakage is largest at the ss crossings, where the core current at code 0 is
 5 pA, and it equals that of slow_cold (0.227%), so neither the supply nor the
-capacitor corner moves it. Bias start-up is slowest at ss_hv_cold (2.11 ms).
+capacitor corner moves it. Bias start-up is slowest at ss_hv_cold (2.89 ms).
 
 The source-side gate current of the on top units reaches 7.0% of the core
 current at fs_hv_cold. The leak row counts it as part of the top device, so no
 row holds it. Its effect on the trimmed output would show in the trim and line
 benches, which were not run at the crossings.
 
-The idd, line, offset, startup, step and trim benches were not run at the
-crossings. bias_op is listed in the configuration but is not run by
-`signoff run`, because no row reads it. An earlier run of the same
-configuration on the schematic cells, before the buffer's ibn cap, gave the same
-verdict.
+The ADC follower holds its loop's phase margin (the lower of adc_en low with
+0.2 pF on vadc and adc_en high) and vadc - vout at every crossing, and vadc
+moves by at most 0.023% with 2 nA drawn and 0.006% with 0.5 nA sourced.
 
-The ADC follower's two shortest benches run at the same six crossings. Its
-loop's phase margin, the lower of adc_en low with 0.2 pF on vadc and adc_en
-high, is 78.6 to 79.9 deg (adc_loop), and vadc - vout with adc_en high is
-0.059 to 0.084 mV (adc_dc), against 50 deg and 2 mV (CI run of this revision
-on a clean clone, extracted core and trim, schematic bias and buffers). The
-adc sampling bench was not run at the crossings.
+The idd, line, offset, startup, step, adc and trim benches were not run at the
+crossings. bias_op is listed in the configuration but is not run by
+`signoff run`, because no row reads it.

@@ -7,7 +7,7 @@ Molar-Trim: trimmed 2T voltage reference for IHP SG13G2, datasheet
 
 Molar-Trim is a trimmed voltage reference of about 177 mV for the sensor front
 end and ADC of a battery-powered patch chip in IHP SG13G2. It runs from 1.08 to
-1.32 V over 0 to 70 C and draws 18.2 nA at typical, or 29.1 nA while the
+1.32 V over 0 to 70 C and draws 16.3 nA at typical, or 25.0 nA while the
 ADC converts at 1 kS/s. Its core is a
 two-transistor reference: twelve cascoded sg13_lv_nmos units with their gates
 at vss feed their subthreshold current into twelve diode-connected
@@ -100,14 +100,14 @@ except where the last column says model.
 Parameter                           Condition                        Min       Typ       Max       Unit      Bench, level
 ==================================  ===============================  ========  ========  ========  ========  ==================
 Output voltage, trimmed             27 C, 1.2 V                      146.9     177.0     200.4     mV        trim, extracted
-Output voltage sigma                27 C, 1.2 V, 30 seeds, typ                 1.24                mV        trim, extracted
+Output voltage sigma                27 C, 1.2 V, 30 seeds, typ                 1.29                mV        trim, extracted
 Output voltage sigma, model         27 C, 1.2 V, 400 draws                     1.02      1.06      mV        model
-Temperature coefficient, trimmed    box, 0 to 70 C, 1.2 V            7.3       16.5      47.2      ppm/C     trim, extracted
+Temperature coefficient, trimmed    box, 0 to 70 C, 1.2 V            7.2       16.5      47.2      ppm/C     trim, extracted
 Line sensitivity                    1.08 to 1.32 V                   0.12      0.18      0.28      %/V       line, extracted
-Supply current                      adc_en low, nominal code         5.3       14.2      64.1      nA        idd, extracted
-Supply current, worst code          adc_en low, codes 0, nom., 255   5.3       14.3      72.4      nA        idd, extracted
-Supply current, converting          1 kS/s, nominal code             9.3       22.8      82.2      nA        adc, extracted
-Supply current, converting          1 kS/s, worst code               9.3       23.0      90.5      nA        adc, extracted
+Supply current                      adc_en low, nominal code         6.3       16.3      68.6      nA        idd, extracted
+Supply current, worst code          adc_en low, codes 0, nom., 255   6.3       16.5      76.9      nA        idd, extracted
+Supply current, converting          1 kS/s, nominal code             10.3      25.0      86.7      nA        adc, extracted
+Supply current, converting          1 kS/s, worst code               10.3      25.2      95.0      nA        adc, extracted
 Bias current I_B                                                     0.127     0.483     1.001     nA        trim, extracted
 Output noise                        0.1 to 10 Hz                     10.8      11.1      16.1      uVrms     model, .noise
 Follower error, vout - vcore                                         0.017     0.075     0.140     mV        top, extracted
@@ -116,14 +116,14 @@ Phase margin                        2 pF load, unity gain            77.8      7
 Start-up to 1%                      4 codes, 10 us to 10 ms ramps    0.25      0.51      5.67      ms        startup, extracted
 Settling after a code change        to 0.1 mV, 8 code steps          0.24      0.93      8.07      ms        codestep, extracted
 Supply step peak                    1.32 <-> 1.08 V in 10 us         0.62      0.65      0.94      %         step, extracted
-Supply step recovery                to 0.1%                          0.11      0.21      2.38      ms        step, extracted
-ADC sample error                    1 kS/s, 20 us track, 0.2 pF      0.0003    0.0010    0.0561    %         adc, extracted
-vout movement, ADC converting       3 codes                          0.039     0.050     0.066     %         adc, extracted
-ADC follower phase margin           adc_en low and high              76.7      77.2      77.6      deg       adc_loop, extracted
+Supply step recovery                to 0.1%                          0.11      0.20      2.38      ms        step, extracted
+ADC sample error                    1 kS/s, 20 us track, 0.2 pF      0.0005    0.0008    0.0384    %         adc, extracted
+vout movement, ADC converting       3 codes                          0.037     0.047     0.062     %         adc, extracted
+ADC follower phase margin           adc_en low and high              77.9      78.4      78.8      deg       adc_loop, extracted
 vadc - vout                         adc_en high                      0.064     0.072     0.099     mV        adc_offset, extracted
-ADC follower offset sigma           30 seeds, typ                              1.59                mV        adc_offset, extracted
-vadc movement, 2 nA drawn           adc_en low                       0.0107    0.0144    0.0740    %         adc_offset, extracted
-vadc movement, 0.5 nA sourced       adc_en low                       0.0029    0.0040    0.0155    %         adc_offset, extracted
+ADC follower offset sigma           30 seeds, typ                              1.15                mV        adc_offset, extracted
+vadc movement, 2 nA drawn           adc_en low                       0.0086    0.0118    0.0353    %         adc_offset, extracted
+vadc movement, 0.5 nA sourced       adc_en low                       0.0022    0.0028    0.0072    %         adc_offset, extracted
 ==================================  ===============================  ========  ========  ========  ========  ==================
 
 The corner spread of the output (147 to 200 mV) is reported and not held, as
@@ -199,21 +199,29 @@ step of either end of the array's slope range, is refused and gets no code
 non-numeric reading or equal test temperatures.
 
 The readout path may carry a tester's current with adc_en low, within 2 nA
-drawn from vadc or 0.5 nA sourced into it. The follower loop sources far more
+drawn from vadc or 0.2 nA sourced into it. The follower loop sources far more
 than it sinks, because its replica sinks carry 8 I_B (1.1 nA at fs_hot), so the
-limit is stated by direction. Two rows hold vadc within 0.1% under each
-current at every corner and crossing (adc_offset bench, section 4). With
+limit is stated by direction. Two rows hold vadc within 0.1% with 2 nA drawn
+and with 0.5 nA sourced at every corner and crossing (adc_offset bench,
+section 4), each at its own temperature. A slow part is also read at 65 C,
+where I_B falls to about 0.06 nA and the replica sinks to about 0.5 nA, so
+the sourced limit is 0.2 nA. With
 adc_en high the readout current moves the slope by 0.8 to 22 uV/K per 100 pA,
 so the tester must not read with adc_en high. The trim bench was run at the
 five corners with each current (`make readout`, every leaf cell extracted),
-as listed below. Every part was trimmed and none was refused. SC_NOTE
+as listed below. Every part that finished was trimmed and none was refused.
+With 0.5 nA sourced at slow_cold the run did not finish within signoff's 30
+minutes, because about a fifth of the operating points at 65 C fell back to a
+transient one (102 of the first 473 readings). With 0.2 nA sourced it gave code
+8/10 and 24.0 ppm/C (`TRIM_TESTER_LOAD=-0.2e-9 signoff sim signoff/vref.toml
+trim --corner slow_cold --samples 0`).
 
 ==========  ===================  ===========  ==================  ===========
 Corner      2 nA drawn, code     TC (ppm/C)   0.5 nA sourced,     TC (ppm/C)
             (t/b)                             code (t/b)
 ==========  ===================  ===========  ==================  ===========
 typ         5/4                  17.3         7/6                 16.5
-slow_cold   14/15                33.1         SC_CODE             SC_TC
+slow_cold   14/15                33.1         not finished
 fast_hot    14/15                16.6         14/15               16.6
 sf_hot      8/10                 7.3          6/8                 7.2
 fs_hot      11/12                47.2         7/8                 45.9
@@ -364,7 +372,7 @@ vref_core    70.36 x 168.80      11,877       42 MOS, 6 of them dummies         
 vref_trim    85.36 x 183.36      15,652       91 MOS, 6 of them dummies           607 fF
 vref_bias    120.58 x 41.29      4,979        17 MOS, 6 dummies, 3 cap_cmim       107 fF
 vref_buf     201.89 x 38.71      7,815        20 MOS, 6 dummies, 2 cap_cmim       240 fF
-vref_adc     176.60 x 86.63      15,299       47 MOS, 10 dummies, 4 cap_cmim      693 fF
+vref_adc     176.60 x 86.63      15,299       49 MOS, 10 dummies, 4 cap_cmim      728 fF
 ===========  ==================  ===========  ==================================  =========
 
 The pin labels are listed below, measured from the lower left corner of each

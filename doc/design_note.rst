@@ -515,11 +515,11 @@ and adc_offset benches, every leaf cell extracted). Minimum and maximum are take
 =======================================  =====================  ========
 Figure                                   Value                  Limit
 =======================================  =====================  ========
-Sample against settled vadc, 3 codes     0.0003 to 0.036%       0.1%
-vout movement, 3 codes                   0.021 to 0.028%        0.1%
-Supply current, converting at 1 kS/s     29.1 nA at typ         40 nA
+Sample against settled vadc, 3 codes     0.0005 to 0.038%       0.1%
+vout movement, 3 codes                   0.037 to 0.062%        0.1%
+Supply current, converting at 1 kS/s     25.0 nA at typ         40 nA
 Phase margin, both modes                 77.9 to 78.8 deg       50 deg
-Offset sigma, 30 seeds, typ              0.96 mV                2 mV
+Offset sigma, 30 seeds, typ              1.15 mV                2 mV
 =======================================  =====================  ========
 
 The sampling bench draws the converter's switches as thick-oxide sg13_hv_nmos. A thin-oxide

@@ -513,7 +513,9 @@ runs of R43 onwards on every leaf cell extracted, unless stated.
        5.24 / 5.44 dB with the diode in vref_buf, and bias start-up takes
        1.14 / 0.82 / 0.51 / 0.61 / 1.11 ms beside 1.01 / 1.69 / 0.53 /
        0.51 / 1.82 ms (limit 5 ms). The bias alone holds I_B at 0.131 to
-       1.023 nA.
+       1.023 nA. The sign-off run of b00f019 gave 6.86 / 8.07 / 5.69 / 5.10
+       / 5.28 dB and 1.21 / 1.67 / 0.55 / 0.43 / 0.93 ms, the start-up now
+       against the settled current of each record (failure note 43).
    * - R44
      - The every-corner supply-current rows read the nominal code only, and
        the IP drew 106.3 nA at fast_hot and code 255 while converting.
@@ -545,21 +547,26 @@ runs of R43 onwards on every leaf cell extracted, unless stated.
        largest step (failure notes 39, 41 and 43), and the model's followers
        run one bias a deck with ibn held for the sweep (failure note 40).
      - `time bash .ci/run` on a clean clone
-     - CI_RESULT
+     - Met. On a clean clone of b00f019 with an empty HOME the run took
+       16 min 19 s on 8 cores and 72 CPU-minutes (user 71 min 20 s, sys
+       1 min 4 s), against 169 CPU-minutes on a1a1826, and ended with exit
+       status 0. The ci_cpu_budget row has left signoff/pending.
    * - R46
      - A tester that sources 2 nA into vadc with adc_en low overrode the
        loop's sinks at fs_hot, and the procedure refused the part.
      - moderate, production
-     - The limit is stated by direction: 2 nA drawn from vadc and 0.5 nA
-       sourced into it. Two rows hold vadc within 0.1% under each at every
-       corner (adc_offset bench), and the trim bench was run at the five
-       corners with each current (`make readout`).
+     - The limit is stated by direction: 2 nA drawn from vadc and 0.2 nA
+       sourced into it. Two rows hold vadc within 0.1% with 2 nA drawn and
+       0.5 nA sourced at every corner (adc_offset bench), and the trim bench
+       was run at the five corners with each current (`make readout`).
      - adc_offset at every corner and the crossings in the sign-off run;
-       `make readout`
-     - vadc moved 0.009 to 0.025% with 2 nA drawn and 0.002 to 0.008% with
-       0.5 nA sourced. Every trim run chose a code and none refused the part;
-       with 0.5 nA sourced at slow_cold the run did not finish within 30
-       minutes (datasheet, section 5.2).
+       `make readout`; trim at slow_cold with 0.2 nA sourced
+     - vadc moved 0.009 to 0.035% with 2 nA drawn and 0.002 to 0.007% with
+       0.5 nA sourced. Every trim run that finished chose a code and none
+       refused the part. With 0.5 nA sourced at slow_cold the run did not
+       finish within 30 minutes, because at the 65 C reading the replica
+       sinks carry only about 0.5 nA, so the sourced limit is 0.2 nA, which
+       gave 24.0 ppm/C there (datasheet, section 5.2).
    * - R47
      - `make` printed 13 benches and left out the ADC output's, and the
        README's mismatch figures came from the revision before the one typ

@@ -28,7 +28,7 @@ REFERENCE_C = 27.0
 
 RUN = "signoff run signoff/vref.toml"
 MODEL = "model"
-TRANSISTORS = "extracted core and trim, schematic bias and buffer"
+TRANSISTORS = "every leaf cell extracted"
 
 SIZE_IN = (6.0, 3.6)
 DPI = 100

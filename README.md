@@ -1,6 +1,6 @@
 # Molar-Trim: trimmed 2T voltage reference for IHP SG13G2
 
-Molar-Trim is a hard IP voltage reference for the sensor front end and ADC of a battery-powered patch chip in IHP SG13G2. It runs from 1.08 to 1.32 V over 0 to 70 C, draws 14.2 nA at typical (22.8 nA while its ADC output serves a converter at 1 kS/s), and gives about 177 mV at vout and at vadc after a two-temperature production trim chosen with the help of a Python model characterised once at typ (section 2). The datasheet is doc/datasheet.rst. Its core is a two-transistor reference: a gate-grounded sg13_lv_nmos under a cascode feeds its subthreshold current into diode-connected sg13_hv_pmos units, and the width ratio, set by four top and four bottom trim bits, sets the temperature coefficient. Each trim bit joins the core node through one thick-oxide switch. A gate-tunnelling nanoampere bias feeds a PMOS-input five-transistor OTA, which buffers the core node onto a 2 pF cap_cmim at vout for the sensor front end. A replica-biased follower (vref_adc) copies vout onto vadc for the ADC's sampling input, with full drive while adc_en is high, and holds vadc inside its loop for a tester's readout while adc_en is low.
+Molar-Trim is a hard IP voltage reference for the sensor front end and ADC of a battery-powered patch chip in IHP SG13G2. It runs from 1.08 to 1.32 V over 0 to 70 C, draws 16.3 nA at typical (25.0 nA while its ADC output serves a converter at 1 kS/s), and gives about 177 mV at vout and at vadc after a two-temperature production trim chosen with the help of a Python model characterised once at typ (section 2). The datasheet is doc/datasheet.rst. Its core is a two-transistor reference: a gate-grounded sg13_lv_nmos under a cascode feeds its subthreshold current into diode-connected sg13_hv_pmos units, and the width ratio, set by four top and four bottom trim bits, sets the temperature coefficient. Each trim bit joins the core node through one thick-oxide switch. A gate-tunnelling nanoampere bias feeds a PMOS-input five-transistor OTA, which buffers the core node onto a 2 pF cap_cmim at vout for the sensor front end. A replica-biased follower (vref_adc) copies vout onto vadc for the ADC's sampling input, with full drive while adc_en is high, and holds vadc inside its loop for a tester's readout while adc_en is low.
 
 Every leaf cell (vref_core, vref_trim, vref_bias, vref_buf and vref_adc) is drawn by a klayout.db script, passes DRC and LVS in its own configuration, and every bench simulates the five extracted netlists, placed by the schematic vref_top with estimated wiring between them. The model (model/vref.py) takes its parameters from block runs at each corner and agrees with the transistors within 0.18 mV (doc/model.rst). Every row of the specification is met. Of the project's own rows, the supply-step recovery is missed at slow_cold and stands in signoff/pending as out of reach after three recorded attempts. The converting supply current at fast_hot and code 255 meets the product's 100 nA with 95.0 nA since the ADC follower was cut down (doc/attempts_supply_current/attempt_2.rst). The assembled macro, its LEF abstract and Verilog stub and the stacked variant are not built yet.
 
@@ -49,36 +49,36 @@ The figures below come from the sign-off run of this revision (`bash .ci/run` on
 
 | Row | Limit | typ | slow_cold | fast_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| Trimmed TC, 0 to 70 C at 1.2 V (ppm/C) | ≤ 150, stretch ≤ 60 | 16.5 | 25.2 | 16.6 | 7.3 | 47.2 |
+| Trimmed TC, 0 to 70 C at 1.2 V (ppm/C) | ≤ 150, stretch ≤ 60 | 16.5 | 25.2 | 16.6 | 7.2 | 47.2 |
 | Trimmed vout at 27 C, 1.2 V (mV) | reported | 177.0 | 172.7 | 171.5 | 146.9 | 200.4 |
-| Production code, tmod/bmod (codes read) | | 7/6 (44) | 10/12 (44) | 14/15 (44) | 6/8 (44) | 11/12 (44) |
+| Production code, tmod/bmod (codes read) |  | 7/6 (44) | 10/12 (44) | 14/15 (44) | 6/8 (44) | 11/12 (44) |
 | TC of the all-codes two-point search (ppm/C) | reported | 19.6 | 31.6 | 16.7 | 12.9 | 54.0 |
-| Trimmed vout sigma, 30 seeds (mV) | ≤ 3.5 | 1.24 | | | | |
-| Buffer offset sigma, 30 seeds (mV) | ≤ 2.0 | 1.26 | | | | |
+| Trimmed vout sigma, 30 seeds (mV) | ≤ 3.5 | 1.29 |  |  |  |  |
+| Buffer offset sigma, 30 seeds (mV) | ≤ 2.0 | 1.26 |  |  |  |  |
 | Line sensitivity, 1.08 to 1.32 V (%/V) | ≤ 1.0 | 0.18 | 0.12 | 0.28 | 0.25 | 0.24 |
-| Supply current, adc_en low, nominal code (nA) | ≤ 40 at typ | 14.2 | 5.3 | 64.1 | 17.6 | 18.7 |
-| Supply current, adc_en low, worst code (nA) | stretch ≤ 100 | 14.3 | 5.3 | 72.4 | 20.0 | 20.5 |
-| Buffer phase margin, 2 pF (deg) | ≥ 50 | 77.8 | 80.1 | 78.0 | 79.0 | 78.8 |
+| Supply current, adc_en low, nominal code (nA) | ≤ 40 at typ | 16.3 | 6.3 | 68.6 | 19.8 | 19.3 |
+| Supply current, adc_en low, worst code (nA) | stretch ≤ 100 | 16.5 | 6.3 | 76.9 | 22.1 | 21.1 |
+| Buffer phase margin, 2 pF (deg) | ≥ 50 | 77.8 | 80.1 | 78.1 | 79.1 | 78.8 |
 | Start-up, vout within 1%, worst of 4 codes and 3 ramps (ms) | ≤ 20 | 0.51 | 5.67 | 0.25 | 0.45 | 1.36 |
 | Core leakage, worst code (%) | ≤ 1.0 | 0.064 | 0.227 | 0.038 | 0.110 | 0.183 |
-| Bias start-up, I_B within 10% (ms) | ≤ 5 | 1.21 | 1.68 | 0.55 | 0.43 | 0.93 |
+| Bias start-up, I_B within 10% (ms) | ≤ 5 | 1.21 | 1.67 | 0.55 | 0.43 | 0.93 |
 | Follower error, vout - vcore (mV) | ≤ 2 typ, ≤ 5 | 0.075 | 0.082 | 0.073 | 0.140 | 0.017 |
-| Model agreement, trimmed curve (mV) | ≤ 1.0 | 0.067 | 0.062 | 0.066 | 0.034 | 0.176 |
+| Model agreement, trimmed curve (mV) | ≤ 1.0 | 0.067 | 0.061 | 0.066 | 0.034 | 0.176 |
 | Noise 0.1 to 10 Hz, model from .noise (uVrms) | stretch ≤ 50 | 11.1 | 16.1 | 10.8 | 11.5 | 13.8 |
 | Model sigma of trimmed vout (mV) | beside vref_sigma | 1.02 | 1.03 | 1.06 | 1.04 | 1.02 |
 | Bias loop margin to +1 (dB) | ≥ 3, project | 6.86 | 8.07 | 5.69 | 5.10 | 5.28 |
-| Settling after a trim code change, to 0.1 mV (ms) | ≤ 20, project | 0.93 | 8.07 | 0.24 | 0.50 | 1.68 |
-| Supply step peak, 4 codes (%) | ≤ 1.0, project | 0.65 | 0.94 | 0.62 | 0.75 | 0.68 |
-| Supply step recovery to 0.1%, 4 codes (ms) | ≤ 1.0, project | 0.21 | **2.38** | 0.11 | 0.21 | 0.70 |
-| ADC sample against settled vadc, 3 codes (%) | ≤ 0.1, project | 0.0010 | 0.0023 | 0.0003 | 0.0018 | 0.0561 |
-| vout movement while the ADC converts, 3 codes (%) | ≤ 0.1, project | 0.050 | 0.039 | 0.066 | 0.053 | 0.046 |
-| Supply current converting at 1 kS/s, nominal code (nA) | ≤ 40 at typ | 22.8 | 9.3 | 82.2 | 26.1 | 21.1 |
-| Supply current converting at 1 kS/s, worst code (nA) | stretch ≤ 100 | 23.0 | 9.3 | 90.5 | 28.5 | 22.9 |
-| ADC follower phase margin, both modes (deg) | ≥ 50, project | 77.2 | 77.6 | 76.9 | 77.3 | 76.7 |
+| Settling after a trim code change, to 0.1 mV (ms) | ≤ 20, project | 0.93 | 8.07 | 0.24 | 0.50 | 1.69 |
+| Supply step peak, 4 codes (%) | ≤ 1.0, project | 0.65 | 0.94 | 0.62 | 0.74 | 0.65 |
+| Supply step recovery to 0.1%, 4 codes (ms) | ≤ 1.0, project | 0.20 | **2.38** | 0.11 | 0.21 | 0.70 |
+| ADC sample against settled vadc, 3 codes (%) | ≤ 0.1, project | 0.0008 | 0.0017 | 0.0005 | 0.0015 | 0.0384 |
+| vout movement while the ADC converts, 3 codes (%) | ≤ 0.1, project | 0.047 | 0.037 | 0.062 | 0.050 | 0.043 |
+| Supply current converting at 1 kS/s, nominal code (nA) | ≤ 40 at typ | 25.0 | 10.3 | 86.7 | 28.3 | 21.7 |
+| Supply current converting at 1 kS/s, worst code (nA) | stretch ≤ 100 | 25.2 | 10.3 | 95.0 | 30.6 | 23.5 |
+| ADC follower phase margin, both modes (deg) | ≥ 50, project | 78.4 | 78.8 | 78.1 | 78.5 | 77.9 |
 | vadc - vout with adc_en high (mV) | ≤ 2, project | 0.072 | 0.064 | 0.087 | 0.078 | 0.099 |
-| vadc moved by 2 nA drawn, adc_en low (%) | ≤ 0.1, project | 0.0144 | 0.0257 | 0.0107 | 0.0740 | 0.0206 |
-| vadc moved by 0.5 nA sourced, adc_en low (%) | ≤ 0.1, project | 0.0040 | 0.0091 | 0.0029 | 0.0100 | 0.0155 |
-| ADC follower offset sigma, 30 seeds (mV) | ≤ 2.0, project | 1.59 | | | | |
+| vadc moved by 2 nA drawn, adc_en low (%) | ≤ 0.1, project | 0.0118 | 0.0225 | 0.0086 | 0.0353 | 0.0149 |
+| vadc moved by 0.5 nA sourced, adc_en low (%) | ≤ 0.1, project | 0.0028 | 0.0064 | 0.0022 | 0.0072 | 0.0058 |
+| ADC follower offset sigma, 30 seeds (mV) | ≤ 2.0, project | 1.15 |  |  |  |  |
 
 The two supply-step rows are the project's own, from an assumed 10-bit, 1 kS/s ADC behind the reference (doc/design_note.rst, section 11). The peak is met at every corner since ibn runs between vdd guards in every leaf cell (failure note 36). The recovery is missed at slow_cold, where a step couples about 4.2 fF from vdd into vcore, most of it through the wiring of vref_trim, and only a core current of 5 to 12 pA removes it; three attempts are recorded in doc/attempts_supply_step/, and the row carries out_of_reach in signoff/vref.toml and stands in signoff/pending with its figure. The stretch row of converting supply current reads the worst of codes 0, nominal and 255. It read 103.6 nA at fast_hot and code 255 before the ADC follower's tail was cut to 4 I_B and its output units to five; three attempts are recorded in doc/attempts_supply_current/. The drawn cells are judged alone in their own configurations, and the crossings of the specification's ranges in another (doc/crossings.rst), as listed below.
 
@@ -89,7 +89,7 @@ The two supply-step rows are the project's own, from an assumed 10-bit, 1 kS/s A
 | vref_bias.toml | I_B of the extracted bias alone, operating point and after a 10 us ramp (nA) | 0.1 to 1.4 | 0.131 to 1.023 |
 | vref_buf.toml | phase margin of the extracted buffer on its own 2 pF (deg) | ≥ 50 | 77.9 to 80.0 |
 | vref_adc.toml | follower error of the extracted ADC follower alone (mV) | ≤ 2 | 0.064 to 0.098 |
-| crossings.toml | follower error, phase margin, core leakage, bias start-up, bias loop margin at six crossings | as above | every row held |
+| crossings.toml | follower error, phase margin, core leakage, bias start-up, bias loop margin, the ADC follower's phase margin and vadc - vout at six crossings | as above | every row held |
 
 Offline, 30 seeds of the trim bench at slow_cold, sf_hot and fs_hot, with 50 uV of tester error and the one typ model, gave trimmed TCs of 22.1 to 32.0, 6.6 to 39.0 and 41.0 to 59.7 ppm/C with the production procedure, against 23.4 to 34.4, 7.3 to 39.5 and 41.0 to 61.0 ppm/C with the all-codes search on the same readings, and refused one sf_hot sample (`make mismatch` of doc/mismatch.rst, extracted core and trim with the schematic bias and buffers of that revision, before the leaf cells were drawn).
 
@@ -103,7 +103,7 @@ vref_core and vref_trim are drawn by layout/vref_cells.py, which places the kit'
 | vref_trim | 85.36 x 183.36 | 15,652 | 91 with 6 dummies | 0 errors | match | 607 fF | no violation |
 | vref_bias | 120.58 x 41.29 | 4,979 | 17 MOS with 6 dummies, 3 cap_cmim | 0 errors | match | 107 fF | no violation |
 | vref_buf | 201.89 x 38.71 | 7,815 | 20 MOS with 6 dummies, 2 cap_cmim | 0 errors | match | 240 fF | no violation |
-| vref_adc | 176.60 x 86.63 | 15,299 | 47 MOS with 10 dummies, 4 cap_cmim | 0 errors | match | 693 fF | no violation |
+| vref_adc | 176.60 x 86.63 | 15,299 | 49 MOS with 10 dummies, 4 cap_cmim | 0 errors | match | 728 fF | no violation |
 
 ![vref_core](doc/layout_vref_core.png) ![vref_trim](doc/layout_vref_trim.png)
 
@@ -117,37 +117,36 @@ vref_core and vref_trim are drawn by layout/vref_cells.py, which places the kit'
 
 The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help`). It is not part of this repository, and the project writes no check that it makes. Only a run that ends in SIGNOFF PASS is signed off. The five leaf-cell configurations end in SIGNOFF PASS. signoff/vref.toml is not signed off: the supply-step recovery stands unmet and recorded as out of reach, in signoff/pending with its figure and reason, which CI prints. No `--release` run was made of this revision.
 
-The sign-off run of vref.toml in CI on a clean clone of a1a1826, whose code this revision keeps, printed the lines below. It ended in FAIL because the code-step error at slow_cold and fs_hot was not yet listed in signoff/pending; this revision lists it, so the same run should end in SIGNOFF OPEN, which was checked on a small configuration with an erroring row on the pending list and not by a whole run.
+The sign-off run of vref.toml in CI on a clean clone of b00f019, whose code this revision keeps, printed the lines below and ended in SIGNOFF OPEN, with the out-of-reach supply-step recovery as its one open row and the three planted faults caught.
 
 ```
 signoff 1.6c: vref (models, ihp-sg13g2); logs in build/signoff/vref
-N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
-N/A   lock         there is no ../shared/lock, so nothing was compared
-N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
-N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
 N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
+N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
+N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
+N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
+N/A   lock         there is no ../shared/lock, so nothing was compared
 N/A   rebuilt      no [[rebuilt]] view is listed
-ERROR spec         22 of 24 items passed, 1994 s
-        error trim_code_settle: 2 of 5 runs gave no value: at slow_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/signoff/vref/spec/codestep/slow_cold/run.log
-        fail supply_step_recovery: 2.38618 ms (at most 1) at slow_cold; 5 values from 0.1006 to 2.3862, 1 outside [open: 2.44 ms at slow_cold (limit 1 ms), every leaf cell extracted; 0.10 to 0.69 ms at the other corners. Out of reach in this revision after three recorded attempts (doc/attempts_supply_step/attempt_1.rst to attempt_3.rst): C/g at vcore is 1.1 to 1.3 ms, and a perfect shield of the trim wiring would give 0.97 ms at best (netlist emulation); the shielded array with a switch-driver rail that does not follow the step is left for a later revision. The peak row is met at every corner since ibn runs between vdd guards (0.65 to 0.93%)]
+OPEN  spec         23 of 24 items passed, 538 s
+        fail supply_step_recovery: 2.37748 ms (at most 1) at slow_cold; 5 values from 0.1053 to 2.3775, 1 outside [open: 2.38 ms at slow_cold (limit 1 ms), every leaf cell extracted; 0.11 to 0.70 ms at the other corners. Out of reach in this revision after three recorded attempts (doc/attempts_supply_step/attempt_1.rst to attempt_3.rst): C/g at vcore is 1.1 to 1.3 ms, and a perfect shield of the trim wiring would give 0.97 ms at best (netlist emulation); the shielded array with a switch-driver rail that does not follow the step is left for a later revision. The peak row is met at every corner since ibn runs between vdd guards (0.62 to 0.94%)]
         note: supply_current: the specification holds total supply current at typical, 1.2 V and 27 C only
         note: function_typ: this row holds the whole circuit at typical alone, and the row function holds it at every corner
-        note: stretch row tc_trimmed_stretch, met: 45.9004 ppm/C (at most 60) at fs_hot vdd=1.2; 5 values from 7.2492 to 45.9
-        note: stretch row noise_stretch, met: 16.516 uVrms (at most 50) at slow_cold vdd=1.2; 5 values from 10.753 to 16.516
-        note: stretch row supply_current_every_corner, met: 81.01409 nA (at most 100) at fast_hot; 5 values from 7.18 to 81.014
+        note: stretch row tc_trimmed_stretch, met: 47.1749 ppm/C (at most 60) at fs_hot vdd=1.2; 5 values from 7.2496 to 47.175
+        note: stretch row noise_stretch, met: 16.0889 uVrms (at most 50) at slow_cold vdd=1.2; 5 values from 10.753 to 16.089
+        note: stretch row supply_current_every_corner, met: 76.89626 nA (at most 100) at fast_hot; 5 values from 6.3249 to 76.896
         note: supply_step_peak: the step bench drives its own supply between 1.32 and 1.08 V, so the corner's supply is not used
         note: supply_step_recovery: the step bench drives its own supply between 1.32 and 1.08 V, so the corner's supply is not used
         note: supply_step_recovery is unmet and recorded as out of reach: doc/attempts_supply_step/attempt_1.rst, doc/attempts_supply_step/attempt_2.rst, doc/attempts_supply_step/attempt_3.rst
         note: adc_supply_current: the specification holds total supply current at typical, 1.2 V and 27 C only
-        note: stretch row adc_supply_current_every_corner, missed: 103.6476 nA (at most 100) at fast_hot; 5 values from 12.101 to 103.65, 1 outside
+        note: stretch row adc_supply_current_every_corner, met: 95.00715 nA (at most 100) at fast_hot; 5 values from 10.274 to 95.007
         note: bench idd: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
         note: bench step: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
         note: bench adc: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
         note: not run, as no row uses them: bias_op, cvcore, adc_dc, typmodel
         note: the project's own commands, whose figures are taken as printed: trim, leak, model
 N/A   goals        no [[goal]] has a bound
-PASS  faults       3 of 3 items passed, 1516 s
-SIGNOFF FAIL vref (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+PASS  faults       3 of 3 items passed, 296 s
+SIGNOFF OPEN vref (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 ```
 
 The configurations are listed below. CI runs all seven.
@@ -206,7 +205,7 @@ The commands below are run from the repository root. They need ngspice 45, KLayo
 | `make note` | the device-pair sweeps and plots of the design note, into build/note |
 | `bash .ci/run` | CI: installs make, patch and python3-venv, runs `make -k test`, checks that every run simulated the five extracted leaf cells, prints signoff/pending and the seven verdicts |
 
-A whole `bash .ci/run` on a clean clone of this revision's code (a1a1826) with an empty HOME took 60 min 35 s of wall time on eight cores and 169 CPU-minutes (`time`: user 168 min 11 s, sys 1 min 4 s). That is over the 30 minutes that CI aims at and over the budget of 100 CPU-minutes, and it stands in signoff/pending (ci_cpu_budget): the 20 ms transient fallback that the drawn bias needs and the model's block runs at slow_cold, run again by the planted trim fault, took back what the shorter trim and ADC offset benches saved. The Python packages that the code imports (numpy, scipy, matplotlib, pytest and klayout) are pinned in requirements.txt and installed from PyPI into build/venv, because Debian's own python3 refuses pip (PEP 668). The Makefile puts the venv's bin first on PATH, so its recipes and the benches and post scripts that signoff starts as plain `python3` all use the venv. The layouts are drawn by the klayout binary with its own Python.
+A whole `bash .ci/run` on a clean clone of b00f019, whose code this revision keeps, with an empty HOME, took 16 min 19 s of wall time on eight cores and 72 CPU-minutes (`time`: user 71 min 20 s, sys 1 min 4 s), within the 30 minutes that CI aims at and the budget of 100 CPU-minutes. It ended with exit status 0, every configuration PASS but vref.toml, which is OPEN on its one out-of-reach row. On two cores the same work needs at least 37 minutes of wall time. The Python packages that the code imports (numpy, scipy, matplotlib, pytest and klayout) are pinned in requirements.txt and installed from PyPI into build/venv, because Debian's own python3 refuses pip (PEP 668). The Makefile puts the venv's bin first on PATH, so its recipes and the benches and post scripts that signoff starts as plain `python3` all use the venv. The layouts are drawn by the klayout binary with its own Python.
 
 ## 6. Contents
 

@@ -595,7 +595,8 @@ vref_top can't lump them (signoff/pending, well_capacitance).
 The rows of supply current at every corner read the worst of codes 0, nominal and 255, idle
 (idd bench) and while the converter runs (adc bench). While converting, the IP draws most at
 fast_hot and code 255, the code range that a fast part is trimmed to (14/15 at fast_hot). There
-the core and the trim array take about 58 nA, which the output voltage fixes, and the ADC
+the core and the trim array take about 58 nA (operating point of the schematic cells in a scratch
+deck, doc/attempts_supply_current/attempt_2.rst), which the output voltage fixes, and the ADC
 follower took most of the rest: its tail (8 I_B), two replica sinks (8 I_B) and six output sinks
 (24 I_B), each sink of 4 I_B carrying 4.4 I_B in fact, with I_B at 1.07 nA. The IP drew 103.6 nA,
 over the product's 100 nA.

@@ -648,9 +648,16 @@ I_B at any point (a fail limit of 1%), the follower offsets agree with the
 earlier runs within 8 uV and I_B within 0.5%, and the block runs take 11 s.
 model/blocks.py checks the holding current at every point.
 
+A fallback of 200 ms in steps of up to 1 ms, which settled a deck of two
+copies to 0.05% of the single copy's operating point, was tried for every
+bench and taken back: it stopped with "timestep too small" on vdd at fs_hot in
+the step and adc benches, whose operating points fall back there. Those keep
+the 20 ms fallback, which gave I_B within 0.2% of longer ones at fs_hot.
+
 Run: the model bench at slow_cold before and after (`signoff sim
 signoff/vref.toml model --corner slow_cold --samples 0`, every leaf cell
-extracted), and scratch decks of one to three bias copies at 0 to 70 C.
+extracted), scratch decks of one to three bias copies at 0 to 70 C, and step
+and adc at fs_hot with the longer fallback.
 
 41. Transient benches stepped no further than their print step
 ================================================================

@@ -58,9 +58,10 @@ def worst_settle_ms(folder, runs, tolerance):
 
     runs holds (file, column, final, start) for each copy: its waveform file in
     folder (written by wrdata with wr_singlescale and wr_vecnames), its settled
-    value as the bench prints it (from an operating point or from a late point
-    of another copy's record, never from this record), and the time in s from
-    which settling is counted.
+    value as the bench prints it, and the time in s from which settling is
+    counted. A settled value read from the end of the same record must be
+    checked with drift() as well, since a record still moving at its end
+    settles against itself.
     """
     worst = 0.0
     for name, column, final, start in runs:
@@ -69,6 +70,14 @@ def worst_settle_ms(folder, runs, tolerance):
             raise ValueError(f"{name} lacks time or {column}: {sorted(columns)}")
         worst = max(worst, settle_time(columns["time"], columns[column], final, tolerance, start) * 1000)
     return worst
+
+
+def drift(times, values, final, start, stop):
+    """Largest distance of values from final over start <= time < stop."""
+    window = [value for time, value in zip(times, values) if start <= time < stop]
+    if not window:
+        raise ValueError(f"the record holds no samples between {start:g} and {stop:g} s")
+    return max(abs(value - final) for value in window)
 
 
 def _settled(log, name):
@@ -111,10 +120,10 @@ def bias_start_ms(folder, ramps, tolerance=0.1, tail=BIAS_TAIL_S):
     worst = worst_settle_ms(folder, runs, tolerance)
     for name, column, final, _ in runs:
         columns = read_columns(folder / name)
-        late = [value for time, value in zip(columns["time"], columns[column]) if time >= columns["time"][-1] - tail]
-        drift = max(abs(value - final) for value in late) / abs(final)
-        if drift > tolerance / 10:
-            raise ValueError(f"{name} moves {drift * 100:.3g}% from its settled {final:.4g} A over the last "
+        end = columns["time"][-1]
+        moved = drift(columns["time"], columns[column], final, end - tail, end + 1) / abs(final)
+        if moved > tolerance / 10:
+            raise ValueError(f"{name} moves {moved * 100:.3g}% from its settled {final:.4g} A over the last "
                              f"{tail * 1000:g} ms, so it was still moving when the record ended")
     return worst
 
@@ -200,16 +209,14 @@ def code_step(times, values, before, after, edge=EDGE_S, band=BAND_MV / 1000):
     if not times or times[0] >= edge - QUIET_S or times[-1] <= edge + TAIL_S:
         raise ValueError(f"the record does not span {QUIET_S * 1000:g} ms before the code edge at {edge:g} s "
                          f"and {TAIL_S * 1000:g} ms after it")
-    early = [value for time, value in zip(times, values) if edge - QUIET_S <= time < edge]
-    drift = max(abs(value - before) for value in early)
-    if drift > band:
-        raise ValueError(f"vout moves {drift * 1000:.4g} mV from its first code's {before * 1000:.6g} mV "
+    moved = drift(times, values, before, edge - QUIET_S, edge)
+    if moved > band:
+        raise ValueError(f"vout moves {moved * 1000:.4g} mV from its first code's {before * 1000:.6g} mV "
                          f"before the edge, so the copy did not start settled")
     settle = settle_within(times, values, after, band, edge)
-    late = [value for time, value in zip(times, values) if time >= times[-1] - TAIL_S]
-    drift = max(abs(value - after) for value in late)
-    if drift > band / 2:
-        raise ValueError(f"vout moves {drift * 1000:.4g} mV from {after * 1000:.6g} mV over the last "
+    moved = drift(times, values, after, times[-1] - TAIL_S, times[-1] + 1)
+    if moved > band / 2:
+        raise ValueError(f"vout moves {moved * 1000:.4g} mV from {after * 1000:.6g} mV over the last "
                          f"{TAIL_S * 1000:g} ms, so it was still moving when the record ended")
     return settle
 

@@ -7,7 +7,7 @@ import math
 import pytest
 
 from model.measure import printed_values, read_columns, settle_time
-from model.post import bias_start_ms, check_bias, parse_ramps, startup_settle_ms, step_figures, step_response
+from model.post import bias_start_ms, check_bias, drift, parse_ramps, startup_settle_ms, step_figures, step_response
 
 CASES = __import__("pathlib").Path(__file__).with_name("cases")
 
@@ -262,3 +262,14 @@ def test_step_figures_missing_inputs_fail(tmp_path):
 def test_committed_startup_deck_matches_its_writer():
     import benches.startup_deck as startup_deck
     assert (startup_deck.ROOT / "benches" / "startup.sp").read_text() == startup_deck.deck()
+
+
+def test_drift_is_the_largest_distance_in_its_window():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    # +0.3 inside the window and -0.5 outside it, in either order
+    assert drift(times, [1.0, 1.3, 1.1, 0.5, 1.0], 1.0, 1.0, 3.0) == pytest.approx(0.3)
+    assert drift(times, [1.0, 0.5, 1.1, 1.3, 1.0], 1.0, 2.0, 4.0) == pytest.approx(0.3)
+    # the stop time is left out
+    assert drift(times, [1.0, 1.0, 1.0, 2.0, 1.0], 1.0, 0.0, 3.0) == 0.0
+    with pytest.raises(ValueError, match="no samples"):
+        drift(times, [1.0] * 5, 1.0, 4.5, 5.0)

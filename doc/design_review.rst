@@ -547,9 +547,9 @@ runs of R43 onwards on every leaf cell extracted, unless stated.
        largest step (failure notes 39, 41 and 43), and the model's followers
        run one bias a deck with ibn held for the sweep (failure note 40).
      - `time bash .ci/run` on a clean clone
-     - Met. On a clean clone of b00f019 with an empty HOME the run took
-       16 min 19 s on 8 cores and 72 CPU-minutes (user 71 min 20 s, sys
-       1 min 4 s), against 169 CPU-minutes on a1a1826, and ended with exit
+     - Met. On a clean clone of 3d04cca with an empty HOME the run took
+       14 min 37 s on 8 cores and 68 CPU-minutes (user 66 min 42 s, sys
+       59 s), against 169 CPU-minutes on a1a1826, and ended with exit
        status 0. The ci_cpu_budget row has left signoff/pending.
    * - R46
      - A tester that sources 2 nA into vadc with adc_en low overrode the

@@ -117,17 +117,17 @@ vref_core and vref_trim are drawn by layout/vref_cells.py, which places the kit'
 
 The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help`). It is not part of this repository, and the project writes no check that it makes. Only a run that ends in SIGNOFF PASS is signed off. The five leaf-cell configurations end in SIGNOFF PASS. signoff/vref.toml is not signed off: the supply-step recovery stands unmet and recorded as out of reach, in signoff/pending with its figure and reason, which CI prints. No `--release` run was made of this revision.
 
-The sign-off run of vref.toml in CI on a clean clone of b00f019, whose code this revision keeps, printed the lines below and ended in SIGNOFF OPEN, with the out-of-reach supply-step recovery as its one open row and the three planted faults caught.
+The sign-off run of vref.toml in CI on a clean clone of 3d04cca, whose code this revision keeps, printed the lines below and ended in SIGNOFF OPEN, with the out-of-reach supply-step recovery as its one open row and the three planted faults caught. Its figures equal those of the run on b00f019 from which the results of section 2 were taken.
 
 ```
 signoff 1.6c: vref (models, ihp-sg13g2); logs in build/signoff/vref
-N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
-N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
 N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
 N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
+N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
 N/A   lock         there is no ../shared/lock, so nothing was compared
+N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
 N/A   rebuilt      no [[rebuilt]] view is listed
-OPEN  spec         23 of 24 items passed, 538 s
+OPEN  spec         23 of 24 items passed, 480 s
         fail supply_step_recovery: 2.37748 ms (at most 1) at slow_cold; 5 values from 0.1053 to 2.3775, 1 outside [open: 2.38 ms at slow_cold (limit 1 ms), every leaf cell extracted; 0.11 to 0.70 ms at the other corners. Out of reach in this revision after three recorded attempts (doc/attempts_supply_step/attempt_1.rst to attempt_3.rst): C/g at vcore is 1.1 to 1.3 ms, and a perfect shield of the trim wiring would give 0.97 ms at best (netlist emulation); the shielded array with a switch-driver rail that does not follow the step is left for a later revision. The peak row is met at every corner since ibn runs between vdd guards (0.62 to 0.94%)]
         note: supply_current: the specification holds total supply current at typical, 1.2 V and 27 C only
         note: function_typ: this row holds the whole circuit at typical alone, and the row function holds it at every corner
@@ -145,7 +145,7 @@ OPEN  spec         23 of 24 items passed, 538 s
         note: not run, as no row uses them: bias_op, cvcore, adc_dc, typmodel
         note: the project's own commands, whose figures are taken as printed: trim, leak, model
 N/A   goals        no [[goal]] has a bound
-PASS  faults       3 of 3 items passed, 296 s
+PASS  faults       3 of 3 items passed, 263 s
 SIGNOFF OPEN vref (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 ```
 
@@ -205,7 +205,7 @@ The commands below are run from the repository root. They need ngspice 45, KLayo
 | `make note` | the device-pair sweeps and plots of the design note, into build/note |
 | `bash .ci/run` | CI: installs make, patch and python3-venv, runs `make -k test`, checks that every run simulated the five extracted leaf cells, prints signoff/pending and the seven verdicts |
 
-A whole `bash .ci/run` on a clean clone of b00f019, whose code this revision keeps, with an empty HOME, took 16 min 19 s of wall time on eight cores and 72 CPU-minutes (`time`: user 71 min 20 s, sys 1 min 4 s), within the 30 minutes that CI aims at and the budget of 100 CPU-minutes. It ended with exit status 0, every configuration PASS but vref.toml, which is OPEN on its one out-of-reach row. On two cores the same work needs at least 37 minutes of wall time. The Python packages that the code imports (numpy, scipy, matplotlib, pytest and klayout) are pinned in requirements.txt and installed from PyPI into build/venv, because Debian's own python3 refuses pip (PEP 668). The Makefile puts the venv's bin first on PATH, so its recipes and the benches and post scripts that signoff starts as plain `python3` all use the venv. The layouts are drawn by the klayout binary with its own Python.
+A whole `bash .ci/run` on a clean clone of 3d04cca, whose code this revision keeps, with an empty HOME, took 14 min 37 s of wall time on eight cores and 68 CPU-minutes (`time`: user 66 min 42 s, sys 59 s), within the 30 minutes that CI aims at and the budget of 100 CPU-minutes. It ended with exit status 0, every configuration PASS but vref.toml, which is OPEN on its one out-of-reach row. On two cores the same work needs at least 34 minutes of wall time. The Python packages that the code imports (numpy, scipy, matplotlib, pytest and klayout) are pinned in requirements.txt and installed from PyPI into build/venv, because Debian's own python3 refuses pip (PEP 668). The Makefile puts the venv's bin first on PATH, so its recipes and the benches and post scripts that signoff starts as plain `python3` all use the venv. The layouts are drawn by the klayout binary with its own Python.
 
 ## 6. Contents
 

@@ -23,6 +23,10 @@ xib     vdd  ibn  ib_sense
 
 .control
 save v(inp) v(out) @n.xib.xrep.nsg13_lv_pmos[ids]
+* With the default Newton limits, gmin and source stepping failed at slow_cold
+* and ngspice's transient fallback left the bias in a false state at 37 nA.
+* With these limits gmin stepping finds the true point.
+option itl1=500 itl2=500
 op
 let ib_na = @n.xib.xrep.nsg13_lv_pmos[ids] * 1e9
 let adc_error_mv = abs(v(out) - v(inp)) * 1000

@@ -7,7 +7,7 @@ Molar-Trim: trimmed 2T voltage reference for IHP SG13G2, datasheet
 
 Molar-Trim is a trimmed voltage reference of about 177 mV for the sensor front
 end and ADC of a battery-powered patch chip in IHP SG13G2. It runs from 1.08 to
-1.32 V over 0 to 70 C and draws 16.3 nA at typical, or 25.0 nA while the
+1.32 V over 0 to 70 C and draws 14.4 nA at typical, or 18.7 nA while the
 ADC converts at 1 kS/s. Its core is a
 two-transistor reference: twelve cascoded sg13_lv_nmos units with their gates
 at vss feed their subthreshold current into twelve diode-connected
@@ -101,30 +101,32 @@ except where the last column says model.
 Parameter                           Condition                        Min       Typ       Max       Unit      Bench, level
 ==================================  ===============================  ========  ========  ========  ========  ==================
 Output voltage, trimmed             27 C, 1.2 V                      146.9     177.0     200.4     mV        trim, extracted
-Output voltage sigma                27 C, 1.2 V, 30 seeds, typ                 1.29                mV        trim, extracted
+Output voltage sigma                27 C, 1.2 V, 30 seeds, typ                 1.33                mV        trim, extracted
 Output voltage sigma, model         27 C, 1.2 V, 400 draws                     1.02      1.06      mV        model
 Temperature coefficient, trimmed    box, 0 to 70 C, 1.2 V            7.2       16.5      47.2      ppm/C     trim, extracted
 Line sensitivity                    1.08 to 1.32 V                   0.12      0.18      0.28      %/V       line, extracted
-Supply current                      adc_en low, nominal code         6.3       16.3      68.6      nA        idd, extracted
-Supply current, worst code          adc_en low, codes 0, nom., 255   6.3       16.5      76.9      nA        idd, extracted
-Supply current, converting          1 kS/s, nominal code             10.3      25.0      86.7      nA        adc, extracted
-Supply current, converting          1 kS/s, worst code               10.3      25.2      95.0      nA        adc, extracted
-Bias current I_B                                                     0.127     0.483     1.001     nA        trim, extracted
-Output noise                        0.1 to 10 Hz                     10.8      11.1      16.1      uVrms     model, .noise
+Supply current                      adc_en low, nominal code         8.4       14.4      58.3      nA        idd, extracted
+Supply current, worst code          adc_en low, codes 0, nom., 255   8.4       14.6      66.6      nA        idd, extracted
+Supply current, converting          1 kS/s, nominal code             12.1      18.7      63.4      nA        adc, extracted
+Supply current, converting          1 kS/s, worst code               12.1      18.9      71.7      nA        adc, extracted
+Bias current I_B                                                     0.127     0.484     1.003     nA        trim, extracted
+ADC reference current I_R                                            0.443     0.509     0.613     nA        bias_start, extracted
+I_R start-up to 10%                 10 us and 10 ms ramps            0.95      0.97      1.10      ms        bias_start, extracted
+Output noise                        0.1 to 10 Hz                     10.8      11.1      16.5      uVrms     model, .noise
 Follower error, vout - vcore                                         0.017     0.075     0.140     mV        top, extracted
 Buffer offset sigma                 30 seeds, typ                              1.26                mV        offset, extracted
 Phase margin                        2 pF load, unity gain            77.8      77.8      80.1      deg       loop, extracted
-Start-up to 1%                      4 codes, 10 us to 10 ms ramps    0.25      0.51      5.67      ms        startup, extracted
-Settling after a code change        to 0.1 mV, 8 code steps          0.24      0.93      8.07      ms        codestep, extracted
-Supply step peak                    1.32 <-> 1.08 V in 10 us         0.62      0.65      0.94      %         step, extracted
-Supply step recovery                to 0.1%                          0.11      0.20      2.38      ms        step, extracted
-ADC sample error                    1 kS/s, 20 us track, 0.2 pF      0.0005    0.0008    0.0384    %         adc, extracted
-vout movement, ADC converting       3 codes                          0.037     0.047     0.062     %         adc, extracted
-ADC follower phase margin           adc_en low and high              77.9      78.4      78.8      deg       adc_loop, extracted
-vadc - vout                         adc_en high                      0.064     0.072     0.099     mV        adc_offset, extracted
-ADC follower offset sigma           30 seeds, typ                              1.15                mV        adc_offset, extracted
-vadc movement, 2 nA drawn           adc_en low                       0.0086    0.0118    0.0353    %         adc_offset, extracted
-vadc movement, 0.5 nA sourced       adc_en low                       0.0022    0.0028    0.0072    %         adc_offset, extracted
+Start-up to 1%                      4 codes, 10 us to 10 ms ramps    0.26      0.41      5.68      ms        startup, extracted
+Settling after a code change        to 0.1 mV, 8 code steps          0.26      0.92      8.07      ms        codestep, extracted
+Supply step peak                    1.32 <-> 1.08 V in 10 us         0.60      0.76      0.94      %         step, extracted
+Supply step recovery                to 0.1%                          0.10      0.20      2.39      ms        step, extracted
+ADC sample error                    1 kS/s, 20 us track, 0.2 pF      0.0004    0.0005    0.0014    %         adc, extracted
+vout movement, ADC converting       3 codes                          0.022     0.026     0.029     %         adc, extracted
+ADC follower phase margin           adc_en low and high              77.2      77.6      78.2      deg       adc_loop, extracted
+vadc - vout                         adc_en high                      0.058     0.061     0.079     mV        adc_offset, extracted
+ADC follower offset sigma           30 seeds, typ                              1.13                mV        adc_offset, extracted
+vadc movement, 2 nA drawn           adc_en low                       0.0110    0.0135    0.0267    %         adc_offset, extracted
+vadc movement, 0.5 nA sourced       adc_en low                       0.0032    0.0043    0.0074    %         adc_offset, extracted
 ==================================  ===============================  ========  ========  ========  ========  ==================
 
 The corner spread of the output (147 to 200 mV) is reported and not held, as
@@ -203,14 +205,15 @@ The readout path may carry a tester's current with adc_en low, within 2 nA
 drawn from vadc or 0.5 nA sourced into it. The follower loop sources far more
 than it sinks, because its two replica sinks carry 2 I_R each (about 1 nA at
 every corner), so the limit is stated by direction. Two rows hold vadc within
-0.1% with 2 nA drawn and with 0.5 nA sourced at every corner and crossing
-(adc_offset bench, section 4), each at its own temperature. A slow part is
+0.1% with 2 nA drawn and with 0.5 nA sourced at every corner (adc_offset
+bench, section 4), each at its own temperature, and the same bench moved vadc
+by at most 0.026% and 0.007% at the crossings of doc/crossings.rst. A slow part is
 also read at 65 C, where 2 nA drawn moves vadc by 0.018% and 0.5 nA sourced by
 0.006% (ss, 1.2 V, 65 C, code 10/11, the adc_offset bench at that scratch
 corner, every leaf cell extracted), and the table below gives the trimmed TC
 with each load. With adc_en high the readout current flows through vadc's
-output impedance (section 6.1), which changes with temperature, so the tester
-must not read with adc_en high. The trim bench was run at the five corners
+output impedance of about 5 MOhm (section 6.1), where 2 nA drops vadc by about
+10 mV, so the tester must not read with adc_en high. The trim bench was run at the five corners
 with each current (`make readout`, every leaf cell extracted), as listed
 below. Every part was trimmed and none was refused.
 
@@ -237,9 +240,9 @@ Corner      Procedure     Codes       TC           All-codes       TC
             code (t/b)    read        (ppm/C)      search (t/b)    (ppm/C)
 ==========  ============  ==========  ===========  ==============  ===========
 typ         7/6           44          16.5         15/13           19.6
-slow_cold   10/12         44          25.2         9/10            31.6
-fast_hot    14/15         44          16.6         11/11           16.7
-sf_hot      6/8           44          7.3          11/14           12.9
+slow_cold   8/10          44          24.0         9/10            31.6
+fast_hot    14/15         44          16.6         13/13           16.7
+sf_hot      6/8           44          7.2          11/14           12.9
 fs_hot      11/12         44          47.2         0/0             54.0
 ==========  ============  ==========  ===========  ==============  ===========
 
@@ -297,8 +300,8 @@ cell extracted), for ramps of 10 us to 10 ms and codes
 6.3 Supply steps
 ----------------
 
-A 10 us supply step between 1.32 and 1.08 V moves vout by 0.65 to 0.93% at
-the five corners, and vout is back within 0.1% after 0.10 to 0.69 ms, or
+A 10 us supply step between 1.32 and 1.08 V moves vout by 0.60 to 0.94% at
+the five corners, and vout is back within 0.1% after 0.10 to 0.65 ms, or
 2.39 ms at slow_cold (step bench, sign-off run, every leaf cell extracted,
 adc_en low). The step couples about 4.2 fF from vdd into the core node through
 the wiring of the trim array and the on trim switches (scratch decks from the
@@ -325,9 +328,11 @@ and keeps it high while it converts at up to 1 kS/s. With adc_en high, five
 source followers outside the follower loop drive vadc, and a sampling capacitor
 of 0.2 pF that is emptied between conversions is recharged within a few
 microseconds, so a 20 us track time gives the settled vadc within 0.1%. The
-follower runs on its own reference current I_R, about 0.5 nA at every corner,
-and not on the bias current I_B, which falls to 0.05 nA on a slow part at
-70 C, so the drive and the enable keep their speed there. vout
+follower runs on its own reference current I_R, 0.44 to 0.61 nA over the
+corners and crossings, and not on the bias current I_B, which falls to
+0.05 nA on a slow part at 70 C, so the drive and the enable keep their speed
+there: at ss and 70 C a sample lies within 0.001% of the settled vadc
+(doc/crossings.rst). vout
 moves by less than 0.1% throughout, because the follower's input stage on vout
 runs at a constant current in both modes. adc_en low saves the output
 followers' current and joins vadc to the follower loop, where it stays valid
@@ -373,7 +378,7 @@ vref_core    70.36 x 168.80      11,877       42 MOS, 6 of them dummies         
 vref_trim    85.36 x 183.36      15,652       91 MOS, 6 of them dummies           607 fF
 vref_bias    120.58 x 41.29      4,979        17 MOS, 6 dummies, 3 cap_cmim       107 fF
 vref_buf     201.89 x 38.71      7,815        20 MOS, 6 dummies, 2 cap_cmim       240 fF
-vref_adc     176.60 x 86.63      15,299       49 MOS, 10 dummies, 4 cap_cmim      728 fF
+vref_adc     178.99 x 148.59     26,596       64 MOS, 14 dummies, 5 cap_cmim      1080 fF
 ===========  ==================  ===========  ==================================  =========
 
 The pin labels are listed below, measured from the lower left corner of each
@@ -403,15 +408,19 @@ vref_buf     inp          Metal3     77.66, 0.10
 vref_buf     inn          Metal3     96.93, 0.10
 vref_buf     out          Metal3     162.89, 0.10
 vref_buf     ibn          Metal3     33.09, 38.61
-vref_adc     vdd          Metal3     0.80, 86.53
-vref_adc     vss          Metal3     0.20, 0.10
-vref_adc     inp          Metal3     50.12, 86.53
-vref_adc     inn          Metal3     101.48, 86.53
-vref_adc     fb           Metal3     3.20, 0.10
+vref_adc     vdd          Metal3     1.39, 148.49
+vref_adc     vss          Metal3     0.79, 0.10
+vref_adc     inp          Metal3     52.51, 148.49
+vref_adc     inn          Metal3     103.87, 148.49
+vref_adc     fb           Metal3     3.79, 0.10
 vref_adc     out          Metal4     0.10, 58.12
-vref_adc     ibn          Metal3     141.20, 86.53
-vref_adc     adc_en       Metal3     7.40, 86.53
+vref_adc     ibn          Metal3     143.59, 148.49
+vref_adc     adc_en       Metal3     0.19, 148.49
 ===========  ===========  =========  ==============================================
+
+vref_adc also carries the label nref on Metal3 at 4.39, 55.01, inside the cell,
+on the net that the benches' copy of the reference diode reads. It is not a
+pin, and no net outside the cell joins it.
 
 The layouts are shown below (`make layout`).
 
@@ -456,7 +465,9 @@ Conversions with adc_en low                 not characterised, vadc then settles
 vadc above 1 kS/s or with over 0.2 pF       not held (1 pF gave -0.88% at fs_hot in the review's scratch run
                                             of an earlier cut, design review R32 to R38)
 Temperatures outside 0 to 70 C              not simulated
-Crossings of process, supply and            held on the shortest benches (doc/crossings.rst), not
-temperature outside the five corners        the trim, line or step benches
+Crossings of process, supply and            held on the shortest benches, and at ss and 70 C on the
+temperature outside the five corners        sampling bench, but for the bias start-up at ss and
+                                            70 C, 18.7 ms (doc/crossings.rst); the trim, line and
+                                            step benches were not run there
 Noise in the time domain                    estimate from .noise only
 ==========================================  ========================================================

@@ -432,8 +432,9 @@ of 0.24 V reached vout through the gate-to-well capacitance of about 0.1 pF and 
 to 8.3% (step bench, three corners). The tail itself still moves when fb leaves vout or when the
 tail current changes, and the pair's gate then couples about 5% of that movement onto vout. The
 tail mirrors pth, which a 1.2 pF cap_cmim holds to vdd through a supply step, as the one on ibn
-does for the buffer's tail (failure note 49), and the step bench gives «STEP_PEAK» with adc_en
-low. A node that switches fast never runs beside pth or nref in the drawn cell (section 16).
+does for the buffer's tail (failure note 49), and the step bench gives 0.60 to 0.94% at the five
+corners with adc_en low. A node that switches fast never runs beside pth or nref in the drawn cell
+(section 16).
 
 13.2 The sampling dip
 ---------------------
@@ -518,13 +519,16 @@ bias_start benches, every leaf cell extracted). Minimum and maximum are taken ov
 =======================================  =====================  ========
 Figure                                   Value                  Limit
 =======================================  =====================  ========
-Sample against settled vadc, 3 codes     «SAMPLE»               0.1%
-vout movement, 3 codes                   «QUIET»                0.1%
-Supply current, converting at 1 kS/s     «IDD_TYP» at typ       40 nA
-Phase margin, both modes                 «PM»                   50 deg
-Offset sigma, 30 seeds, typ              «SIGMA»                2 mV
-I_R start-up to 10%, two ramps           «IRSTART»              5 ms
+Sample against settled vadc, 3 codes     0.0004 to 0.0014%      0.1%
+vout movement, 3 codes                   0.022 to 0.029%        0.1%
+Supply current, converting at 1 kS/s     18.7 nA at typ         40 nA
+Phase margin, both modes                 77.2 to 78.2 deg       50 deg
+Offset sigma, 30 seeds, typ              1.13 mV                2 mV
+I_R start-up to 10%, two ramps           0.95 to 1.10 ms        5 ms
 =======================================  =====================  ========
+
+At the slow hot crossings ss_lv_hot and ss_hv_hot, where I_B is least, the sample lies within
+0.0010% of the settled vadc and vout moves by at most 0.042% (doc/crossings.rst).
 
 The sampling bench draws the converter's switches as thick-oxide sg13_hv_nmos. A thin-oxide
 switch with its gate at 1.32 V tunnels about 30 pA into vadc, which at fs_hot moved the sample by
@@ -548,7 +552,8 @@ r = 1 + (I_1 / I_2)(S_2 / S_1) = 3, phi_T ln 8 gives a forward inversion level o
 and I_R = i_f I_S2 with I_S2 = mu C'ox n phi_T^2 W / (2 L). I_R therefore follows mobility, oxide
 capacitance and phi_T squared, and on no threshold voltage. xsc1 and xsc2 are 0.5/100 for about
 0.5 nA. The bias_start bench reads I_R from a copy of xnd on the drawn net nref
-(ir_sense in benches/fixture.inc): «IRRANGE».
+(ir_sense in benches/fixture.inc): 0.44 nA at slow_cold to 0.61 nA at fast_hot, and 0.44 to
+0.61 nA over the crossings, where I_B spreads from 0.047 to 1.69 nA.
 
 The loop through xna, the self-cascode, xpt4 and xnd is positive, like the bias loop. Split at
 nref as the bias_loop bench splits ibn, its gain is 0.62 to 0.64 at DC and falls with frequency,
@@ -558,8 +563,8 @@ it on the extracted netlist. The loop also rests at zero current. Until nref car
 start-up copies I_B into the diode xstd, and xst3 and xst4 draw 4 I_B each from pth and scg, which
 turns on xpt3 and the self-cascode. Once I_R runs, xst2 (six times xnd) takes all of I_B and pulls
 start to vss, even at ff and 0 C where I_B is largest. Two rows hold it at every corner and
-crossing: I_R within 10% after 10 us and 10 ms ramps («IRSTART») and start under 50 mV once
-I_R runs («STARTMV»).
+crossing: I_R within 10% after 10 us and 10 ms ramps (0.52 to 1.10 ms) and start under 50 mV once
+I_R runs (0.4 to 18.9 mV, highest at ff_hv_cold).
 
 14. Simulator tolerance
 =======================
@@ -641,5 +646,5 @@ deck, doc/attempts_supply_current/attempt_2.rst), which the output voltage fixes
 current of the ADC follower a multiple of I_B, which is 1.07 nA there, the IP drew 103.6 nA, and
 the three attempts recorded in doc/attempts_supply_current/ brought it to 95.0 nA at the cost of
 the drive at fs_hot, where I_B is 0.13 nA. The follower now runs on I_R (section 13.6) and takes
-about 22 I_R while converting, so the drive no longer grows with I_B, and the IP draws «IDD_FH»
+about 22 I_R while converting, so the drive no longer grows with I_B, and the IP draws 71.7 nA
 at fast_hot and code 255 (adc bench, sign-off run, every leaf cell extracted).

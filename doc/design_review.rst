@@ -27,7 +27,8 @@ pair's wells at vdd and eight output followers) by a reviewer who had no part
 in it, working from the specification, the design note and the cells, with
 runs on a copy. R43 to R47 come from a review of the as-built IP and of the
 plan beyond the specification, by a reviewer who had no part in them, by hand
-calculation and hold-out runs on a copy. Runs of R12 to R38 are on the
+calculation and hold-out runs on a copy. R48 comes from runs of the extracted IP at
+crossings outside the locked corners. Runs of R12 to R38 are on the
 extracted vref_core and vref_trim with the schematic bias and buffers, and
 runs of R43 onwards on every leaf cell extracted, unless stated.
 
@@ -577,6 +578,13 @@ runs of R43 onwards on every leaf cell extracted, unless stated.
      - `make -n` lists every bench of vref.toml
      - `make` runs 21 benches, the ADC output's among them; the README
        quotes 22.1 to 32.0, 6.6 to 39.0 and 41.0 to 59.7 ppm/C.
+   * - R48
+     - At ss and 70 C ADC samples sat 2.4 to 84% low, with the
+       followers on I_B.
+     - major
+     - Follower on its own reference I_R.
+     - adc at ss_lv_hot and ss_hv_hot, 0.2 us steps
+     - Samples within 0.001%, converting at most 71.7 nA.
 
 2. Found sound
 ==============

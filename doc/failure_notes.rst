@@ -841,3 +841,18 @@ gives 0.60 to 0.94% at the five corners, 0.94% at slow_cold as before.
 Run: step at the five corners (`signoff sim signoff/vref.toml step --corner
 sf_hot --samples 0`, every leaf cell extracted), with scratch copies of the
 deck that add the ideal cap, couplings read from the extracted netlists.
+
+50. The ADC follower's own bench settled on a false bias state
+==============================================================
+
+In the CI run of d5cc438, vref_adc.toml read the follower error of the drawn
+vref_adc alone at 1.10 mV at slow_cold, against 0.06 to 0.08 mV at the other
+corners. The operating point had failed gmin and source stepping, and ngspice's
+transient fallback left the schematic bias of that bench at 37 nA instead of
+0.22 nA. The row of 2 mV held, so nothing failed. The bench now raises the
+Newton iteration limits (itl1 and itl2 of 500) before its operating point, as
+the trim bench does on a retry, and gmin stepping then finds the point at every
+corner: 0.058 mV at slow_cold.
+
+Run: `signoff run signoff/vref_adc.toml` before and after, every leaf cell
+extracted; the deck of slow_cold alone in a scratch folder with each setting.

@@ -104,33 +104,30 @@ and the transistors' curve at that code. The tester's error of a reading is
 drawn from a generator seeded by the sample, the code and the temperature, so
 the model bench, which reads only the candidates, gets the readings of the
 trim bench and chooses the same code. Both benches print code, tcode and
-bcode. The figures of the model bench run alone at each corner (`signoff sim
-signoff/vref.toml model --corner CORNER --samples 0`, extracted core and trim
-with the schematic bias, buffer and ADC follower) are listed below.
+bcode. The figures of the model bench in the sign-off run of this revision
+(`make test`, every leaf cell extracted) are listed below.
 
 ==========  =========  ==========  ============  ==============  ==========
 Corner      Code       agree_mv    Model TC      Transistor TC   vout 27 C
             t/b        (mV)        (ppm/C)       (ppm/C)         (mV)
 ==========  =========  ==========  ============  ==============  ==========
-typ         7/6        0.067       20.1          16.5            176.98
+typ         7/6        0.067       20.0          16.5            176.98
 slow_cold   8/10       0.062       26.9          24.0            172.59
 fast_hot    14/15      0.066       15.1          16.6            171.50
-sf_hot      6/8        0.033       8.3           7.2             146.91
-fs_hot      7/8        0.176       53.5          45.9            200.22
+sf_hot      6/8        0.034       8.3           7.2             146.91
+fs_hot      11/12      0.177       54.9          47.2            200.36
 ==========  =========  ==========  ============  ==============  ==========
 
-The largest difference is 0.18 mV at fs_hot, at 0 C, against the row's 1 mV.
-The box TCs differ by up to 7.6 ppm/C because a box TC of a flat curve is a
-difference of a few tenths of a millivolt, which the 0.1 mV residuals move.
-The corner's own model has a slope 0.7 to 2.0 uV/K above the transistors'
-between the test temperatures. The trim bench chose the same code at every
+The largest difference is 0.18 mV at fs_hot, against the row's 1 mV. The box
+TCs differ by up to 7.7 ppm/C because a box TC of a flat curve is a difference
+of a few tenths of a millivolt, which the 0.1 mV residuals move. The trim bench chose the same code at every
 corner from the same readings (section 6).
 
 .. figure:: datasheet_vout_temp.png
 
    Trimmed vout against temperature at the five corners, model as lines and
-   transistors as markers. Run: sign-off run, model bench, extracted core and
-   trim with the schematic bias and buffer.
+   transistors as markers. Run: sign-off run, model bench, every leaf cell
+   extracted.
 
 4. Mismatch
 ===========
@@ -233,7 +230,8 @@ waits 20 ms and reads vadc with adc_en low while it draws its readout current
 from vadc. It then reads the same codes at the second test temperature
 (65 C). With adc_en low vref_adc keeps vadc inside its loop, so the loop gain
 takes up the readout current. With adc_en high its output followers work
-open loop and 100 pA writes a false slope of up to seven trim steps. The trim
+open loop, and 100 pA drops vadc by about 0.48 mV through their output
+impedance (section 6.4). The trim
 sets the TC of vout, which the rows judge unloaded with adc_en low.
 
 The candidates (44 codes for the typ model) are the codes that minimise the
@@ -254,8 +252,8 @@ a slope to worse than 1.5 uV/K. When the measured slopes leave the fit by
 more than four times that uncertainty plus 1 uV/K (model_trusted = 0), the
 part is read at every code at both temperatures and trimmed by the least
 two-point difference (fallback = 1). The wait of 20 ms is held by the
-codestep bench, whose worst settling to 0.1 mV is 8.6 ms (slow_cold, code 0
-to 128).
+codestep bench, whose worst settling to 0.1 mV over its eight code steps is
+8.1 ms (slow_cold).
 
 6.3 Refused parts
 -----------------
@@ -293,28 +291,27 @@ The trim bench reads every code at both test temperatures at vadc with 100 pA
 drawn from it and adds the tester's error to every reading (seeded normal
 noise of 50 uV). The procedure asks for its candidates from those readings,
 the all-codes search uses all of them, and both chosen codes are swept over
-0 to 70 C at vout without tester error. The figures of the trim bench run
-alone at each corner (`signoff sim signoff/vref.toml trim --corner CORNER
---samples 0`, extracted core and trim with the schematic bias, buffer and ADC
-follower) are listed below. No part was refused.
+0 to 70 C at vout without tester error. The figures of the trim bench in the
+sign-off run of this revision (`make test`, every leaf cell extracted) are
+listed below. No part was refused.
 
 ==========  ============  ===========  ==========  ==============  ==========  ==========
 Corner      Procedure     Slope        TC          All-codes       TC          vout 27 C
             code (t/b)    shift        (ppm/C)     search (t/b)    (ppm/C)     (mV)
                           (uV/K)
 ==========  ============  ===========  ==========  ==============  ==========  ==========
-typ         7/6           -1.03        16.5        12/10           21.1        176.98
-slow_cold   8/10          +7.68        24.0        9/10            31.6        172.59
-fast_hot    14/15         +3.66        16.6        14/15           16.6        171.50
-sf_hot      6/8           +7.67        7.2         12/14           10.0        146.91
-fs_hot      7/8           +5.78        45.9        0/0             54.0        200.22
+typ         7/6           -1.18        16.5        15/13           19.6        176.98
+slow_cold   8/10          +7.70        24.0        9/10            31.6        172.59
+fast_hot    14/15         +3.38        16.6        13/13           16.7        171.50
+sf_hot      6/8           +7.48        7.2         11/14           12.9        146.91
+fs_hot      11/12         +5.71        47.2        0/0             54.0        200.36
 ==========  ============  ===========  ==========  ==============  ==========  ==========
 
 The procedure reads 44 codes at each temperature instead of 256. Its TC lies
-under that of the all-codes search at four corners and equals it at
-fast_hot, where both chose 14/15. Every corner meets the TC row (150 ppm/C)
-and its stretch (60 ppm/C). The slope shifts against the typ model reach
-+7.7 uV/K at slow_cold and sf_hot, inside the span of 12 uV/K. The model bench
+under that of the all-codes search at every corner, by 0.1 ppm/C at fast_hot.
+Every corner meets the TC row (150 ppm/C) and its stretch (60 ppm/C). The
+slope shifts against the typ model reach +7.7 uV/K at slow_cold and +7.5 uV/K
+at sf_hot, inside the span of 12 uV/K. The model bench
 read the same 88 values and chose the same code at every corner.
 
 The same runs read the chosen code at vadc unloaded and with 100 pA in both
@@ -327,22 +324,24 @@ Corner      Load drop       False slope,    False slope,    vadc TC,     vadc - 
             adc_en low      (uV/K)          (uV/K)          (ppm/C)      (mV)
             (uV)
 ==========  ==============  ==============  ==============  ===========  ===========
-typ         0.91 / 1.44     -0.009          -4.02           16.7         -0.068
-slow_cold   1.46 / 3.64     -0.036          -22.4           24.0         -0.058
-fast_hot    0.65 / 0.91     -0.004          -0.79           15.9         -0.087
-sf_hot      0.86 / 1.32     -0.008          -1.82           6.7          -0.067
-fs_hot      0.94 / 2.01     -0.018          -8.38           46.0         -0.068
+typ         1.34 / 1.40     -0.001          +0.097          16.3         -0.061
+slow_cold   1.27 / 1.79     -0.009          +0.089          23.9         -0.059
+fast_hot    0.94 / 1.39     -0.008          +0.125          17.1         -0.060
+sf_hot      1.43 / 1.67     -0.004          +0.098          7.5          -0.054
+fs_hot      1.23 / 1.41     -0.003          +0.101          47.0         -0.065
 ==========  ==============  ==============  ==============  ===========  ===========
 
-With adc_en low 100 pA moves the measured slope by at most 0.036 uV/K, under
-an eightieth of a trim step. The trim bench was also run with 2 nA
-(TRIM_TESTER_LOAD=2e-9) at typ, slow_cold and fs_hot. The false slope grew
-to -0.16, -0.44 and -0.20 uV/K, the code moved by one step at slow_cold (8/10
-to 10/12) and at fs_hot (7/8 to 11/12), and the trimmed TC rose by 1.2 and
-1.3 ppm/C, while typ kept 7/6 at 16.5 ppm/C. The readout path therefore
-allows 2 nA with adc_en low, where the false slope stays under a sixth of a
-trim step. With adc_en high 100 pA writes 0.79 to 22.4 uV/K, so that mode
-would allow about 2 pA at slow_cold.
+With adc_en low 100 pA moves the measured slope by at most 0.009 uV/K, under
+a three-hundredth of a trim step. The trim bench was also run with 2 nA drawn
+from vadc and with 0.5 nA sourced into it at the five corners (`make readout`,
+datasheet section 5.2). With 2 nA drawn typ moved from 7/6 to 5/4 (17.3 ppm/C
+against 16.5), with 0.5 nA sourced fs_hot moved from 11/12 to 7/8 (45.9 ppm/C
+against 47.2), and the other corners kept their codes with both loads. The
+readout path therefore allows 2 nA drawn with adc_en low. With adc_en high
+100 pA drops vadc by 0.47 to 0.50 mV at both test temperatures and writes
++0.09 to +0.13 uV/K, because the output followers' impedance of about 5 MOhm
+changes little with temperature, but 2 nA would drop vadc by about 10 mV, so
+the tester reads with adc_en low.
 
 An operating point that fails gmin and source stepping falls back to a
 transient one, which can leave the bias in a false state. A first mismatch

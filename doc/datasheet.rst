@@ -117,7 +117,7 @@ Follower error, vout - vcore                                         0.017     0
 Buffer offset sigma                 30 seeds, typ                              1.26                mV        offset, extracted
 Phase margin                        2 pF load, unity gain            77.8      77.8      80.1      deg       loop, extracted
 Start-up to 1%                      4 codes, 10 us to 10 ms ramps    0.26      0.41      5.68      ms        startup, extracted
-Settling after a code change        to 0.1 mV, 8 code steps          0.26      0.92      8.07      ms        codestep, extracted
+Settling after a code change        to 0.1 mV, 8 steps of codestep   0.26      0.92      8.07      ms        codestep, extracted
 Supply step peak                    1.32 <-> 1.08 V in 10 us         0.60      0.76      0.94      %         step, extracted
 Supply step recovery                to 0.1%                          0.10      0.20      2.39      ms        step, extracted
 ADC sample error                    1 kS/s, 20 us track, 0.2 pF      0.0004    0.0005    0.0014    %         adc, extracted
@@ -175,9 +175,12 @@ bcode        12 + bcode bottom units   lowers vout and its slope
 
 One step of tcode or bcode moves vout by about 0.8 mV and its slope by about
 3 uV/K near the nominal code, computed from the 2T relation with the model's
-parameters at typ (doc/model.rst, section 1). The code settles to 0.1 mV within
-0.24 to 8.07 ms of a change, slowest at slow_cold (codestep bench, sign-off
-run, every leaf cell extracted).
+parameters at typ (doc/model.rst, section 1). The eight code steps of the
+codestep bench (0 to 255, 255 to 0, 15 to 240, 240 to 15, 0 to 8, 0 to 128,
+0 to 15 and 7 to 8) settle to 0.1 mV within 0.26 to 8.07 ms, slowest at
+slow_cold (codestep bench, sign-off run, every leaf cell extracted). Other
+changes were not simulated on the bench, and a change from code 0 to 240 at
+slow_cold settles more slowly than 8.1 ms.
 
 5.2 Production procedure
 ------------------------
@@ -207,15 +210,15 @@ than it sinks, because its two replica sinks carry 2 I_R each (about 1 nA at
 every corner), so the limit is stated by direction. Two rows hold vadc within
 0.1% with 2 nA drawn and with 0.5 nA sourced at every corner (adc_offset
 bench, section 4), each at its own temperature, and the same bench moved vadc
-by at most 0.026% and 0.007% at the crossings of doc/crossings.rst. A slow part is
-also read at 65 C, where 2 nA drawn moves vadc by 0.018% and 0.5 nA sourced by
-0.006% (ss, 1.2 V, 65 C, code 10/11, the adc_offset bench at that scratch
-corner, every leaf cell extracted), and the table below gives the trimmed TC
-with each load. With adc_en high the readout current flows through vadc's
-output impedance of about 5 MOhm (section 6.1), where 2 nA drops vadc by about
-10 mV, so the tester must not read with adc_en high. The trim bench was run at the five corners
-with each current (`make readout`, every leaf cell extracted), as listed
-below. Every part was trimmed and none was refused.
+by at most 0.026% and 0.007% at the crossings of doc/crossings.rst. A slow
+part is also read at 65 C, where 2 nA drawn moves vadc by 0.018% and 0.5 nA
+sourced by 0.006% (ss, 1.2 V, 65 C, code 10/11, the adc_offset bench at that
+scratch corner, every leaf cell extracted), and the table below gives the
+trimmed TC with each load. With adc_en high the readout current flows through
+vadc's output impedance of about 5 MOhm (section 6.1), where 2 nA drops vadc
+by about 10 mV, so the tester must not read with adc_en high. The trim bench
+was run at the five corners with each current (`make readout`, every leaf cell
+extracted), as listed below. Every part was trimmed and none was refused.
 
 ==========  ===================  ===========  ==================  ===========
 Corner      2 nA drawn, code     TC (ppm/C)   0.5 nA sourced,     TC (ppm/C)
@@ -316,9 +319,9 @@ core's time constant of about 1.2 ms.
 
 The trim pins must sit at vss or vdd from power-up, because a pin at mid-rail
 draws crossover current in its inverter. They are static inputs for fuses or
-a register, and a code change while powered moves vout by up to 30 mV and
-settles within 8.1 ms to 0.1 mV (codestep bench, sign-off run, every leaf cell
-extracted).
+a register. A code change while powered moves vout by up to 30 mV, and each
+of the eight code steps of the codestep bench settles within 8.1 ms to 0.1 mV
+(section 5.1, which also gives a slower change).
 
 6.5 ADC output
 --------------

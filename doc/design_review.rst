@@ -28,7 +28,8 @@ in it, working from the specification, the design note and the cells, with
 runs on a copy. R43 to R47 come from a review of the as-built IP and of the
 plan beyond the specification, by a reviewer who had no part in them, by hand
 calculation and hold-out runs on a copy. R48 comes from runs of the extracted IP at
-crossings outside the locked corners. Runs of R12 to R38 are on the
+crossings outside the locked corners, and R49 from a reading of the datasheet
+against runs of a copy. Runs of R12 to R38 are on the
 extracted vref_core and vref_trim with the schematic bias and buffers, and
 runs of R43 onwards on every leaf cell extracted, unless stated.
 
@@ -585,6 +586,13 @@ runs of R43 onwards on every leaf cell extracted, unless stated.
      - Follower on its own reference I_R.
      - adc at ss_lv_hot and ss_hv_hot, 0.2 us steps
      - Samples within 0.001%, converting at most 71.7 nA.
+   * - R49
+     - Settling of 8.1 ms holds for the codestep bench's eight steps, and
+       0 to 240 at slow_cold is slower.
+     - minor
+     - Datasheet and README name the eight steps and that case.
+     - words only
+     - 65 C readout stated from the new run.
 
 2. Found sound
 ==============

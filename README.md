@@ -68,7 +68,7 @@ The figures below come from the sign-off run of this revision (`bash .ci/run` on
 | Noise 0.1 to 10 Hz, model from .noise (uVrms) | stretch ≤ 50 | 11.1 | 16.5 | 10.8 | 11.5 | 13.8 |
 | Model sigma of trimmed vout (mV) | beside vref_sigma | 1.02 | 1.03 | 1.06 | 1.04 | 1.02 |
 | Bias loop margin to +1 (dB) | ≥ 3, project | 6.87 | 8.06 | 5.68 | 5.11 | 5.27 |
-| Settling after a trim code change, to 0.1 mV (ms) | ≤ 20, project | 0.92 | 8.07 | 0.26 | 0.48 | 1.58 |
+| Settling after the eight code steps of the codestep bench, to 0.1 mV (ms) | ≤ 20, project | 0.92 | 8.07 | 0.26 | 0.48 | 1.58 |
 | Supply step peak, 4 codes (%) | ≤ 1.0, project | 0.76 | 0.94 | 0.80 | 0.86 | 0.60 |
 | Supply step recovery to 0.1%, 4 codes (ms) | ≤ 1.0, project | 0.20 | **2.39** | 0.10 | 0.20 | 0.65 |
 | ADC sample against settled vadc, 3 codes (%) | ≤ 0.1, project | 0.0005 | 0.0014 | 0.0006 | 0.0007 | 0.0004 |

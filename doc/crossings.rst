@@ -131,7 +131,9 @@ of its final value only 18.7 and 14.9 ms after the fast ramp, against the
 5 ms of the row. There I_B settles near 0.05 nA, and after the start-up kick
 it overshoots to about 0.12 nA and decays with a time constant of about 10 ms
 (failure note 48). vref_bias was not changed, and the row stands in
-signoff/pending with its figures. At both crossings I_R of the ADC follower
+signoff/pending with its figures. The same slow settling lengthens the wait
+before the first conversion after power-up on such a part (datasheet, section
+6.5). At both crossings I_R of the ADC follower
 is within 10% after 1.04 and 1.07 ms, and the buffer holds vout within
 0.06 mV of vcore. Every other row held at every crossing.
 

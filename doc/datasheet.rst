@@ -347,8 +347,15 @@ vadc follows vout at power-up, so the first conversion after a supply ramp
 must wait until vout has settled. At slow_cold, with adc_en high from
 power-up, vadc was within 0.1% 12.3 ms after a 10 us ramp (code 240, the
 slowest of codes 0, 240, nominal and 255), so the controller should wait
-13 ms (scratch copy of the startup bench with adc_en on the supply, every leaf
-cell extracted).
+13 ms on a cold part (scratch copy of the startup bench with adc_en on the
+supply, every leaf cell extracted). That wait was not run to 0.1% at the
+other corners, and it fails on a slow part at 70 C. In a run of a copy at
+ss, 1.08 V and 70 C (code 13/15, adc_en high from power-up, every leaf cell
+extracted) vadc was still more than 0.1% under its final value 13 ms after a
+10 us ramp, because I_B settles more slowly there after the start-up kick (the
+bias start-up row at ss_lv_hot and ss_hv_hot, doc/crossings.rst). A
+controller must therefore wait longer on such a part, and no wait for it has
+been run in the project.
 
 With adc_en high, every DC current on vadc counts against the loads of
 section 6.1, and that includes the converter's own input leakage and the gate
@@ -465,6 +472,8 @@ Supply-step recovery at slow_cold           2.39 ms, over the project's 1 ms (th
 Power-down and fast-start modes             not built
 Conversions with adc_en low                 not characterised, vadc then settles with the
                                             follower loop only
+Power-up wait for vadc on a slow part       longer than the 13 ms of section 6.5, not run
+at 70 C
 vadc above 1 kS/s or with over 0.2 pF       not held (1 pF gave -0.88% at fs_hot in the review's scratch run
                                             of an earlier cut, design review R32 to R38)
 Temperatures outside 0 to 70 C              not simulated

@@ -28,8 +28,8 @@ in it, working from the specification, the design note and the cells, with
 runs on a copy. R43 to R47 come from a review of the as-built IP and of the
 plan beyond the specification, by a reviewer who had no part in them, by hand
 calculation and hold-out runs on a copy. R48 comes from runs of the extracted IP at
-crossings outside the locked corners, and R49 from a reading of the datasheet
-against runs of a copy. Runs of R12 to R38 are on the
+crossings outside the locked corners, and R49 and R50 from a reading of the
+documents against runs of a copy. Runs of R12 to R38 are on the
 extracted vref_core and vref_trim with the schematic bias and buffers, and
 runs of R43 onwards on every leaf cell extracted, unless stated.
 
@@ -593,6 +593,13 @@ runs of R43 onwards on every leaf cell extracted, unless stated.
      - Datasheet and README name the eight steps and that case.
      - words only
      - 65 C readout stated from the new run.
+   * - R50
+     - The 13 ms power-up wait fails at ss and 70 C, and current, offset and
+       crossings figures were the old follower's.
+     - minor
+     - Wait narrowed, failing case stated, figures restated.
+     - CI run of d5cc438
+     - Every limit still met.
 
 2. Found sound
 ==============

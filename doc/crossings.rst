@@ -77,7 +77,7 @@ copy of the project without xcshift and xclevel, in which I_B is known to relax
 in bursts, gave a peak of 1.91 and -5.6 dB at typ (`signoff sim` of
 bias_loop), so the figure falls as the loop loses its compensation.
 
-Every bench fails when I_B is under a tenth of its expected value. The expected
+Every bench fails when I_B is under a tenth or over ten times its expected value. The expected
 I_B of each crossing in model/expected_ib.toml comes from benches/bias_op.sp, a
 separate operating point of vref_bias on vref_buf with the inputs at 175 mV and
 the output on inn and a 2 pF cap_cmim.

@@ -433,7 +433,7 @@ to 8.3% (step bench, three corners). The tail itself still moves when fb leaves 
 tail current changes, and the pair's gate then couples about 5% of that movement onto vout. The
 tail mirrors pth, which a 1.2 pF cap_cmim holds to vdd through a supply step, as the one on ibn
 does for the buffer's tail (failure note 49), and the step bench gives 0.60 to 0.94% at the five
-corners with adc_en low. A node that switches fast never runs beside pth or nref in the drawn cell
+corners with adc_en low (sign-off run, every leaf cell extracted). A node that switches fast never runs beside pth or nref in the drawn cell
 (section 16).
 
 13.2 The sampling dip
@@ -553,7 +553,8 @@ and I_R = i_f I_S2 with I_S2 = mu C'ox n phi_T^2 W / (2 L). I_R therefore follow
 capacitance and phi_T squared, and on no threshold voltage. xsc1 and xsc2 are 0.5/100 for about
 0.5 nA. The bias_start bench reads I_R from a copy of xnd on the drawn net nref
 (ir_sense in benches/fixture.inc): 0.44 nA at slow_cold to 0.61 nA at fast_hot, and 0.44 to
-0.61 nA over the crossings, where I_B spreads from 0.047 to 1.69 nA.
+0.61 nA over the crossings, where I_B spreads from 0.047 to 1.69 nA (sign-off runs of vref.toml and
+crossings.toml, every leaf cell extracted).
 
 The loop through xna, the self-cascode, xpt4 and xnd is positive, like the bias loop. Split at
 nref as the bias_loop bench splits ibn, its gain is 0.62 to 0.64 at DC and falls with frequency,

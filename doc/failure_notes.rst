@@ -852,7 +852,11 @@ transient fallback left the schematic bias of that bench at 37 nA instead of
 0.22 nA. The row of 2 mV held, so nothing failed. The bench now raises the
 Newton iteration limits (itl1 and itl2 of 500) before its operating point, as
 the trim bench does on a retry, and gmin stepping then finds the point at every
-corner: 0.058 mV at slow_cold.
+corner: 0.058 mV at slow_cold. The bench also runs the bias guard now, like
+every bench of vref.toml, and the guard fails a run whose I_B is over ten times
+its expected value as well as under a tenth, so the false state of 37 nA stops
+the run instead of passing.
 
 Run: `signoff run signoff/vref_adc.toml` before and after, every leaf cell
-extracted; the deck of slow_cold alone in a scratch folder with each setting.
+extracted; the deck of slow_cold alone in a scratch folder with each setting;
+the same configuration with the guard, with and without the raised limits.

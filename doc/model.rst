@@ -334,7 +334,7 @@ fs_hot      1.23 / 1.41     -0.003          +0.101          47.0         -0.065
 With adc_en low 100 pA moves the measured slope by at most 0.009 uV/K, under
 a three-hundredth of a trim step. The trim bench was also run with 2 nA drawn
 from vadc and with 0.5 nA sourced into it at the five corners (`make readout`,
-datasheet section 5.2). With 2 nA drawn typ moved from 7/6 to 5/4 (17.3 ppm/C
+every leaf cell extracted, datasheet section 5.2). With 2 nA drawn typ moved from 7/6 to 5/4 (17.3 ppm/C
 against 16.5), with 0.5 nA sourced fs_hot moved from 11/12 to 7/8 (45.9 ppm/C
 against 47.2), and the other corners kept their codes with both loads. The
 readout path therefore allows 2 nA drawn with adc_en low. With adc_en high

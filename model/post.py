@@ -12,12 +12,13 @@ from model.measure import printed_values, read_columns, settle_time
 
 EXPECTED = pathlib.Path(__file__).with_name("expected_ib.toml")
 FLOOR_SHARE = 0.1
+CEILING_SHARE = 10.0
 BAND_MV = 0.1               # settling band of a trim reading after a code step
 EDGE_S = 30e-3              # code edge of the codestep bench, 30 ms after power-up
 QUIET_S = 5e-3              # before its edge a copy must hold its first code's output this long
 TAIL_S = 10e-3              # and at the end of its record hold its second code's output this long
 BIAS_TAIL_S = 5e-3          # a bias start-up record holds its settled current this long at its end
-REFERENCE_FLOOR_NA = 0.1    # I_R of the ADC follower, 0.43 to 0.58 nA over the corners
+REFERENCE_FLOOR_NA = 0.1    # I_R of the ADC follower, 0.44 to 0.61 nA over the corners
 
 
 # ------------------------------------------------------------------------------
@@ -25,7 +26,8 @@ REFERENCE_FLOOR_NA = 0.1    # I_R of the ADC follower, 0.43 to 0.58 nA over the 
 # ------------------------------------------------------------------------------
 # A self-biased generator can rest at zero current, and a bench that reads the
 # buffer then still passes, so every bench fails when I_B is under a tenth of
-# the value expected at its corner.
+# the value expected at its corner. ngspice's transient fallback has also left
+# the bias in a false state at 25 to 37 nA, so ten times the value fails too.
 
 def expected_ib_na(corner, path=EXPECTED):
     table = tomllib.loads(pathlib.Path(path).read_text())
@@ -39,7 +41,7 @@ def expected_ib_na(corner, path=EXPECTED):
 
 
 def check_bias(currents_na, corner, path=EXPECTED):
-    """The lowest ratio of I_B to its expected value; raises below FLOOR_SHARE."""
+    """The lowest ratio of I_B to its expected value; raises outside FLOOR_SHARE to CEILING_SHARE."""
     if not currents_na:
         raise ValueError("the run printed no ib_na, so the bias can't be judged")
     expected = expected_ib_na(corner, path)
@@ -47,6 +49,10 @@ def check_bias(currents_na, corner, path=EXPECTED):
     if lowest < FLOOR_SHARE:
         raise ValueError(f"I_B = {min(currents_na):.4g} nA at {corner}, under {FLOOR_SHARE:g} of the expected "
                          f"{expected:.4g} nA: the bias generator has not started")
+    highest = max(currents_na) / expected
+    if highest > CEILING_SHARE:
+        raise ValueError(f"I_B = {max(currents_na):.4g} nA at {corner}, over {CEILING_SHARE:g} times the expected "
+                         f"{expected:.4g} nA: the bias sits in a false state")
     return lowest
 
 

@@ -103,6 +103,17 @@ def test_bias_guard(tmp_path):
         check_bias([0.5, 0.001], "typ", table)
     with pytest.raises(ValueError, match="no ib_na"):
         check_bias([], "typ", table)
+
+    # a false state far above the expected current, in either order
+    assert check_bias([4.9], "typ", table) == pytest.approx(9.8)
+    with pytest.raises(ValueError, match="false state"):
+        check_bias([5.1], "typ", table)
+    with pytest.raises(ValueError, match="false state"):
+        check_bias([0.5, 37.0], "typ", table)
+    with pytest.raises(ValueError, match="false state"):
+        check_bias([37.0, 0.5], "typ", table)
+    # the same current that is false at typ passes at fast_hot
+    assert check_bias([5.1], "fast_hot", table) == pytest.approx(2.55)
     with pytest.raises(ValueError, match="nokit_corner"):
         check_bias([0.5], "nokit_corner", table)
 

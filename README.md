@@ -186,7 +186,7 @@ The benches of vref.toml are listed below.
 | cvcore | op and ac at 100 Hz, three codes, no row | cvcore_low_pf, cvcore_nominal_pf, cvcore_high_pf |
 | bias_op | op of the bias on its buffer, no row | ib_na, which remakes model/expected_ib.toml |
 
-Every bench prints ib_na, read from a copy of the bias diode held at the voltages of vdd and ibn (ib_sense in benches/fixture.inc), and fails when I_B is under a tenth of the value in model/expected_ib.toml, so a bias resting at zero current can't pass. bias_start reads I_R in the same way from a copy of the ADC follower's reference diode on nref (ir_sense). Five faults are planted. Two are circuit slips carried into schematic and layout alike, so LVS still matches and the benches of vref.toml see them on the extracted cells: the buffer's output mirror gates on its output (tests/faults/buffer_mirror_gate_on_out.patch, caught by the function row at every corner) and one output sink of the ADC follower left out (tests/faults/adc_output_sink_missing.patch, caught by adc_follow). Every bottom unit of vref_trim drawn and netlisted at half width (tests/faults/trim_bottom_units_narrow.patch) is invisible to LVS and moves the model, and the model_agreement row catches it. Two are layout slips that LVS catches in the cell's own configuration: a trim unit wired to its neighbour bit (tests/faults/trim_unit_on_neighbour_bit.patch) and the buffer's 2 pF top plate left without its via (tests/faults/buffer_layout_load_via_missing.patch).
+Every bench prints ib_na, read from a copy of the bias diode held at the voltages of vdd and ibn (ib_sense in benches/fixture.inc), and fails when I_B is under a tenth or over ten times the value in model/expected_ib.toml, so neither a bias resting at zero current nor one left in a false high-current state by ngspice's transient fallback can pass. vref_buf.toml and vref_adc.toml run the same guard on their benches. bias_start reads I_R in the same way from a copy of the ADC follower's reference diode on nref (ir_sense). Five faults are planted. Two are circuit slips carried into schematic and layout alike, so LVS still matches and the benches of vref.toml see them on the extracted cells: the buffer's output mirror gates on its output (tests/faults/buffer_mirror_gate_on_out.patch, caught by the function row at every corner) and one output sink of the ADC follower left out (tests/faults/adc_output_sink_missing.patch, caught by adc_follow). Every bottom unit of vref_trim drawn and netlisted at half width (tests/faults/trim_bottom_units_narrow.patch) is invisible to LVS and moves the model, and the model_agreement row catches it. Two are layout slips that LVS catches in the cell's own configuration: a trim unit wired to its neighbour bit (tests/faults/trim_unit_on_neighbour_bit.patch) and the buffer's 2 pF top plate left without its via (tests/faults/buffer_layout_load_via_missing.patch).
 
 ## 5. Use
 

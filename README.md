@@ -120,17 +120,17 @@ vref_core and vref_trim are drawn by layout/vref_cells.py, which places the kit'
 
 The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help`). It is not part of this repository, and the project writes no check that it makes. Only a run that ends in SIGNOFF PASS is signed off. The five leaf-cell configurations end in SIGNOFF PASS. signoff/vref.toml is not signed off: the supply-step recovery stands unmet and recorded as out of reach, in signoff/pending with its figure and reason, which CI prints. signoff/crossings.toml is not signed off either: the bias start-up row fails at ss_lv_hot and ss_hv_hot and stands in signoff/pending. No `--release` run was made of this revision.
 
-The sign-off run of vref.toml in CI on a clean clone of 69cf253, whose circuits, layouts and benches this revision keeps, printed the lines below and ended in SIGNOFF OPEN, with the out-of-reach supply-step recovery as its one open row and the three planted faults caught. The results of section 2 come from the same run, and every figure equals that of the earlier run on d5cc438.
+The sign-off run of vref.toml in CI on a clean clone of 53e286e, whose circuits, layouts, benches and measurement code this revision keeps, printed the lines below and ended in SIGNOFF OPEN, with the out-of-reach supply-step recovery as its one open row and the three planted faults caught. The results of section 2 come from the same run, and every figure equals that of the earlier runs on d5cc438 and 69cf253.
 
 ```
 signoff 1.6c: vref (models, ihp-sg13g2); logs in build/signoff/vref
 N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
-N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
-N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
 N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
+N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
 N/A   lock         there is no ../shared/lock, so nothing was compared
+N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the reference has no timing arcs, so its rows judge the benches and the Python model
 N/A   rebuilt      no [[rebuilt]] view is listed
-OPEN  spec         25 of 26 items passed, 1220 s
+OPEN  spec         25 of 26 items passed, 1234 s
         fail supply_step_recovery: 2.39343 ms (at most 1) at slow_cold; 5 values from 0.1009 to 2.3934, 1 outside [open: 2.39 ms at slow_cold (limit 1 ms), every leaf cell extracted; 0.10 to 0.65 ms at the other corners. Out of reach in this revision after three recorded attempts (doc/attempts_supply_step/attempt_1.rst to attempt_3.rst): C/g at vcore is 1.1 to 1.3 ms, and a perfect shield of the trim wiring would give 0.97 ms at best (netlist emulation); the shielded array with a switch-driver rail that does not follow the step is left for a later revision. The peak row is met at every corner since ibn runs between vdd guards and the ADC follower's tail gate has its own cap to vdd (0.60 to 0.94%)]
         note: supply_current: the specification holds total supply current at typical, 1.2 V and 27 C only
         note: function_typ: this row holds the whole circuit at typical alone, and the row function holds it at every corner
@@ -146,7 +146,7 @@ OPEN  spec         25 of 26 items passed, 1220 s
         note: not run, as no row uses them: bias_op, cvcore, adc_dc, typmodel
         note: the project's own commands, whose figures are taken as printed: trim, leak, model
 N/A   goals        no [[goal]] has a bound
-PASS  faults       3 of 3 items passed, 525 s
+PASS  faults       3 of 3 items passed, 509 s
 SIGNOFF OPEN vref (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 ```
 
@@ -206,7 +206,7 @@ The commands below are run from the repository root. They need ngspice 45, KLayo
 | `make note` | the device-pair sweeps and plots of the design note, into build/note |
 | `bash .ci/run` | CI: installs make, patch and python3-venv, runs `make -k test`, checks that every run simulated the five extracted leaf cells, prints signoff/pending and the seven verdicts |
 
-A whole `bash .ci/run` on a clean clone of 69cf253, whose circuits, layouts and benches this revision keeps, with an empty HOME and nothing else running, took 38 min 17 s of wall time on eight cores and 175.4 CPU-minutes (`time`: user 173 min 46 s, sys 1 min 36 s). That misses both the 30 minutes that CI aims at and its budget of 100 CPU-minutes, and the miss stands in signoff/pending (ci_cpu_time): the trim bench takes about 66 of those minutes, the sampling bench 33 with its largest step of 0.2 us, the start-up bench 17 and the model bench 11. On the same machine the run of 4fbd957, before the ADC follower got its own reference, took 24 minutes and about 110 CPU-minutes. The run ended with exit status 0, the five leaf-cell configurations PASS and vref.toml and crossings.toml OPEN on their rows in signoff/pending. On two cores the same work needs at least 88 minutes of wall time. The Python packages that the code imports (numpy, scipy, matplotlib, pytest and klayout) are pinned in requirements.txt and installed from PyPI into build/venv, because Debian's own python3 refuses pip (PEP 668). The Makefile puts the venv's bin first on PATH, so its recipes and the benches and post scripts that signoff starts as plain `python3` all use the venv. The layouts are drawn by the klayout binary with its own Python.
+A whole `bash .ci/run` on a clean clone of 53e286e, whose circuits, layouts, benches and measurement code this revision keeps, with an empty HOME and nothing else running, took 38 min 11 s of wall time on eight cores and 170.6 CPU-minutes (`time`: user 169 min 1 s, sys 1 min 33 s). That misses both the 30 minutes that CI aims at and its budget of 100 CPU-minutes, and the miss stands in signoff/pending (ci_cpu_time): the trim bench takes about 66 of those minutes, the sampling bench 33 with its largest step of 0.2 us, the start-up bench 17 and the model bench 11. On the same machine the run of 4fbd957, before the ADC follower got its own reference, took 24 minutes and about 110 CPU-minutes. The run ended with exit status 0, the five leaf-cell configurations PASS and vref.toml and crossings.toml OPEN on their rows in signoff/pending. On two cores the same work needs at least 86 minutes of wall time. The Python packages that the code imports (numpy, scipy, matplotlib, pytest and klayout) are pinned in requirements.txt and installed from PyPI into build/venv, because Debian's own python3 refuses pip (PEP 668). The Makefile puts the venv's bin first on PATH, so its recipes and the benches and post scripts that signoff starts as plain `python3` all use the venv. The layouts are drawn by the klayout binary with its own Python.
 
 ## 6. Contents
 
